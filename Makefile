@@ -1,0 +1,42 @@
+SPEC    ?= spec/rxfe.tcl
+CELLS   := ampdet
+SARTRIM := ./sartrim
+CONFIG  := signoff/rxfe.toml
+
+.PHONY: all sizes schematic layout views extract diodes signoff test update-views clean
+
+all: views diodes signoff
+
+sizes:
+	$(foreach cell,$(CELLS),$(SARTRIM) sizes $(SPEC) $(cell) &&) true
+
+schematic: sizes
+	$(foreach cell,$(CELLS),$(SARTRIM) schematic $(cell) &&) true
+
+layout: sizes
+	$(foreach cell,$(CELLS),$(SARTRIM) layout $(cell) &&) true
+
+views: schematic layout
+
+# After make views.
+extract:
+	signoff extract $(CONFIG) $(CELLS)
+
+# Forward current of each extracted diode against its schematic twin.
+diodes: extract
+	$(foreach cell,$(CELLS),$(SARTRIM) diodes $(cell) &&) true
+
+signoff:
+	signoff run $(CONFIG)
+	@echo "pending rows (signoff/pending):"
+	@cat signoff/pending
+
+test:
+	tclsh tests/all.tcl
+
+# Copies the views just built over the committed ones, after a design change.
+update-views: views
+	$(foreach cell,$(CELLS),cp build/xschem/$(cell).sch build/xschem/$(cell).sym xschem/ && cp build/lef/$(cell).lef lef/ &&) true
+
+clean:
+	rm -rf build

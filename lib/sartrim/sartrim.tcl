@@ -1,0 +1,112 @@
+package require Tcl 8.6
+package provide sartrim 0.1
+
+namespace eval sartrim {
+    variable libdir [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $libdir]]
+}
+
+# Every error of sartrim carries the file and what is wrong with it, and
+# the error code SARTRIM so that callers and tests can tell it apart.
+proc sartrim::fail {where message} {
+    return -code error -errorcode {SARTRIM} "$where: $message"
+}
+
+proc sartrim::read_text {path} {
+    if {![file readable $path]} {
+        fail $path "cannot read file"
+    }
+    set channel [open $path r]
+    fconfigure $channel -encoding utf-8
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc sartrim::write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    fconfigure $channel -encoding utf-8 -translation lf
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# A specification or topology file is a Tcl dict literal. It is read as
+# data, never evaluated, so a command inside it stays text.
+proc sartrim::read_dict {path} {
+    set text [read_text $path]
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*#} $line]} {
+            continue
+        }
+        lappend lines $line
+    }
+    set body [join $lines \n]
+    if {[catch {dict size $body} size]} {
+        fail $path "not a Tcl dict ($size)"
+    }
+    if {$size == 0} {
+        fail $path "empty dict"
+    }
+    return $body
+}
+
+proc sartrim::need {where data key {test {}}} {
+    if {![dict exists $data $key]} {
+        fail $where "missing key '$key'"
+    }
+    set value [dict get $data $key]
+    switch -- $test {
+        double {
+            if {![string is double -strict $value]} {
+                fail $where "'$key' must be a number, not '$value'"
+            }
+        }
+        positive {
+            if {![string is double -strict $value] || $value <= 0} {
+                fail $where "'$key' must be a positive number, not '$value'"
+            }
+        }
+        integer {
+            if {![string is integer -strict $value]} {
+                fail $where "'$key' must be an integer, not '$value'"
+            }
+        }
+        dict {
+            if {[catch {dict size $value}]} {
+                fail $where "'$key' must be a dict"
+            }
+        }
+    }
+    return $value
+}
+
+foreach part {toml spec topology sizing xschem layout diodes} {
+    source [file join $sartrim::libdir $part.tcl]
+}
+unset part
+
+# Runs ngspice on one thread in batch mode in the deck's folder, and fails
+# on any error line or a non-zero exit.
+proc sartrim::ngspice {deck} {
+    if {[auto_execok ngspice] eq ""} {
+        fail ngspice "not found on PATH"
+    }
+    set folder [file dirname [file normalize $deck]]
+    set spinit [file join $::env(PDK_ROOT) $::env(PDK) libs.tech combined spinit]
+    file copy -force $spinit [file join $folder .spiceinit]
+    set status [catch {
+        exec env OMP_NUM_THREADS=1 sh -c "cd '$folder' && ngspice -b '[file tail $deck]'" 2>@1
+    } output]
+    write_text [file rootname $deck].out $output
+    if {$status != 0} {
+        fail $deck "ngspice failed: [string range $output end-400 end]"
+    }
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b} $line]} {
+            fail $deck "ngspice: $line"
+        }
+    }
+    return $output
+}

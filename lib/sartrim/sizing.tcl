@@ -1,0 +1,210 @@
+namespace eval sartrim::sizing {
+    variable boltzmann_over_q 8.617333262e-5
+    variable pi 3.14159265358979
+}
+
+proc sartrim::sizing::thermal_voltage {temp_c} {
+    variable boltzmann_over_q
+    return [expr {$boltzmann_over_q * ($temp_c + 273.15)}]
+}
+
+# ln I0(x) by its power series, summed in logs to stay finite.
+proc sartrim::sizing::ln_bessel_i0 {x} {
+    if {$x < 0} {
+        set x [expr {-$x}]
+    }
+    set half [expr {$x / 2.0}]
+    set terms {}
+    set logTerm 0.0
+    lappend terms 0.0
+    for {set k 1} {$k < 400} {incr k} {
+        if {$half == 0} {
+            break
+        }
+        set logTerm [expr {$logTerm + 2.0 * log($half) - 2.0 * log($k)}]
+        lappend terms $logTerm
+        if {$k > $x && $logTerm < [lindex [lsort -real $terms] end] - 40} {
+            break
+        }
+    }
+    set top [lindex [lsort -real $terms] end]
+    set sum 0.0
+    foreach term $terms {
+        set sum [expr {$sum + exp($term - $top)}]
+    }
+    return [expr {$top + log($sum)}]
+}
+
+# Settled reading of a sine burst of peak vp at equal mirror currents.
+proc sartrim::sizing::sine_reading {vp nvt} {
+    return [expr {$nvt * [ln_bessel_i0 [expr {$vp / $nvt}]]}]
+}
+
+proc sartrim::sizing::ampdet {topology spec} {
+    set where "topology [dict get $topology cell] design"
+    set design [dict get $topology design]
+    foreach key {i1_na diode_area_um2 diode_n bias_spread_ff droop_target_pct
+                 hold_vp_mv mim_density_ff_um2 mim_dw_um mim_low_factor
+                 mirror_w_unit_um mirror_l_um trim_step_mv
+                 switch_w_um switch_l_um switch_pw_um} {
+        set $key [sartrim::need $where $design $key positive]
+    }
+    foreach key {mim_units base_finger_units trim_mid_code dummies} {
+        set $key [sartrim::need $where $design $key integer]
+        if {[set $key] < 0} {
+            sartrim::fail $where "'$key' must not be negative"
+        }
+    }
+    set corner [sartrim::need $where $design droop_corner]
+    if {![dict exists $spec corners $corner]} {
+        sartrim::fail $where "droop corner '$corner' is not a corner of the specification"
+    }
+    set limit [dict get $spec rows droop max]
+    if {$droop_target_pct >= $limit} {
+        sartrim::fail $where "droop target $droop_target_pct % leaves no margin to the $limit % limit"
+    }
+    set bits [dict get $topology devices bank bits]
+    if {$trim_mid_code < 1 || $trim_mid_code >= (1 << [llength $bits])} {
+        sartrim::fail $where "mid code $trim_mid_code is outside the [llength $bits]-bit bank"
+    }
+
+    # diodes
+    set diodeSide [expr {sqrt($diode_area_um2)}]
+    set diodeSide [expr {ceil($diodeSide * 200.0 - 1e-9) / 200.0}]
+
+    # hold capacitors, sized for droop at the hot corner
+    set hot [dict get $spec corners $corner]
+    set nvtHot [expr {$diode_n * [thermal_voltage [dict get $hot temp]]}]
+    set voHold [sine_reading [expr {$hold_vp_mv * 1e-3}] $nvtHot]
+    set currentHot [expr {$i1_na * 1e-9 * $bias_spread_ff}]
+    set capLow [expr {$currentHot * 1e-6 / ($droop_target_pct / 100.0 * $voHold)}]
+    set capNominal [expr {$capLow / $mim_low_factor}]
+    if {$mim_units < 1} {
+        sartrim::fail $where "'mim_units' must be at least 1"
+    }
+    set unitCap [expr {$capNominal / $mim_units}]
+    set side [expr {sqrt($unitCap / ($mim_density_ff_um2 * 1e-15)) - $mim_dw_um}]
+    set side [expr {ceil($side * 100.0 - 1e-9) / 100.0}]
+    if {$side > 30.0} {
+        sartrim::fail $where "a MIM unit of $side um is above the kit's 30 um; use more units"
+    }
+    set capBuilt [expr {$mim_units * $mim_density_ff_um2 * 1e-15 * pow($side + $mim_dw_um, 2)}]
+    set droopPredicted [expr {100.0 * $currentHot * 1e-6 / ($capBuilt * $mim_low_factor * $voHold)}]
+
+    # mirror and trim bank
+    set nvtRoom [expr {$diode_n * [thermal_voltage 27.0]}]
+    set group [expr {2 * $base_finger_units}]
+    set unitsMid [expr {$group * round($nvtRoom / ($trim_step_mv * 1e-3) / $group)}]
+    if {$unitsMid <= $trim_mid_code} {
+        sartrim::fail $where "the trim step is too coarse for the mid code"
+    }
+    if {($unitsMid - $trim_mid_code) % $base_finger_units != 0} {
+        sartrim::fail $where "the mid code $trim_mid_code is not a whole number of base fingers"
+    }
+    set m1Fingers [expr {$unitsMid / $base_finger_units}]
+    set baseFingers [expr {($unitsMid - $trim_mid_code) / $base_finger_units}]
+    set baseUnits [expr {$unitsMid - $trim_mid_code}]
+    set stepMv [expr {1e3 * $nvtRoom * log(($unitsMid + 1.0) / $unitsMid)}]
+    set faultMv [expr {1e3 * $nvtRoom * log(double($unitsMid) / ($unitsMid - $base_finger_units))}]
+    set codeMax [expr {(1 << [llength $bits]) - 1}]
+    set lowMv [expr {1e3 * $nvtRoom * log(double($baseUnits) / $unitsMid)}]
+    set highMv [expr {1e3 * $nvtRoom * log(double($baseUnits + $codeMax) / $unitsMid)}]
+
+    set round {{value digits} {format %.${digits}f $value}}
+    return [dict create \
+        cell [dict get $topology cell] \
+        diode [dict create side_um $diodeSide area_um2 [format %.4f [expr {$diodeSide * $diodeSide}]] \
+            perim_um [format %.4f [expr {4.0 * $diodeSide}]]] \
+        mim [dict create units $mim_units side_um [format %.2f $side] \
+            cap_pf [format %.3f [expr {$capBuilt * 1e12}]]] \
+        mirror [dict create w_unit_um $mirror_w_unit_um l_um $mirror_l_um \
+            finger_w_um [format %.2f [expr {$mirror_w_unit_um * $base_finger_units}]] \
+            m1_fingers $m1Fingers base_fingers $baseFingers bank_bits $bits \
+            mid_code $trim_mid_code dummies $dummies] \
+        switch [dict create w_um $switch_w_um l_um $switch_l_um pw_um $switch_pw_um] \
+        predicted [dict create \
+            i1_na $i1_na \
+            vo_hold_mv [format %.1f [expr {$voHold * 1e3}]] \
+            droop_pct [format %.2f $droopPredicted] \
+            droop_corner $corner \
+            trim_step_mv [format %.2f $stepMv] \
+            trim_range_mv [list [format %.2f $lowMv] [format %.2f $highMv]] \
+            short_finger_shift_mv [format %.2f $faultMv]]]
+}
+
+proc sartrim::sizing::write {sizes path generator} {
+    set text "# Generated by sartrim ($generator). Do not edit: change the topology or the specification.\n"
+    dict for {key value} $sizes {
+        append text "$key [list $value]\n"
+    }
+    sartrim::write_text $path $text
+}
+
+# The flat device list of ampdet that the schematic writer draws. Fingers are
+# separate instances so that no subcircuit needs m=.
+proc sartrim::sizing::ampdet_instances {sizes topology} {
+    set devices [dict get $topology devices]
+    set mirror [dict get $sizes mirror]
+    set switch [dict get $sizes switch]
+    set list {}
+
+    foreach name {D1 D2} {
+        set d [dict get $devices $name]
+        lappend list [dict create name $name kind diode model [dict get $d model] \
+            pins [list [dict get $d anode] [dict get $d cathode]] \
+            params [dict create area [dict get $sizes diode area_um2] perim [dict get $sizes diode perim_um]]]
+    }
+
+    foreach name {C1 C2} {
+        set c [dict get $devices $name]
+        for {set i 0} {$i < [dict get $sizes mim units]} {incr i} {
+            lappend list [dict create name ${name}_$i kind mim model [dict get $c model] \
+                pins [list [dict get $c top] [dict get $c bottom]] \
+                params [dict create W [dict get $sizes mim side_um] L [dict get $sizes mim side_um]]]
+        }
+    }
+
+    set fingerW [dict get $mirror finger_w_um]
+    set unitW [dict get $mirror w_unit_um]
+    set length [dict get $mirror l_um]
+    foreach {name count} [list M1 [dict get $mirror m1_fingers] M2 [dict get $mirror base_fingers]] {
+        set m [dict get $devices $name]
+        for {set i 0} {$i < $count} {incr i} {
+            lappend list [fet ${name}_$i [dict get $m model] [dict get $m d] [dict get $m g] \
+                [dict get $m s] [dict get $m b] $fingerW $length]
+        }
+    }
+
+    set bank [dict get $devices bank]
+    set code [dict get $bank code]
+    set bit 0
+    foreach fingers [dict get $mirror bank_bits] {
+        for {set i 0} {$i < $fingers} {incr i} {
+            lappend list [fet MB${bit}_$i [dict get $bank model] [dict get $bank d] G$bit \
+                [dict get $bank s] [dict get $bank b] $unitW $length]
+        }
+        incr bit
+    }
+
+    for {set i 0} {$i < [dict get $mirror dummies]} {incr i} {
+        lappend list [fet MD_$i [dict get $devices M1 model] VSS VSS VSS VSS $fingerW $length]
+    }
+
+    set sw [dict get $devices sw]
+    set w [dict get $switch w_um]
+    set l [dict get $switch l_um]
+    set pw [dict get $switch pw_um]
+    for {set bit 0} {$bit < [llength [dict get $mirror bank_bits]]} {incr bit} {
+        set input "$code\[$bit\]"
+        lappend list [fet MSP$bit [dict get $sw nmodel] [dict get $sw on] $input G$bit VSS $w $l]
+        lappend list [fet MSN$bit [dict get $sw nmodel] G$bit TDB$bit [dict get $sw off] VSS $w $l]
+        lappend list [fet MIN$bit [dict get $sw nmodel] TDB$bit $input VSS VSS $w $l]
+        lappend list [fet MIP$bit [dict get $sw pmodel] TDB$bit $input VDD VDD $pw $l pfet]
+    }
+    return $list
+}
+
+proc sartrim::sizing::fet {name model d g s b w l {kind nfet}} {
+    return [dict create name $name kind $kind model $model pins [list $d $g $s $b] \
+        params [dict create W $w L $l]]
+}

@@ -1,0 +1,61 @@
+# sartrim
+
+sartrim is a Tcl tool that sizes, draws, trims and characterises analog
+blocks on SKY130A. It takes a specification table (`spec/rxfe.tcl`) and one
+topology dict per cell (`topology/*.tcl`), and builds device sizes, xschem
+schematics and symbols, Magic layouts with LEF, and the netlists that sign-off
+judges. The first block is the amplitude detector `ampdet` of a sub-GHz
+receiver front end at 1.8 V, after Fig. 1 of "A 1.5 V 2 GHz Low-Power Peak
+Detector". The slicer, the bias cell, the benches and the trim search follow.
+
+## Commands
+
+    make          # sizes, schematic, layout, extraction and sign-off of spec/rxfe.tcl
+    make test     # sartrim's own tests; the last line reads "N passed, N failed"
+
+`make` builds everything under `build/` and ends with
+`signoff run signoff/rxfe.toml`, then prints `signoff/pending`, the list of
+figures and parts not met or not built yet. Other targets: `make views`
+(schematic and layout only), `make diodes` (extracted diodes against the
+schematic, after `make views`), and `make update-views`, which copies the
+views just built over the committed ones after a design change.
+
+## Sign-off
+
+The project needs the machine's `signoff` command, which judges what sartrim
+builds: DRC, LVS, extraction, LEF, the committed views and every row of the
+specification. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF
+OPEN` means that everything that failed is on `signoff/pending`, and no
+release is cut while that list holds a row. The limits in
+`signoff/rxfe.limits.toml` are an equal copy of the locked specification and
+never change here.
+
+## Requirements
+
+- Tcl 8.6 with tcllib, GNU make and git, from Debian's packages
+  (`.ci/run` installs them where they are missing).
+- xschem, ngspice 45, Magic 8.3, netgen, KLayout and `signoff` on PATH, and
+  the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). They come with the
+  chip machine image and are not served by a package registry that this
+  project reaches, so `.ci/run` checks for them and stops with the missing
+  tool's name.
+- OpenVAF and CACE come with later views (Verilog-A models and datasheets).
+  Where CACE cannot be installed, `make datasheet` will run the plain ngspice
+  decks instead.
+
+xschem needs a `~/.xschem` folder, which sartrim makes, so the flow also runs
+with an empty `HOME`.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `sartrim` | command-line entry (tclsh) |
+| `lib/sartrim/` | readers, sizing, xschem writer, Magic driver, measurements |
+| `spec/rxfe.tcl` | specification table, held against `signoff/rxfe.limits.toml` |
+| `topology/` | one dict per cell |
+| `layout/` | Magic Tcl drawing procedures |
+| `xschem/`, `lef/` | generated views, committed and rebuilt in CI |
+| `signoff/` | sign-off configuration, limits and pending list |
+| `doc/` | design notes and the design review |
+| `tests/` | tcltest files, `cases/` (inputs we write), `fixtures/`, `faults/` |
