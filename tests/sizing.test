@@ -80,4 +80,17 @@ test sizing-11 {every finger is its own instance} -body {
         [llength [lsort -unique $names]]
 } -result {45 8 4 45}
 
+test sizing-12 {a sizes dict without the MIM side is refused} -body {
+    set sizes [sartrim::sizing::ampdet $topology $spec]
+    dict unset sizes mim side_um
+    error_of {sartrim::sizing::ampdet_instances $sizes $topology}
+} -match glob -result {SARTRIM: sizes of ampdet, mim: missing key 'side_um'}
+
+test sizing-13 {a written sizes file reads back equal} -body {
+    set sizes [sartrim::sizing::ampdet $topology $spec]
+    set path [file join [temporaryDirectory] ampdet.tcl]
+    sartrim::sizing::write $sizes $path test
+    expr {[dict create {*}[sartrim::read_dict $path]] eq $sizes}
+} -result 1
+
 cleanupTests

@@ -143,6 +143,7 @@ proc sartrim::sizing::write {sizes path generator} {
 # The flat device list of ampdet that the schematic writer draws. Fingers are
 # separate instances so that no subcircuit needs m=.
 proc sartrim::sizing::ampdet_instances {sizes topology} {
+    check_ampdet $sizes
     set devices [dict get $topology devices]
     set mirror [dict get $sizes mirror]
     set switch [dict get $sizes switch]
@@ -202,6 +203,22 @@ proc sartrim::sizing::ampdet_instances {sizes topology} {
         lappend list [fet MIP$bit [dict get $sw pmodel] TDB$bit $input VDD VDD $pw $l pfet]
     }
     return $list
+}
+
+proc sartrim::sizing::check_ampdet {sizes} {
+    set layout {
+        diode  {side_um positive area_um2 positive perim_um positive}
+        mim    {units integer side_um positive}
+        mirror {w_unit_um positive l_um positive finger_w_um positive m1_fingers integer
+                base_fingers integer bank_bits {} mid_code integer dummies integer}
+        switch {w_um positive l_um positive pw_um positive}
+    }
+    dict for {group keys} $layout {
+        set part [sartrim::need "sizes of ampdet" $sizes $group dict]
+        dict for {key test} $keys {
+            sartrim::need "sizes of ampdet, $group" $part $key $test
+        }
+    }
 }
 
 proc sartrim::sizing::fet {name model d g s b w l {kind nfet}} {

@@ -1,0 +1,239 @@
+Design review
+=============
+
+The receiver front end reads a 400 MHz burst with ampdet, the diode detector
+of Fig. 1 of "A 1.5 V 2 GHz Low-Power Peak Detector", and decides on its
+output Vo = V(OUTP) - V(OUTN) with a StrongARM slicer against the threshold
+Vth = V(THP) - V(THN). The plan had one review round before any design work,
+with the six findings R1 to R6 below. A second set of five cases came later
+from the issue tracker. No limit was eased for either set.
+
+At the time of writing, the repository holds ampdet's sizes, schematic and
+layout (step 1 of the plan's "Order of work"). The engine, the benches, the
+trim, the slicer and ibias do not exist yet, so most tests in the tables below
+are still to come, and each names the step that brings it.
+
+First sizes of ampdet
+---------------------
+
+The rows cite these figures, printed by ``make sizes`` (see "ampdet, the
+amplitude detector", section First sizes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - first size or figure
+   * - D1, D2
+     - 4 um^2 pw2nd_05v5 (2 x 2 um)
+   * - I1, I2
+     - 50 nA at tt
+   * - C1, C2
+     - four equal MIM units each, 5.27 pF
+   * - droop at ff_hot
+     - 4 % (1.55 x the bias current, MIM at -11 %, Vo = 413 mV)
+   * - M1
+     - 8 fingers of W = 2 um, L = 4 um
+   * - M2 base and trim bank
+     - 6 fingers of 2 um, bank of 1, 2 and 4 fingers of 1 um, mid code 4 gives I2 = I1
+   * - trim step
+     - n VT ln(17/16), about 2.0 mV at 27 C
+   * - m2_short_finger shift
+     - n VT ln(16/14), about 4.5 mV at 27 C
+
+First set (R1 to R6)
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 10 28 28
+
+   * - finding
+     - case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - R1, attack against droop
+     - Near its final value Vo settles with tau = C1 n VT / I1, and t90 is about 0.33 tau. Droop over 1 us is I1 x 1 us / (C1 Vo). The product of the two is 25 to 30 ns at 500 mV for any C1, I1 and diode, while the two limits together allow 100 ns x 5 % = 5 ns.
+     - Blocks a binding row (attack).
+     - The engine prints the bound. D1, I1 and C1 are chosen by a transient search over the attack and droop benches at the three corners. Droop is met with margin because c1_quarter needs a passing droop row, and the first sizes put it at 4 % at ff_hot. If no point meets attack at every corner, attack becomes a study row with three attempts and its best figure.
+     - Not yet. Step 2 holds the engine's bound against ngspice at tt, and step 3 runs the attack and droop benches at 4 and 40 um^2 at the three corners. Case 2 of the second set changes how t90 is to be measured.
+   * - R2, absolute threshold
+     - At zero input OUTP sits at 0.35, 0.49 and 0.63 V at -40, 27 and 85 C, and VCM adds 50 mV either way. A fixed threshold on OUTP sets Q without a signal at 85 C, or misses a 500 mV burst at -40 C.
+     - The receiver fails at the corners.
+     - The slicer decides on the sign of (OUTP - OUTN) - (THP - THN) with two PMOS pairs and is signed off inside rxfe with the detector driving it. The detect row was added (Vth = 8 mV, no decision without a burst, a decision within 20 cycles of a 50 mV burst).
+     - Not yet. Step 5 brings slicer_delay with 40 samples at the three corners, and step 6 runs detect at the three corners in rxfe. Cases 1, 3 and 4 of the second set add to both benches.
+   * - R3, held trim code and m2_short_finger
+     - The code corrects with n_d VT ln(W2/W1), which scales with T, while the mirror term m = (n_d / n_m) dVt does not. A residual e at 27 C becomes 0.78 e + 0.22 m at -40 C and 1.19 e - 0.19 m at 85 C. A fault of one unit finger trips the 3 mV row only if the step exceeds about 2 mV.
+     - A binding row (zero_input) and a fault.
+     - The engine sizes the mirror area and step from 1.19 x LSB/2 + 0.22 abs(m)max <= 3 mV with margin. Base fingers are twice the bank's unit finger, so the fault moves Vo by about 4.5 mV while the step stays near 2.0 mV. With that step the budget leaves room for abs(m)max up to about 8 mV before margin.
+     - Not yet. Step 2 adds the tcltest of the budget with a case just past it. Step 4 runs zero_input with 40 samples at each corner, printing the 27 C residual and the held value against the formula, and plants m2_short_finger in signoff.
+   * - R4, missing trim entries
+     - The trim table held 40 samples per sign-off corner and a missing entry is an error, so the rows without mismatch, ``make mc N=300`` past sample 40 and the crossings all stopped.
+     - A check cannot run.
+     - The table is keyed by process, passives and sample, with a nominal row for each corner. ``make mc`` and the crossings trim their own samples into a table under build/ by the same procedure.
+     - Not yet. Step 4 runs ``signoff sim`` of each row's bench without mismatch at tt and ``make mc N=41`` to the end. Step 8 runs a zero-input crossing at sf and -40 C.
+   * - R5, time step at 400 MHz
+     - One detector deck gave Vo of 399, 418 and 422 mV and t90 of 85, 148 and 166 ns at steps of 50, 10 and 2.5 ps, so a coarse step passes attack falsely. Fine steps from a cold start cost about 40 minutes per corner.
+     - A false pass, or a CI timeout.
+     - A step rule (at most 5 ps at 400 MHz, 2 ps at 1 GHz to begin with) confirmed by halving the step (Vo within 2 mV). Every burst starts from .ic at the engine's prediction, the six amplitudes are separate runs of the row, and the stretch transfer rows run at tt only.
+     - Not yet. Step 3 adds one burst at two steps that fails beyond 2 mV. Our case 2 deck shows that one confirmation is not enough. With a 593 um^2 D1 and a 500 mV burst the settled mean moved from 234.7 to 267.4 to 288.8 mV at 5, 2.5 and 1.25 ps, while case 1 (4 um^2, 50 mV) moved by 0.01 mV. The halving must therefore be repeated for each D1 that the search visits.
+   * - R6, CI time
+     - 720 mismatch processes cost 35 minutes of model loads on two cores. The kit's pw2nd_05v5 collapses the time step under the default trapezoidal settings (0.15 us of a 50 mV burst took 5.7 M points and 141 s).
+     - Blocks the project.
+     - The remedy is a simulator setting in [spice], never a model edit, accepted only against a fine-step trapezoidal reference (0.1 mV on Vo, 1 ns on t90). ``method=gear maxord=2 trtol=20`` and ``reltol=1e-2`` are candidates. The other cuts are shooting for the transfer bench, both trims of a sample in one process, the zero_input_nominal row for the faults, one burst bench for attack and droop, and stretch transfer rows at tt only.
+     - Partly. ``.ci/run`` prints the time of each stage. The reference comparison of the simulator setting is step 3. Our decks use the gear candidate, and the six runs of the case 1 deck (2.5 us each) took 21 s in all. A short probe with a 50 Ohm source and 593 um^2 diodes collapsed the step under the same candidate (it reached only 9.8 ns in 136 s), so the candidate is not yet a general remedy.
+
+Second set
+----------
+
+The five cases came from the issue tracker after the plan was written. The
+figures of cases 1 and 2 come from the decks in ``tests/cases/review/``,
+described in the next section. Cases 3 and 4 need the slicer, and case 5
+needs ibias, so they were not simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 10 28 28
+
+   * - finding
+     - case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - Case 1, detect at 50 MHz
+     - A 50 mV burst settles at about 16 mV, and the detector approaches it slowly. At the clock's highest rate of 50 MHz, 20 cycles are 400 ns, and Vo is still far below Vth = 8 mV then. A bench clocked at 10 MHz passes the detect row while a receiver clocked at 50 MHz misses the burst.
+     - Blocks a binding row (detect).
+     - The detect bench clocks at 50 MHz, and the I1 and C1 search includes the detector's share of it (the one-period mean of Vo at 400 ns after a 50 mV burst must exceed 8 mV). If droop rules that out, detect is carried as an unmet study row beside attack.
+     - ``tests/cases/review/case1_detect_50mhz.sp`` (tt, gear). At 400 ns Vo is 2.20 mV with 5.3 pF, 2.83 mV with 4 pF and 4.34 mV with 2.42 pF (droop at its 5 % limit at tt). The time to 8 mV is proportional to C1 within 1 % over these runs (0.37 us/pF at 50 nA). Extrapolated, 8 mV at 400 ns needs C1 near 1.1 pF, about 11 % droop at tt. **Still open** (listed). Detect and droop cannot both pass, so detect joins attack as a study row.
+   * - Case 2, attack on carrier ripple
+     - The transfer row defines Vo as a mean, but t90 has no such definition. With a large D1, feedthrough through its junction capacitance puts a large 400 MHz ripple on OUTP (83 mV peak in the case as filed), so raw Vo touches 90 % of the settled value long before its mean does.
+     - A false pass of a binding row (attack).
+     - The burst bench takes t90 and the settled value on Vo averaged over one carrier period (2.5 ns). The 61 ns figure of R1 (40 um^2 at -40 C) is repeated that way before it is used to choose D1.
+     - ``tests/cases/review/case2_attack_mean.sp`` (tt, gear, three steps). Raw Vo reaches 90 % at 5.5 to 23 ns, the mean at 137 to 548 ns, so the raw figure passes the 100 ns limit at every step while the mean fails it at 2.5 and 1.25 ps. The figures move with the step (R5). **Not built yet**. The burst bench of step 3 must measure on the one-period mean.
+   * - Case 3, threshold common mode
+     - At 85 C, VDD = 1.71 V, a detector common mode of 0.68 V and a threshold common mode of 0.30 V, the threshold pair has about three times the gm of the detector pair, so Vth = 50 mV acts like about 145 mV. At Vth = 8 mV the 16 mV reading of a 50 mV burst would then never be detected.
+     - A wrong decision in a binding row (detect).
+     - Each input pair gets its own matched tail. The slicer bench runs Vth = 100 mV with threshold common modes of 0.3 and 0.7 V at every corner, with Vo 5 mV below Vth (Q must stay low) and 5 mV above it (Q must go high).
+     - **Not built yet**. The slicer and its benches come at step 5, and the rule above goes with them.
+   * - Case 4, false detect with mismatch
+     - The detect row runs without mismatch. A 26 mV slicer offset nulled at 27 C leaves about 7 mV at ff_hot, so a die can pass every row and still report a burst that is not there.
+     - A false pass of a binding row (detect).
+     - Each sample of the 40-sample slicer_delay bench is also clocked at zero input with Vth = 8 mV (Q must stay low), then with Vth lowered by the 50 mV burst's reading (Q must go high). A wrong decision fails the sample. Note that the margin is 8 mV either way, so 7 mV of slicer residual plus the detector's held residual can use all of it.
+     - **Not built yet**. The slicer_delay bench comes at step 5, and the rule above goes with it.
+   * - Case 5, droop without ibias
+     - Droop is I1 x 1 us / (C1 Vo). A fixed bias current reads it low at ff_hot, where the real ibias gives 1.55 x its tt current. With the plan's 4 pF the hand calculation gives 3.4 % with 50 nA and 5.3 % with 77.5 nA.
+     - A false pass of a binding row (droop).
+     - Every ampdet bench drives NB from the ibias netlist at the same corner. The first sizes already carry the 1.55 x factor (4.0 % at ff_hot). Because ibias comes at step 6, after the detector benches, the droop row is not met until its bench runs with ibias.
+     - Hand calculation below, no simulation. **Not built yet**. ibias and the bias-driven benches come at step 6.
+
+Simulations
+-----------
+
+Both decks run the kit at tt and 27 C with one thread, after the kit's
+``spinit`` is copied to ``.spiceinit`` in the run folder (``ngspice -b
+deck``). D1 and D2 are ``sky130_fd_pr__diode_pw2nd_05v5`` instances, I1 and
+I2 are ideal 50 nA sinks, and C1 and C2 are ideal capacitors, because these
+are benches of the detector core and not of the layout. IN is an ideal source
+without the 50 Ohm of the transfer row. Every burst starts at t = 0 from the
+DC operating point with the burst off (OUTP = OUTN = 487.7 mV). The decks use
+``.options method=gear maxord=2 trtol=20``, an unconfirmed candidate until
+step 3 compares it with a fine-step trapezoidal reference. The one-period
+mean is taken from the running integral of Vo on a uniform grid. The decks
+are not yet run by any test.
+
+Case 1 (``tests/cases/review/case1_detect_50mhz.sp``) drives IN with 1.0 V
+plus a 50 mV, 400 MHz sine and holds REF at 1.0 V, with 4 um^2 diodes. The
+ideal 5.3 pF stands for the first size of 5.27 pF. Halving the step from 5 to
+2.5 ps moved every figure by at most 0.01 mV and 6 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - C1 = C2
+     - one-period mean at 400 ns
+     - one-period mean reaches 8 mV
+     - cycles of 50 MHz
+   * - 5.3 pF (first size)
+     - 2.20 mV
+     - 1.96 us
+     - 98
+   * - 4 pF (the plan)
+     - 2.83 mV
+     - 1.48 us
+     - 74
+   * - 2.42 pF (droop 5 % at tt, Vo = 413 mV)
+     - 4.34 mV
+     - 0.90 us
+     - 45
+
+The case as filed gave 2.7 mV at 400 ns and 1.5 us (78 cycles) for 4 pF,
+close to these figures.
+
+Case 2 (``tests/cases/review/case2_attack_mean.sp``) uses a 500 mV burst,
+I1/C1 = 12.5 mV/us (50 nA, 4 pF) and D1 = D2 = 593 um^2 (perimeter 97.4 um).
+The area was chosen so that the model's zero-bias cj at tt (1.35 fF/um^2)
+gives 0.80 pF, 0.2 C1. At the zero-input bias the kit reports 1.08 pF, and the
+ripple on Vo implies an effective 0.22 to 0.23 C1 during the burst. D2 was
+made equal to D1 to keep the zero-input output at zero. The run is 8 us, and
+the settled value is the one-period mean at its end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - maximum step
+     - 5 ps
+     - 2.5 ps
+     - 1.25 ps
+   * - settled one-period mean
+     - 234.7 mV
+     - 267.4 mV
+     - 288.8 mV
+   * - drift over the last 1 us
+     - 0.13 mV/us
+     - below 0.01 mV/us
+     - below 0.01 mV/us
+   * - ripple on Vo, peak
+     - 92.8 mV
+     - 91.0 mV
+     - 89.8 mV
+   * - raw Vo first at 90 %
+     - 5.5 ns
+     - 13.1 ns
+     - 23.1 ns
+   * - one-period mean at that time
+     - 102 mV
+     - 134 mV
+     - 155 mV
+   * - one-period mean at 90 %
+     - 137 ns
+     - 326 ns
+     - 548 ns
+
+The figures have not converged with the step, and steps of 0.625 ps and below
+stopped with "timestep too small" under both gear and trapezoidal settings.
+The case as filed gave a mean near 344 mV, 83 mV of ripple, a raw crossing at
+about 0.1 us and a mean that needs over 1 us. Our finest run approaches those
+figures, so the filed case is consistent with a finer step than ours. The
+conclusion holds at every step, because raw Vo reaches 90 % 24 to 25 times
+sooner than its mean.
+
+Case 5 is a hand calculation at ff_hot with Vo = 413 mV and the MIM at 0.89 of
+nominal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - C1 nominal (at ff_hot)
+     - I1 = 50 nA fixed
+     - I1 = 1.55 x 50 nA (ibias)
+   * - 5.27 pF (4.69 pF), first size
+     - 2.6 %
+     - 4.0 %
+   * - 4 pF (3.56 pF), the plan
+     - 3.4 %
+     - 5.3 %
+
+Not run. The slicer, the detect bench, ibias and the bias-driven burst bench
+do not exist yet, so cases 3 and 4 have no figure of ours, and case 5 has the
+hand calculation only.
