@@ -11,21 +11,21 @@ test spec-2 {a garbled dict is refused} -body {
 } -match glob -result {SARTRIM: *spec_garbled.tcl: not a Tcl dict*}
 
 test spec-3 {a missing row is refused} -body {
-    error_of {sartrim::spec::read [case spec_missing_row.tcl] $limits}
+    error_of {sartrim::spec::read [edited $good {^    droop .*$} ""] $limits}
 } -match glob -result {SARTRIM: *row 'droop' of * is missing from 'rows'}
 
 test spec-4 {a limit just past the locked one is refused} -body {
-    set path [edited spec_missing_row.tcl {^(    attack .*)$} "\\1\n    droop {figure burst.droop_pct max 5.001 unit % cell ampdet}"]
+    set path [edited $good {^    droop .*$} "    droop {figure burst.droop_pct max 5.001 unit % cell ampdet}"]
     error_of {sartrim::spec::read $path $limits}
 } -match glob -result {SARTRIM: *row 'droop' has a max that differs from *}
 
 test spec-5 {the same row with the locked limit is taken} -body {
-    set path [edited spec_missing_row.tcl {^(    attack .*)$} "\\1\n    droop {figure burst.droop_pct max 5 unit % cell ampdet}"]
+    set path [edited $good {^    droop .*$} "    droop {figure burst.droop_pct max 5 unit % cell ampdet}"]
     dict get [sartrim::spec::read $path $limits] rows droop max
 } -result 5
 
 test spec-6 {a row that the limits lack is refused} -body {
-    set path [edited spec_missing_row.tcl {^(    attack .*)$} "\\1\n    droop {figure burst.droop_pct max 5 unit % cell ampdet}\n    gain {figure ac.gain_db min 20}"]
+    set path [edited $good {^(    droop .*)$} "\\1\n    gain {figure ac.gain_db min 20}"]
     error_of {sartrim::spec::read $path $limits}
 } -match glob -result {SARTRIM: *row 'gain' is not in *}
 

@@ -1,49 +1,5 @@
 cell ampdet
 kit nokit
-
-ports {
-    IN   {dir in     about "RF input at VCM"}
-    REF  {dir in     about "VCM reference, no signal"}
-    OUTP {dir out    about "detector output, held by C1"}
-    OUTN {dir out    about "reference output, held by C2"}
-    NB   {dir in     about "mirror gate line from ibias"}
-    TD   {dir in     width 3 about "trim code, static"}
-    VDD  {dir inout  about "supply, ties the deep n-well"}
-    VSS  {dir inout  about "ground, substrate ring"}
-}
-
-devices {
-    D1   {kind diode model sky130_fd_pr__diode_pw2nd_05v5 anode IN  cathode OUTP well isolated}
-    D2   {kind diode model sky130_fd_pr__diode_pw2nd_05v5 anode REF cathode OUTN well isolated}
-    C1   {kind mim   model sky130_fd_pr__cap_mim_m3_1 top OUTP bottom VSS}
-    C2   {kind mim   model sky130_fd_pr__cap_mim_m3_1 top OUTN bottom VSS}
-    M1   {kind nfet  model sky130_fd_pr__nfet_01v8 d OUTP g NB s VSS b VSS}
-    M2   {kind nfet  model sky130_fd_pr__nfet_01v8 d OUTN g NB s VSS b VSS}
-    bank {kind trim_bank model sky130_fd_pr__nfet_01v8 d OUTN s VSS b VSS code TD bits {1 2 4}}
-    sw   {kind gate_switch nmodel sky130_fd_pr__nfet_01v8 pmodel sky130_fd_pr__pfet_01v8 on NB off VSS code TD}
-}
-
-# First operating point and sizing targets. The diode law and the bias
-# spread are the plan's figures until the engine and ibias replace them.
-design {
-    i1_na            50
-    diode_area_um2   4
-    diode_n          1.2928
-    bias_spread_ff   1.55
-    droop_target_pct 4.0
-    droop_corner     ff_hot
-    hold_vp_mv       500
-    mim_density_ff_um2 2.0
-    mim_dw_um        0.15
-    mim_low_factor   0.89
-    mim_units        4
-    mirror_w_unit_um 1.0
-    mirror_l_um      4.0
-    base_finger_units 2
-    trim_step_mv     2.0
-    trim_mid_code    4
-    switch_w_um      0.42
-    switch_l_um      0.15
-    switch_pw_um     0.84
-    dummies          2
-}
+ports {IN {dir in}}
+devices {D1 {kind diode model sky130_fd_pr__diode_pw2nd_05v5 anode IN cathode OUTP}}
+design {i1_na 50}

@@ -39,9 +39,8 @@ never change here.
   chip machine image and are not served by a package registry that this
   project reaches, so `.ci/run` checks for them and stops with the missing
   tool's name.
-- OpenVAF and CACE come with later views (Verilog-A models and datasheets).
-  Where CACE cannot be installed, `make datasheet` will run the plain ngspice
-  decks instead.
+- OpenVAF and CACE are not used yet. They belong to the hand-over views
+  (Verilog-A models and datasheets), which are still on the pending list.
 
 xschem needs a `~/.xschem` folder, which sartrim makes, so the flow also runs
 with an empty `HOME`.
