@@ -13,7 +13,8 @@ sizes:
 schematic: sizes
 	$(foreach cell,$(CELLS),$(SARTRIM) schematic $(cell) &&) true
 
-layout: sizes
+# The layout takes its port order from the schematic netlist.
+layout: schematic
 	$(foreach cell,$(CELLS),$(SARTRIM) layout $(cell) &&) true
 
 views: schematic layout

@@ -1,5 +1,6 @@
 namespace eval ampdet {
     variable grid 0.005
+    variable ports {}                   ;# name, class and use, in the schematic's order
 
     # Device rows
     variable contact_end 0.29           ;# gate edge to diffusion edge over a contact column
@@ -622,14 +623,17 @@ proc ampdet::ring_riser {x y rail_y} {
 
 # Ports are numbered in the schematic's order, so that LVS and the LEF agree with it
 proc ampdet::label_port {name layer x0 y0 x1 y1} {
-    set order {IN REF NB TD[2] TD[1] TD[0] VDD VSS OUTP OUTN}
-    set classes {IN input REF input NB input OUTP output OUTN output VDD inout VSS inout}
-    set uses {VDD power VSS ground}
+    variable ports
+    set index [lsearch -exact -index 0 $ports $name]
+    if {$index < 0} {
+        error "port $name is not in the schematic's port list"
+    }
+    lassign [lindex $ports $index] name class use
     box values [um $x0] [um $y0] [um $x1] [um $y1]
     label $name c $layer
-    port make [expr {[lsearch -exact $order $name] + 1}]
-    port class [expr {[dict exists $classes $name] ? [dict get $classes $name] : "input"}]
-    port use [expr {[dict exists $uses $name] ? [dict get $uses $name] : "signal"}]
+    port make [expr {$index + 1}]
+    port class $class
+    port use $use
 }
 
 # TOP

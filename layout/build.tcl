@@ -1,6 +1,7 @@
 set cell $env(SARTRIM_CELL)
 set build $env(SARTRIM_BUILD)
 source [file join $env(SARTRIM_ROOT) layout $cell.tcl]
+set ${cell}::ports $env(SARTRIM_PORTS)
 
 # SIZES
 set handle [open $env(SARTRIM_SIZES)]

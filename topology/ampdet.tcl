@@ -8,8 +8,8 @@ ports {
     OUTN {dir out    about "reference output, held by C2"}
     NB   {dir in     about "mirror gate line from ibias"}
     TD   {dir in     width 3 about "trim code, static"}
-    VDD  {dir inout  about "supply, ties the deep n-well"}
-    VSS  {dir inout  about "ground, substrate ring"}
+    VDD  {dir inout  use power  about "supply, ties the deep n-well"}
+    VSS  {dir inout  use ground about "ground, substrate ring"}
 }
 
 devices {

@@ -2,7 +2,29 @@ namespace eval sartrim::layout {}
 
 # Draws a cell in Magic from its sizes dict, and writes GDS, the .mag views
 # and LEF under build/. Magic runs without a display, one process a cell.
-proc sartrim::layout::run {cell sizesPath buildDir} {
+# Port order, direction and use for Magic, taken from the schematic netlist's
+# subcircuit line so that LVS and the LEF keep the schematic's order.
+proc sartrim::layout::ports {topology netlistPath} {
+    set text [sartrim::read_text $netlistPath]
+    if {![regexp -line {^\.subckt\s+(\S+)\s+(.*)$} $text -> cell names]} {
+        sartrim::fail $netlistPath "no .subckt line"
+    }
+    set known [dict get $topology ports]
+    set ports {}
+    foreach name $names {
+        regexp {^([^\[]+)} $name -> base
+        if {![dict exists $known $base]} {
+            sartrim::fail $netlistPath "port '$name' is not a port of topology [dict get $topology cell]"
+        }
+        set body [dict get $known $base]
+        set class [dict get {in input out output inout inout} [dict get $body dir]]
+        set use [expr {[dict exists $body use] ? [dict get $body use] : "signal"}]
+        lappend ports [list $name $class $use]
+    }
+    return $ports
+}
+
+proc sartrim::layout::run {cell sizesPath buildDir {ports {}}} {
     set script [file join $sartrim::root layout build.tcl]
     set drawing [file join $sartrim::root layout $cell.tcl]
     foreach path [list $script $drawing $sizesPath] {
@@ -20,6 +42,7 @@ proc sartrim::layout::run {cell sizesPath buildDir} {
     set status [catch {
         exec env SARTRIM_CELL=$cell SARTRIM_SIZES=[file normalize $sizesPath] \
             SARTRIM_BUILD=[file normalize $buildDir] SARTRIM_ROOT=$sartrim::root \
+            SARTRIM_PORTS=$ports \
             magic -dnull -noconsole -rcfile $rcfile $script </dev/null >$log 2>@1
     } message]
     set text [sartrim::read_text $log]

@@ -42,6 +42,9 @@ proc sartrim::topology::read {path} {
         if {[dict exists $body width]} {
             sartrim::need "$path port $port" $body width integer
         }
+        if {[dict exists $body use] && [dict get $body use] ni {signal power ground}} {
+            sartrim::fail "$path port $port" "use must be signal, power or ground, not '[dict get $body use]'"
+        }
     }
     dict for {name device} [dict get $topology devices] {
         set where "$path device $name"
