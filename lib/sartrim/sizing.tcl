@@ -110,7 +110,6 @@ proc sartrim::sizing::ampdet {topology spec} {
     set lowMv [expr {1e3 * $nvtRoom * log(double($baseUnits) / $unitsMid)}]
     set highMv [expr {1e3 * $nvtRoom * log(double($baseUnits + $codeMax) / $unitsMid)}]
 
-    set round {{value digits} {format %.${digits}f $value}}
     return [dict create \
         cell [dict get $topology cell] \
         diode [dict create side_um $diodeSide area_um2 [format %.4f [expr {$diodeSide * $diodeSide}]] \
