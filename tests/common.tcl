@@ -5,7 +5,8 @@ lappend auto_path [file join $root lib]
 package require sartrim
 set cases [file join $root tests cases]
 set limits [file join $root signoff rxfe.limits.toml]
-set scratch [file join $root build tests [file rootname [file tail [info script]]]]
+# named after the test file, so that two files never share or empty one folder
+set scratch [file join $root build tests [file rootname [file tail $::argv0]]]
 file delete -force $scratch
 file mkdir $scratch
 configure -tmpdir $scratch
