@@ -3,12 +3,16 @@ CELLS   := ampdet
 SARTRIM := ./sartrim
 CONFIG  := signoff/rxfe.toml
 
-.PHONY: all sizes schematic layout views extract diodes signoff test update-views clean
+.PHONY: all sizes engine schematic layout views extract diodes signoff test update-views clean
 
-all: views diodes signoff
+all: views engine diodes signoff
 
 sizes:
 	$(foreach cell,$(CELLS),$(SARTRIM) sizes $(SPEC) $(cell) &&) true
+
+# Predicted figures of each cell, after the kit fit.
+engine:
+	$(SARTRIM) engine $(SPEC) ampdet
 
 schematic: sizes
 	$(foreach cell,$(CELLS),$(SARTRIM) schematic $(cell) &&) true

@@ -16,7 +16,7 @@ test diodes-2 {the schematic diode agrees with a hand calculation} -body {
         $model [file join [temporaryDirectory] hand]]
     # js A + jsw P from the model card, moved from its tref of 30 C to 27 C
     # with eg = 1.05 and xti = 2, over n VT at 0.5 V: about 35.8 nA
-    set nvt [expr {1.2928 * [sartrim::sizing::thermal_voltage 27.0]}]
+    set nvt [expr {1.2928 * [sartrim::engine::thermal_voltage 27.0]}]
     set ratio [expr {300.15 / 303.15}]
     set saturation [expr {(2.75e-15 * 4 + 6e-16 * 8) * pow($ratio, 2.0 / 1.2928) \
         * exp(1.05 / (1.2928 * 8.617333262e-5) * (1.0 / 303.15 - 1.0 / 300.15))}]

@@ -11,32 +11,27 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
-test sizing-1 {ln I0 against tabulated values} -body {
-    list [near [sartrim::sizing::ln_bessel_i0 1.0] [expr {log(1.2660658777520082)}] 1e-12] \
-         [near [sartrim::sizing::ln_bessel_i0 10.0] [expr {log(2815.716628466254)}] 1e-9] \
-         [sartrim::sizing::ln_bessel_i0 0.0]
-} -result {1 1 0.0}
-
-test sizing-2 {a 50 mV sine reads about 16.6 mV with the kit's n VT} -body {
-    set nvt [expr {1.2928 * [sartrim::sizing::thermal_voltage 27.0]}]
-    format %.1f [expr {1e3 * [sartrim::sizing::sine_reading 0.05 $nvt]}]
-} -result 16.6
-
-test sizing-3 {C1 is sized to the droop target at the hot corner} -body {
+test sizing-3 {C1 is sized to the droop target at the hot corner with the kit's low MIM} -body {
     set sizes [sartrim::sizing::ampdet $topology $spec]
-    # hand check: 77.5 nA for 1 us over 4 % of 413.3 mV, at 0.89 of nominal
-    set expected [expr {77.5e-9 * 1e-6 / (0.04 * 0.4133) / 0.89 * 1e12}]
-    list [near [dict get $sizes mim cap_pf] $expected 0.02] [dict get $sizes predicted droop_pct] \
-        [dict get $sizes mim units]
-} -result {1 4.00 4}
+    # hand check: M1 sinks 83.2 nA (1.55 x 50 nA, plus its output conductance
+    # at the lifted OUTP) for 1 us, over 4 % of 411.6 mV, on four units of
+    # 1.78 fF/um^2 whose sides grow by 0.055 um at low passives
+    set side [expr {sqrt(83.2e-9 * 1e-6 / (0.04 * 0.4116) / 4 / 1.78e-15) - 0.055}]
+    set nominal [expr {4 * 2e-15 * ($side + 0.15) ** 2 * 1e12}]
+    list [near [dict get $sizes mim cap_pf] $nominal 0.02] [dict get $sizes predicted droop_pct] \
+        [dict get $sizes mim units] [dict get $sizes predicted vo_hold_mv]
+} -result {1 4.00 4 411.6}
 
-test sizing-4 {the trim bank gives I2 = I1 at the mid code} -body {
+test sizing-4 {the trim bank gives I2 = I1 at the mid code in widths, and the fitted step is finer} -body {
     set sizes [sartrim::sizing::ampdet $topology $spec]
     set mirror [dict get $sizes mirror]
     set units [expr {[dict get $mirror base_fingers] * 2 + [dict get $mirror mid_code]}]
+    # a 1 um finger carries about 0.43 of a 2 um one in this kit, not half
+    set share 0.434
+    set hand [expr {1e3 * 1.2928 * 8.617333262e-5 * 300.15 * log((6 + 5 * $share) / (6 + 4 * $share))}]
     list [dict get $mirror m1_fingers] [dict get $mirror base_fingers] [expr {$units == [dict get $mirror m1_fingers] * 2}] \
-        [dict get $sizes predicted trim_step_mv] [dict get $sizes predicted short_finger_shift_mv]
-} -result {8 6 1 2.03 4.47}
+        [near [dict get $sizes predicted trim_step_mv] $hand 0.02] [dict get $sizes predicted short_finger_shift_mv]
+} -result {8 6 1 1 -4.36}
 
 test sizing-5 {a droop target at the limit is refused} -body {
     error_of {sartrim::sizing::ampdet [with_design droop_target_pct 5.0] $spec}

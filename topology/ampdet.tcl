@@ -23,19 +23,16 @@ devices {
     sw   {kind gate_switch nmodel sky130_fd_pr__nfet_01v8 pmodel sky130_fd_pr__pfet_01v8 on NB off VSS code TD}
 }
 
-# First operating point and sizing targets. The diode law and the bias
-# spread are the plan's figures until the engine and ibias replace them.
+# First operating point and sizing targets. The bias spread is the plan's
+# figure until ibias gives it.
 design {
     i1_na            50
+    fit_vds_v        0.5
     diode_area_um2   4
-    diode_n          1.2928
-    bias_spread_ff   1.55
+    bias_spread      {tt 1.0 ss_cold 0.63 ff_hot 1.55}
     droop_target_pct 4.0
     droop_corner     ff_hot
     hold_vp_mv       500
-    mim_density_ff_um2 2.0
-    mim_dw_um        0.15
-    mim_low_factor   0.89
     mim_units        4
     mirror_w_unit_um 1.0
     mirror_l_um      4.0

@@ -82,7 +82,7 @@ proc sartrim::need {where data key {test {}}} {
     return $value
 }
 
-foreach part {toml spec topology sizing xschem layout diodes} {
+foreach part {toml spec topology engine sizing xschem layout diodes} {
     source [file join $sartrim::libdir $part.tcl]
 }
 unset part

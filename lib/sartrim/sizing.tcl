@@ -1,50 +1,19 @@
-namespace eval sartrim::sizing {
-    variable boltzmann_over_q 8.617333262e-5
-    variable pi 3.14159265358979
-}
+namespace eval sartrim::sizing {}
 
-proc sartrim::sizing::thermal_voltage {temp_c} {
-    variable boltzmann_over_q
-    return [expr {$boltzmann_over_q * ($temp_c + 273.15)}]
-}
-
-# ln I0(x) by its power series, summed in logs to stay finite.
-proc sartrim::sizing::ln_bessel_i0 {x} {
-    if {$x < 0} {
-        set x [expr {-$x}]
+# Bias current at each corner as a share of its tt value, until ibias
+# gives it.
+proc sartrim::sizing::bias_spread {where design spec} {
+    set spread [sartrim::need $where $design bias_spread dict]
+    dict for {name corner} [dict get $spec corners] {
+        sartrim::need "$where bias_spread" $spread $name positive
     }
-    set half [expr {$x / 2.0}]
-    set terms {}
-    set logTerm 0.0
-    lappend terms 0.0
-    for {set k 1} {$k < 400} {incr k} {
-        if {$half == 0} {
-            break
-        }
-        set logTerm [expr {$logTerm + 2.0 * log($half) - 2.0 * log($k)}]
-        lappend terms $logTerm
-        if {$k > $x && $logTerm < [lindex [lsort -real $terms] end] - 40} {
-            break
-        }
-    }
-    set top [lindex [lsort -real $terms] end]
-    set sum 0.0
-    foreach term $terms {
-        set sum [expr {$sum + exp($term - $top)}]
-    }
-    return [expr {$top + log($sum)}]
+    return $spread
 }
 
-# Settled reading of a sine burst of peak vp at equal mirror currents.
-proc sartrim::sizing::sine_reading {vp nvt} {
-    return [expr {$nvt * [ln_bessel_i0 [expr {$vp / $nvt}]]}]
-}
-
-proc sartrim::sizing::ampdet {topology spec} {
+proc sartrim::sizing::ampdet {topology spec {fits {}}} {
     set where "topology [dict get $topology cell] design"
     set design [dict get $topology design]
-    foreach key {i1_na diode_area_um2 diode_n bias_spread_ff droop_target_pct
-                 hold_vp_mv mim_density_ff_um2 mim_dw_um mim_low_factor
+    foreach key {i1_na diode_area_um2 droop_target_pct hold_vp_mv
                  mirror_w_unit_um mirror_l_um trim_step_mv
                  switch_w_um switch_l_um switch_pw_um} {
         set $key [sartrim::need $where $design $key positive]
@@ -55,6 +24,7 @@ proc sartrim::sizing::ampdet {topology spec} {
             sartrim::fail $where "'$key' must not be negative"
         }
     }
+    set spread [bias_spread $where $design $spec]
     set corner [sartrim::need $where $design droop_corner]
     if {![dict exists $spec corners $corner]} {
         sartrim::fail $where "droop corner '$corner' is not a corner of the specification"
@@ -67,32 +37,18 @@ proc sartrim::sizing::ampdet {topology spec} {
     if {$trim_mid_code < 1 || $trim_mid_code >= (1 << [llength $bits])} {
         sartrim::fail $where "mid code $trim_mid_code is outside the [llength $bits]-bit bank"
     }
-
-    # diodes
-    set diodeSide [expr {sqrt($diode_area_um2)}]
-    set diodeSide [expr {ceil($diodeSide * 200.0 - 1e-9) / 200.0}]
-
-    # hold capacitors, sized for droop at the hot corner
-    set hot [dict get $spec corners $corner]
-    set nvtHot [expr {$diode_n * [thermal_voltage [dict get $hot temp]]}]
-    set voHold [sine_reading [expr {$hold_vp_mv * 1e-3}] $nvtHot]
-    set currentHot [expr {$i1_na * 1e-9 * $bias_spread_ff}]
-    set capLow [expr {$currentHot * 1e-6 / ($droop_target_pct / 100.0 * $voHold)}]
-    set capNominal [expr {$capLow / $mim_low_factor}]
     if {$mim_units < 1} {
         sartrim::fail $where "'mim_units' must be at least 1"
     }
-    set unitCap [expr {$capNominal / $mim_units}]
-    set side [expr {sqrt($unitCap / ($mim_density_ff_um2 * 1e-15)) - $mim_dw_um}]
-    set side [expr {ceil($side * 100.0 - 1e-9) / 100.0}]
-    if {$side > 30.0} {
-        sartrim::fail $where "a MIM unit of $side um is above the kit's 30 um; use more units"
+    if {$fits eq ""} {
+        set fits [sartrim::engine::kit_fits $spec $topology]
     }
-    set capBuilt [expr {$mim_units * $mim_density_ff_um2 * 1e-15 * pow($side + $mim_dw_um, 2)}]
-    set droopPredicted [expr {100.0 * $currentHot * 1e-6 / ($capBuilt * $mim_low_factor * $voHold)}]
 
-    # mirror and trim bank
-    set nvtRoom [expr {$diode_n * [thermal_voltage 27.0]}]
+    # diodes
+    set diodeSide [sartrim::engine::diode_side $diode_area_um2]
+
+    # mirror and trim bank, with the step counted in unit widths
+    set nvtRoom [expr {[dict get $fits $corner diode n] * [sartrim::engine::thermal_voltage $sartrim::engine::room_c]}]
     set group [expr {2 * $base_finger_units}]
     set unitsMid [expr {$group * round($nvtRoom / ($trim_step_mv * 1e-3) / $group)}]
     if {$unitsMid <= $trim_mid_code} {
@@ -103,14 +59,26 @@ proc sartrim::sizing::ampdet {topology spec} {
     }
     set m1Fingers [expr {$unitsMid / $base_finger_units}]
     set baseFingers [expr {($unitsMid - $trim_mid_code) / $base_finger_units}]
-    set baseUnits [expr {$unitsMid - $trim_mid_code}]
-    set stepMv [expr {1e3 * $nvtRoom * log(($unitsMid + 1.0) / $unitsMid)}]
-    set faultMv [expr {1e3 * $nvtRoom * log(double($unitsMid) / ($unitsMid - $base_finger_units))}]
-    set codeMax [expr {(1 << [llength $bits]) - 1}]
-    set lowMv [expr {1e3 * $nvtRoom * log(double($baseUnits) / $unitsMid)}]
-    set highMv [expr {1e3 * $nvtRoom * log(double($baseUnits + $codeMax) / $unitsMid)}]
 
-    return [dict create \
+    # hold capacitors, sized for droop at the droop corner
+    set hot [dict get $spec corners $corner]
+    set vcm [lindex [dict get $spec range vcm_v] 0]
+    set biasHot [expr {$i1_na * 1e-9 * [dict get $spread $corner]}]
+    set voHold [sartrim::engine::burst_reading sine [expr {$hold_vp_mv * 1e-3}] [dict get $fits $corner] \
+        $biasHot $m1Fingers $vcm 1.0]
+    set currentHot [sartrim::engine::sink_current [dict get $fits $corner] $biasHot $m1Fingers $vcm $voHold]
+    set capHot [expr {$currentHot * 1e-6 / ($droop_target_pct / 100.0 * $voHold)}]
+    set mim [sartrim::engine::mim_figures [dict get $hot cap]]
+    set side [expr {sqrt($capHot / $mim_units / [dict get $mim density]) - [dict get $mim grow_um]}]
+    set side [expr {ceil($side * 100.0 - 1e-9) / 100.0}]
+    if {$side > 30.0} {
+        sartrim::fail $where "a MIM unit of $side um is above the kit's 30 um; use more units"
+    }
+    set capBuilt [sartrim::engine::mim_cap $mim_units $side nominal]
+    set droopPredicted [sartrim::engine::droop_pct $currentHot \
+        [sartrim::engine::mim_cap $mim_units $side [dict get $hot cap]] $voHold]
+
+    set sizes [dict create \
         cell [dict get $topology cell] \
         diode [dict create side_um $diodeSide area_um2 [format %.4f [expr {$diodeSide * $diodeSide}]] \
             perim_um [format %.4f [expr {4.0 * $diodeSide}]]] \
@@ -120,15 +88,20 @@ proc sartrim::sizing::ampdet {topology spec} {
             finger_w_um [format %.2f [expr {$mirror_w_unit_um * $base_finger_units}]] \
             m1_fingers $m1Fingers base_fingers $baseFingers bank_bits $bits \
             mid_code $trim_mid_code dummies $dummies] \
-        switch [dict create w_um $switch_w_um l_um $switch_l_um pw_um $switch_pw_um] \
-        predicted [dict create \
-            i1_na $i1_na \
-            vo_hold_mv [format %.1f [expr {$voHold * 1e3}]] \
-            droop_pct [format %.2f $droopPredicted] \
-            droop_corner $corner \
-            trim_step_mv [format %.2f $stepMv] \
-            trim_range_mv [list [format %.2f $lowMv] [format %.2f $highMv]] \
-            short_finger_shift_mv [format %.2f $faultMv]]]
+        switch [dict create w_um $switch_w_um l_um $switch_l_um pw_um $switch_pw_um]]
+
+    # trim figures at 27 C from the tt fit
+    set trim [sartrim::engine::trim_figures $sizes [dict get $fits tt] \
+        [expr {$i1_na * 1e-9 * [dict get $spread tt]}]]
+    dict set sizes predicted [dict create \
+        i1_na $i1_na \
+        vo_hold_mv [format %.1f [expr {$voHold * 1e3}]] \
+        droop_pct [format %.2f $droopPredicted] \
+        droop_corner $corner \
+        trim_step_mv [format %.2f [dict get $trim step_mv]] \
+        trim_range_mv [list [format %.2f [dict get $trim low_mv]] [format %.2f [dict get $trim high_mv]]] \
+        short_finger_shift_mv [format %.2f [dict get $trim fault_shift_mv]]]
+    return $sizes
 }
 
 proc sartrim::sizing::write {sizes path generator} {
