@@ -43,10 +43,10 @@ First sizes
 
 Every size comes from ``sartrim sizes spec/rxfe.tcl ampdet``, which reads
 the specification and ``topology/ampdet.tcl`` and writes
-``build/sizes/ampdet.tcl``. Until the equation engine and ibias exist, three
-inputs are the plan's figures: the kit's ideality n = 1.2928 (from the model
-card of pw2nd_05v5), the bias spread of 1.55 at ff_hot, and the MIM low corner
-at 0.89 of nominal.
+``build/sizes/ampdet.tcl``. The diode law, the mirror's finger currents and
+output conductance and the MIM figures come from the kit fit and the kit's
+files (see "Equation engine"). Until ibias exists, the bias spread is the
+plan's figure, 0.63 and 1.55 times the tt current at ss_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -58,8 +58,8 @@ at 0.89 of nominal.
      - 2 x 2 um (4 um^2) pw2nd_05v5, each in its own isolated p-well
      - the plan's diode
    * - C1, C2
-     - four MIM units of 25.51 x 25.51 um each, 5.27 pF
-     - droop at ff_hot (77.5 nA, MIM at 0.89, Vo = 413 mV for a 500 mV sine) at 4 %, against the 5 % limit
+     - four MIM units of 26.60 x 26.60 um each, 5.725 pF
+     - droop at ff_hot at 4 %, against the 5 % limit, with M1 at 83.2 nA (1.55 x 50 nA and its output conductance at the held OUTP), low passives and Vo = 411.6 mV for a 500 mV sine
    * - M1
      - 8 fingers, W = 2 um, L = 4 um
      - 16 unit widths of 1 um
@@ -68,7 +68,7 @@ at 0.89 of nominal.
      - 12 unit widths, so the mid code 4 gives I2 = I1
    * - trim bank
      - 1, 2 and 4 fingers, W = 1 um, L = 4 um, for TD[0], TD[1] and TD[2]
-     - one step is n VT ln(17/16) = 2.03 mV at 27 C
+     - counted in unit widths for a 2.0 mV step; a 1 um finger carries 0.434 of a 2 um finger, so the step is 1.83 mV at 27 C
    * - dummies
      - one finger of W = 2 um at each end of the mirror row, all terminals on VSS
      -
@@ -78,11 +78,13 @@ at 0.89 of nominal.
 
 The step count is rounded so that M1 and M2's base both have an even number
 of fingers, because the common-centroid row then needs only the single
-TD[0] finger at its centre. The code range is -9.6 to +5.8 mV about the mid
-code. A base finger is two unit widths, so the m2_short_finger fault moves
-Vo by n VT ln(16/14) = 4.47 mV, twice the step. These figures are
-predictions printed by ``sartrim sizes``. The benches of a later step hold
-them against simulation.
+TD[0] finger at its centre. With the fitted finger currents the codes 0 to
+7 read -9.62 to +4.09 mV at tt and 27 C, the mid code -1.12 mV, and the
+search would hold code 5 (+0.71 mV). A base finger is two unit widths, so the
+m2_short_finger fault moves Vo by -4.36 mV with that code, 2.4 steps. These
+figures are predictions printed by ``sartrim sizes`` and ``sartrim engine``,
+and "Equation engine" holds the codes 000 and 111 against ngspice on this
+schematic.
 
 Schematic
 ---------
@@ -105,8 +107,8 @@ Layout
 which reads the sizes dict and calls the drawing procedures of
 ``layout/ampdet.tcl``. Devices, wells, taps and wiring are painted. It writes
 ``build/gds/ampdet.gds`` and the LEF, which Magic's ``lef write`` makes and
-which is committed as ``lef/ampdet.lef``. The cell is 146.54 x 70.32 um
-(10,323 um^2).
+which is committed as ``lef/ampdet.lef``. The cell is 150.9 x 72.5 um
+(10,959 um^2).
 
 - The mirror is one row, with a dummy at each end. Its order is built from
   the finger counts, common-centroid about the row's centre, and with the
@@ -139,8 +141,8 @@ Extracted diodes
 ----------------
 
 The plan asks that Magic extract each diode as
-``sky130_fd_pr__diode_pw2nd_05v5`` with its anode on the isolated well. We
-ran
+``sky130_fd_pr__diode_pw2nd_05v5`` with its anode on the isolated well. The
+check runs as
 
 ::
 
@@ -148,12 +150,14 @@ ran
     signoff extract signoff/rxfe.toml ampdet
     ./sartrim diodes ampdet
 
-The extraction (``build/extracted/ampdet.spice``) holds
+On the layout with the 26.60 um MIM units the extraction
+(``build/extracted/ampdet.spice``) holds the lines below. The instance
+numbers change from one layout to the next.
 
 ::
 
-    X26 IN OUTP sky130_fd_pr__diode_pw2nd_05v5 perim=8 area=4
-    X21 REF OUTN sky130_fd_pr__diode_pw2nd_05v5 perim=8 area=4
+    X42 IN OUTP sky130_fd_pr__diode_pw2nd_05v5 perim=8 area=4
+    X31 REF OUTN sky130_fd_pr__diode_pw2nd_05v5 perim=8 area=4
 
 The anodes are IN and REF, the nets of the two p-well tap rings. An anode in
 the substrate would have come out on VSS. ``sartrim diodes`` pairs each
@@ -172,14 +176,14 @@ current. The result of that run was:
      - current, extracted
      - difference
    * - XD1
-     - X26
+     - X42
      - IN
      - OUTP
      - 34.581 nA
      - 34.581 nA
      - 0.0000 %
    * - XD2
-     - X21
+     - X31
      - REF
      - OUTN
      - 34.581 nA
@@ -203,11 +207,11 @@ find the cause, so the check reads the current of the diode device itself
 Sign-off
 --------
 
-``signoff run signoff/rxfe.toml`` on this layout gave SIGNOFF OPEN with
-lock, drc, lvs, pex, lef and rebuilt passing for ampdet. Its items read "no
-violation" (KLayout deck and Magic's full rules), "45 devices and 10 ports
-match", "760.3 fF and 0 resistors of wiring" and "146.54 by 70.32 um" for
-the LEF. The extraction keeps capacitance only, because Magic's resistance
+``signoff run signoff/rxfe.toml`` on the layout with the 26.60 um MIM units
+gave SIGNOFF OPEN with lock, drc, lvs, pex, lef and rebuilt passing for
+ampdet. Its items read "no violation" (KLayout deck and Magic's full rules),
+"45 devices and 10 ports match", "803.2 fF and 0 resistors of wiring" and
+"150.9 by 72.5 um" for the LEF. The extraction keeps capacitance only, because Magic's resistance
 extraction can fail on diodes. Every specification row stays open in
 ``signoff/pending``, because no bench exists yet. The stretch row of the
-ampdet area is met at 10,323 um^2 against 20,000 um^2.
+ampdet area is met at 10,959 um^2 against 20,000 um^2.

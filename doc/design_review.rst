@@ -9,15 +9,19 @@ with the six findings R1 to R6 below. A second set of five cases came later
 from the issue tracker. No limit was eased for either set.
 
 At the time of writing, the repository holds ampdet's sizes, schematic and
-layout (step 1 of the plan's "Order of work"). The engine, the benches, the
-trim, the slicer and ibias do not exist yet, so most tests in the tables below
-are still to come, and each names the step that brings it.
+layout (step 1 of the plan's "Order of work") and the equation engine with
+its kit fit (step 2). The benches, the trim, the slicer and ibias do not
+exist yet, so most tests in the tables below are still to come, and each
+names the step that brings it. The engine found three more cases, listed
+after the second set.
 
 First sizes of ampdet
 ---------------------
 
-The rows cite these figures, printed by ``make sizes`` (see "ampdet, the
-amplitude detector", section First sizes).
+The rows cite these figures, printed by ``make sizes`` and ``make engine``
+(see "ampdet, the amplitude detector", section First sizes, and "Equation
+engine"). The sizes changed with the engine, and the figures below are the
+current ones.
 
 .. list-table::
    :header-rows: 1
@@ -29,17 +33,17 @@ amplitude detector", section First sizes).
    * - I1, I2
      - 50 nA at tt
    * - C1, C2
-     - four equal MIM units each, 5.27 pF
+     - four equal MIM units each, 5.725 pF
    * - droop at ff_hot
-     - 4 % (1.55 x the bias current, MIM at -11 %, Vo = 413 mV)
+     - 4 % (1.55 x the bias current and M1's output conductance, 83.2 nA, low passives, Vo = 411.6 mV)
    * - M1
      - 8 fingers of W = 2 um, L = 4 um
    * - M2 base and trim bank
-     - 6 fingers of 2 um, bank of 1, 2 and 4 fingers of 1 um, mid code 4 gives I2 = I1
+     - 6 fingers of 2 um, bank of 1, 2 and 4 fingers of 1 um, mid code 4 gives I2 = I1 in widths
    * - trim step
-     - n VT ln(17/16), about 2.0 mV at 27 C
+     - 1.83 mV at 27 C, because a 1 um finger carries 0.434 of a 2 um finger
    * - m2_short_finger shift
-     - n VT ln(16/14), about 4.5 mV at 27 C
+     - -4.36 mV at 27 C with the code that the search would hold (5)
 
 First set (R1 to R6)
 --------------------
@@ -57,7 +61,7 @@ First set (R1 to R6)
      - Near its final value Vo settles with tau = C1 n VT / I1, and t90 is about 0.33 tau. Droop over 1 us is I1 x 1 us / (C1 Vo). The product of the two is 25 to 30 ns at 500 mV for any C1, I1 and diode, while the two limits together allow 100 ns x 5 % = 5 ns.
      - Blocks a binding row (attack).
      - The engine prints the bound. D1, I1 and C1 are chosen by a transient search over the attack and droop benches at the three corners. Droop is met with margin because c1_quarter needs a passing droop row, and the first sizes put it at 4 % at ff_hot. If no point meets attack at every corner, attack becomes a study row with three attempts and its best figure.
-     - Not yet. Step 2 holds the engine's bound against ngspice at tt, and step 3 runs the attack and droop benches at 4 and 40 um^2 at the three corners. Case 2 of the second set changes how t90 is to be measured.
+     - Partly. ``sartrim engine`` prints t90 times droop as 26.2 ns at tt, 12.3 ns at ss_cold and 42.9 ns at ff_hot against 5 ns. Its large-signal t90 is held against an ideal-diode deck (10.51 against 10.27 us, held to 10 %, ``tests/engine_cases.test``) and a step-by-step integration (engine-13, 1 %). Droop is held against the same deck (1.1417 % both) and against the schematic (2.332 against 2.337 %), and tau against the schematic (3.798 against 3.748 us, ``tests/engine_schematic.test``). Still to come: step 3 runs the attack and droop benches at 4 and 40 um^2 at the three corners. Case 2 of the second set changes how t90 is to be measured.
    * - R2, absolute threshold
      - At zero input OUTP sits at 0.35, 0.49 and 0.63 V at -40, 27 and 85 C, and VCM adds 50 mV either way. A fixed threshold on OUTP sets Q without a signal at 85 C, or misses a 500 mV burst at -40 C.
      - The receiver fails at the corners.
@@ -66,8 +70,8 @@ First set (R1 to R6)
    * - R3, held trim code and m2_short_finger
      - The code corrects with n_d VT ln(W2/W1), which scales with T, while the mirror term m = (n_d / n_m) dVt does not. A residual e at 27 C becomes 0.78 e + 0.22 m at -40 C and 1.19 e - 0.19 m at 85 C. A fault of one unit finger trips the 3 mV row only if the step exceeds about 2 mV.
      - A binding row (zero_input) and a fault.
-     - The engine sizes the mirror area and step from 1.19 x LSB/2 + 0.22 abs(m)max <= 3 mV with margin. Base fingers are twice the bank's unit finger, so the fault moves Vo by about 4.5 mV while the step stays near 2.0 mV. With that step the budget leaves room for abs(m)max up to about 8 mV before margin.
-     - Not yet. Step 2 adds the tcltest of the budget with a case just past it. Step 4 runs zero_input with 40 samples at each corner, printing the 27 C residual and the held value against the formula, and plants m2_short_finger in signoff.
+     - The engine sizes the mirror area and step from 1.19 x LSB/2 + 0.22 abs(m)max <= 3 mV with margin. Base fingers are twice the bank's unit finger. With the fitted finger currents the step is 1.83 mV and the fault moves Vo by -4.36 mV at 27 C. The engine computes a and b of each corner from its temperature and the mirror's fitted slope factors (0.78 and +0.20 at ss_cold, 1.19 and -0.19 at ff_hot) and predicts a worst budget of 1.39 mV at ff_hot with abs(m)max = 1.61 mV.
+     - Partly. engine-26 (``tests/engine.test``) holds the budget at a case just past 3 mV, with the worst corner taken in both orders. The mirror spread behind abs(m)max is held against a 100-copy Monte Carlo of the schematic (0.546 against 0.535 mV, engine-33). Still to come: step 4 runs zero_input with 40 samples at each corner, printing the 27 C residual and the held value against the formula, and plants m2_short_finger in signoff.
    * - R4, missing trim entries
      - The trim table held 40 samples per sign-off corner and a missing entry is an error, so the rows without mismatch, ``make mc N=300`` past sample 40 and the crossings all stopped.
      - A check cannot run.
@@ -126,6 +130,38 @@ needs ibias, so they were not simulated.
      - A false pass of a binding row (droop).
      - Every ampdet bench drives NB from the ibias netlist at the same corner. The first sizes already carry the 1.55 x factor (4.0 % at ff_hot). Because ibias comes at step 6, after the detector benches, the droop row is not met until its bench runs with ibias.
      - Hand calculation below, no simulation. **Not built yet**. ibias and the bias-driven benches come at step 6.
+
+Found by the engine
+-------------------
+
+The kit fit of step 2 showed three things that the first sizes did not
+carry. The figures are from ``make engine`` and ``make test`` on the commit
+that added the engine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 10 28 28
+
+   * - finding
+     - case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - E1, bank finger current
+     - The bank counts its fingers in unit widths, but a 1 um finger carries 0.434 of a 2 um finger's current at tt and 27 C (0.41 to 0.46 over the corners), because of the kit's narrow-width effect. The mid code then reads -1.12 mV instead of zero, the step is 1.83 mV instead of 2.03 mV, and code 111 reads +4.07 mV instead of +5.75 mV.
+     - A wrong prediction (zero_input, trim range).
+     - The engine fits the two finger widths at each corner and at 27 C and predicts every code with the fitted share. The trim search finds the code by simulation anyway, so no size changed. The bank sizing of step 4 must count fingers by the fitted share.
+     - ``tests/engine_schematic.test``: code 111 on the schematic reads 4.068 mV against 4.088 mV predicted (held to 0.5 mV, so half a finger's current would fail).
+   * - E2, M1's output conductance during the hold
+     - M1 at L = 4 um carries about 6 % more than I1 when OUTP sits 0.4 V above its zero-input level, which is where it works while Vo is held. The reference sets I1 with its drain at its gate. Droop sized with I1 alone reads 6 % low at every corner.
+     - A false pass of a binding row (droop).
+     - The engine takes M1's current at the lifted OUTP from a drain sweep of the kit fit, for droop, tau and the burst reading. C1 grew from 5.267 to 5.725 pF to keep 4 % at ff_hot (83.2 nA there). Note that the larger C1 slows the detect case above further.
+     - ``tests/engine_schematic.test``: droop over 1 us from 397 mV reads 2.337 % against 2.332 % predicted at M1's 53.02 nA (held to 5 %).
+   * - E3, m2_short_finger margin
+     - With the held codes the fault reads -3.66, -3.21 and -6.22 mV at tt, ss_cold and ff_hot. It trips the 3 mV row at every corner, but by only 0.21 mV at ss_cold and 0.66 mV at tt, so a nominal residual on the wrong side could hide it at one corner.
+     - A fault may not trip.
+     - None yet. A fault trips its row at any one corner, and ff_hot has 3.2 mV of margin. The design is not to be made weaker for the fault, so step 4 reports the fault's figure at each corner and lists a miss if it does not trip.
+     - ``sartrim engine`` prints the held fault figure at each corner. Step 4 plants the fault in signoff.
 
 Simulations
 -----------

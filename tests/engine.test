@@ -308,8 +308,10 @@ test engine-33 {the mirror spread agrees with a Monte Carlo of 100 ampdet copies
         set sum [expr {$sum + ($value - $mean) ** 2}]
     }
     set sigma [expr {1e3 * sqrt($sum / 99.0)}]
+    puts [format "mirror spread: predicted %.3f mV, Monte Carlo of 100 copies %.3f mV, mean %.3f mV" \
+        $predicted $sigma [expr {1e3 * $mean}]]
     # 100 samples estimate sigma within about 7 %, so 20 % is three of those
-    list [expr {abs($sigma / $predicted - 1.0) < 0.2}] [format "predicted %.3f mV, Monte Carlo %.3f mV" $predicted $sigma]
-} -match glob -result {1 *}
+    expr {abs($sigma / $predicted - 1.0) < 0.2}
+} -result 1
 
 cleanupTests

@@ -13,7 +13,8 @@ Detector". The slicer, the bias cell, the benches and the trim search follow.
     make          # sizes, schematic, layout, extraction and sign-off of spec/rxfe.tcl
     make test     # sartrim's own tests; the last line reads "N passed, N failed"
 
-`make` builds everything under `build/` and ends with
+`make` builds everything under `build/`, prints the engine's predicted
+figures (`make engine`, also written to `build/engine/ampdet.txt`) and ends with
 `signoff run signoff/rxfe.toml`, then prints `signoff/pending`, the list of
 figures and parts not met or not built yet. Other targets: `make views`
 (schematic and layout only), `make diodes` (extracted diodes against the
@@ -50,7 +51,7 @@ with an empty `HOME`.
 | path | contents |
 |---|---|
 | `sartrim` | command-line entry (tclsh) |
-| `lib/sartrim/` | readers, sizing, xschem writer, Magic driver, measurements |
+| `lib/sartrim/` | readers, equation engine and kit fit, sizing, xschem writer, Magic driver, measurements |
 | `spec/rxfe.tcl` | specification table, held against `signoff/rxfe.limits.toml` |
 | `topology/` | one dict per cell |
 | `layout/` | Magic Tcl drawing procedures |
