@@ -279,7 +279,7 @@ and the mirror term m at 27 C. Here a = T / 300.15 K, because the code and
 the diodes correct in proportion to T, and b = n_m(27 C) / n_m(T) - a,
 because the threshold term follows only the mirror's slope factor. With the
 fitted slope factors a and b are 0.78 and +0.20 at ss_cold and 1.19 and
--0.19 at ff_hot. The budget a LSB/2 + |b| |m|max, with |m|max = 3.01 sigma
+-0.19 at ff_hot. The budget a LSB/2 + abs(b) abs(m)max, with abs(m)max = 3.01 sigma
 (1.61 mV), is 0.91 mV at tt, 1.03 mV at ss_cold and 1.39 mV at ff_hot,
 against 3 mV. engine-26 holds the budget at a case just past 3 mV, and the
 worst corner is picked with the corners in either order.
