@@ -259,6 +259,27 @@ test engine-31 {the MIM capacitance of the sizes is units times density times th
         [near [sartrim::engine::mim_cap 4 $side high] [expr {4 * 2.23e-15 * ($side + 0.245) ** 2}] 1e-18]
 } -result {1 1 1}
 
+test engine-34 {a finger current outside the sweeps fails} -body {
+    set fit [dict get $fits tt]
+    list [error_of {sartrim::engine::mirror_at [dict get $fit mirror_room] 1e-2 27.0}] \
+        [error_of {sartrim::engine::drain_factor $fit 1e-2 0.43 0.9}] \
+        [error_of {sartrim::engine::drain_factor $fit 6e-9 0.43 2.0}]
+} -match glob -result {{SARTRIM: kit fit: the mirror sweep does not reach 0.01 A} {SARTRIM: kit fit: the drain sweeps do not reach 0.01 A} {SARTRIM: kit fit: the drain sweep does not reach 2.0 V}}
+
+test engine-35 {M1 sinks about 6 % more with OUTP 0.4 V above its zero-input level} -body {
+    set fit [dict get $fits tt]
+    set lifted [sartrim::engine::sink_current $fit 50e-9 8 1.0 0.4]
+    set zero [sartrim::engine::sink_current $fit 50e-9 8 1.0 0.0]
+    list [expr {$lifted / $zero > 1.03 && $lifted / $zero < 1.09}] [expr {abs($zero / 50e-9 - 1.0) < 0.02}]
+} -result {1 1}
+
+test engine-36 {a bias spread without a corner of the specification is refused} -body {
+    dict set topology design bias_spread {tt 1.0 ff_hot 1.55}
+    error_of {sartrim::sizing::ampdet $topology $spec $fits}
+} -cleanup {
+    set topology [sartrim::topology::read [file join $root topology ampdet.tcl]]
+} -match glob -result {SARTRIM: *design bias_spread: missing key 'ss_cold'}
+
 # PREDICTIONS
 
 test engine-32 {the prediction flags Table 1, prints VT ln 2 and every corner's rows} -body {

@@ -162,8 +162,8 @@ proc sartrim::engine::tau {cap current nvt} {
     return [expr {$cap * $nvt / $current}]
 }
 
-# Near the end of the attack dV/dt = I1 / C1 (exp(e / n VT) - 1), where e
-# is the distance to the settled Vo, so the time from the zero-input state
+# During the attack dV/dt = I1 / C1 (exp(e / n VT) - 1), where e is the
+# distance to the settled Vo, so the time from the zero-input state
 # to 90 % of the settled vo is tau ln((1 - exp(-x0)) / (1 - exp(-x0 / 10)))
 # with x0 = vo / n VT.
 proc sartrim::engine::t90 {tau vo nvt} {
@@ -184,6 +184,11 @@ proc sartrim::engine::attack_droop_product {vo nvt {hold 1e-6}} {
 # KIT FIT
 
 proc sartrim::engine::kit_file {args} {
+    foreach name {PDK_ROOT PDK} {
+        if {![info exists ::env($name)]} {
+            sartrim::fail "kit fit" "$name is not set"
+        }
+    }
     return [file join $::env(PDK_ROOT) $::env(PDK) libs.tech combined {*}$args]
 }
 
