@@ -32,6 +32,7 @@ proc run {deck} {
         set copy [file join [temporaryDirectory] $deck]
         set status [catch {
             file copy -force [case ideal/$deck] $copy
+            file copy -force [case ideal/detector.spice] [temporaryDirectory]
             sartrim::ngspice $copy
         } result options]
         set runs($deck) [list $status $result $options]

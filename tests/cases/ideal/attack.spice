@@ -1,18 +1,6 @@
 Attack and droop of an ideal-diode detector, sine burst of 500 mV, I2/I1 = 1
 
-* MODELS
-.model ideal d is=1e-14 n=1 rs=0 cjo=0
-.param sink=1u capacitor=2n
-
-* DETECTOR
-.subckt detector in ref outp outn ratio=1
-D1 in outp ideal
-I1 outp 0 {sink}
-C1 outp 0 {capacitor}
-D2 ref outn ideal
-I2 outn 0 {ratio * sink}
-C2 outn 0 {capacitor}
-.ends
+.include detector.spice
 
 * SOURCES
 * 1 MHz burst from 5 us to 405 us. Vstop cancels Vstart from 405 us on, 400
