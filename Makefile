@@ -1,11 +1,12 @@
 SPEC    ?= spec/rxfe.tcl
-CELLS   := ampdet
+CELLS   := ampdet ibias
+DIODE_CELLS := ampdet
 SARTRIM := ./sartrim
 CONFIG  := signoff/rxfe.toml
 
-.PHONY: all sizes engine schematic layout views extract diodes signoff test update-views clean
+.PHONY: all sizes engine schematic layout views extract diodes trim update-trim signoff test update-views clean
 
-all: views engine diodes signoff
+all: views engine diodes trim signoff
 
 sizes:
 	$(foreach cell,$(CELLS),$(SARTRIM) sizes $(SPEC) $(cell) &&) true
@@ -29,14 +30,24 @@ extract:
 
 # Forward current of each extracted diode against its schematic twin.
 diodes: extract
-	$(foreach cell,$(CELLS),$(SARTRIM) diodes $(cell) &&) true
+	$(foreach cell,$(DIODE_CELLS),$(SARTRIM) diodes $(cell) &&) true
+
+# Nominal TD code of each corner at 27 C, on the extracted netlists.
+trim: extract
+	$(SARTRIM) trim $(CONFIG)
+
+# Copies the table just built over the committed one, after a design change.
+update-trim: trim
+	cp build/trim/rxfe_codes.csv trim/
 
 signoff:
 	signoff run $(CONFIG)
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 
+# Some tests simulate the extracted netlists; they are built first on a fresh clone.
 test:
+	@$(foreach cell,$(CELLS),[ -f build/extracted/$(cell).spice ] &&) true || $(MAKE) views extract
 	tclsh tests/all.tcl
 
 # Copies the views just built over the committed ones, after a design change.

@@ -5,7 +5,7 @@ ampdet is the detector of Fig. 1 of "A 1.5 V 2 GHz Low-Power Peak Detector"
 (Section II), built with SKY130 devices. D1 rectifies the burst on IN onto
 OUTP, and D2 carries the same VCM from REF onto OUTN without signal. The
 mirror M1 sinks I1 from OUTP and M2 sinks I2 from OUTN, both from the gate
-line NB that ibias will drive. C1 and C2 hold the two outputs against VSS.
+line NB that ibias drives. C1 and C2 hold the two outputs against VSS.
 The reading is Vo = V(OUTP) - V(OUTN), and with equal currents it is zero
 without signal. A 3-bit finger bank beside M2's base, switched by TD[2:0],
 nulls the zero-input output of each die.
@@ -30,7 +30,7 @@ Ports
      - detector outputs, held by C1 and C2 (high impedance)
    * - NB
      - input
-     - mirror gate line from ibias, about 0.45 V
+     - mirror gate line from ibias, 0.42 V at tt
    * - TD[2:0]
      - input
      - trim code, static, rail to rail
@@ -45,8 +45,10 @@ Every size comes from ``sartrim sizes spec/rxfe.tcl ampdet``, which reads
 the specification and ``topology/ampdet.tcl`` and writes
 ``build/sizes/ampdet.tcl``. The diode law, the mirror's finger currents and
 output conductance and the MIM figures come from the kit fit and the kit's
-files (see "Equation engine"). Until ibias exists, the bias spread is the
-plan's figure, 0.63 and 1.55 times the tt current at ss_cold and ff_hot.
+files (see "Equation engine"). C1 is sized with the plan's bias spread, 0.63
+and 1.55 times the tt current at ss_cold and ff_hot. The drawn ibias gives
+0.76 and 1.31 (see "ibias, the bias cell"), so the sizing is conservative for
+droop, and the benches below run with the real bias.
 
 .. list-table::
    :header-rows: 1
@@ -204,14 +206,329 @@ at 0.6 V, where the device reported 34.6 nA and about 0.69 uA. We did not
 find the cause, so the check reads the current of the diode device itself
 (``@d.<instance>.dsky130_fd_pr__diode_pw2nd_05v5[id]``).
 
+Benches
+-------
+
+The detector's rows are measured by three command benches of signoff:
+``trim``, ``zero`` and ``burst``. signoff runs ``./sartrim bench NAME`` once
+for each corner (and sample), with the corner's model header and the
+extracted netlists of ampdet and ibias. sartrim writes each ngspice deck
+into the run's folder, runs it on one thread, and prints the figures as
+``name = value``. Any ngspice error, a missing or garbled value, or a
+measure that cannot be taken stops the bench with an error. Every bench
+drives NB from the ibias netlist at the same corner, with IU sinking into
+0.9 V, and holds REF at VCM = 1.0 V.
+
+IN and REF come from ideal sources, not through the 50 Ohm of the transfer
+row. With 50 Ohm in series the kit diode stalls the time step at once (see
+Simulator setting below). The 50 Ohm changes none of these figures
+materially: at zero input 44 nA drop 2 uV on each side, and when settled the
+diode's peak current of about 0.4 uA drops about 20 uV. Only the first
+periods of the attack are slower, by about 9 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - what it runs
+     - figures
+   * - trim
+     - at 27 C and 1.8 V with the corner's process and passives, an operating point at each of the eight TD codes in one ngspice process (``alter`` between them)
+     - code and vo_mv of the least abs(Vo), and one row of the trim table
+   * - zero
+     - operating point at zero input, at the corner's temperature and supply, with the code held from the trim table
+     - zero.vo_mv, the code
+   * - burst
+     - a 500 mV, 400 MHz sine burst from the zero-input operating point, then the settled state and the hold (below)
+     - burst.t90_ns, burst.droop_pct, the settled and held Vo, the last drift, the number of settle runs, the code
+
+Trim table
+~~~~~~~~~~
+
+``make trim`` runs ``signoff sim signoff/rxfe.toml trim --samples 0``, so
+the trim sees the same models and extracted cells as the sign-off, and
+writes ``build/trim/rxfe_codes.csv``. The committed ``trim/rxfe_codes.csv``
+must equal it (signoff's rebuilt check), and ``make update-trim`` copies it
+after a design change. Rows are keyed by process, passives and sample. The
+sample is ``nominal`` here, and the Monte Carlo trim adds one row per seed.
+A bench that finds no row for its corner and sample, a row that is there
+twice, a garbled row or a code wider than the bank stops with an error
+(``tests/bench.test``). The table of this commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - process
+     - passives
+     - sample
+     - code
+     - Vo at 27 C
+   * - tt
+     - nominal
+     - nominal
+     - 5
+     - 0.709 mV
+   * - ss
+     - high
+     - nominal
+     - 5
+     - 0.017 mV
+   * - ff
+     - low
+     - nominal
+     - 4
+     - -0.512 mV
+
+At tt the eight codes read -9.573 mV (000) to +4.072 mV (111), with a step
+of 1.818 mV between codes 4 and 5. The engine predicted -9.62 mV, +4.09 mV, a
+step of 1.83 mV and code 5 with +0.71 mV.
+
+Zero input
+~~~~~~~~~~
+
+The zero_input_nominal row holds the code of the table at the corner's
+temperature and supply. ``signoff sim signoff/rxfe.toml zero --samples 0``
+on the extracted cells gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - zero.vo_mv
+     - engine
+   * - tt
+     - 5
+     - +0.709
+     - +0.71
+   * - ss_cold
+     - 5
+     - +0.225
+     - +0.22
+   * - ff_hot
+     - 4
+     - -0.766
+     - -0.78
+
+The row (-3 to 3 mV) is met at every corner. At tt the zero bench reads what
+the trim search read at the same code, because both run at 27 C and 1.8 V
+on the same models and cells. The zero_input row (40 samples) runs the same
+bench, which stops on each sample's missing table row until the Monte Carlo
+trim writes them.
+
+Burst
+~~~~~
+
+The plan's burst bench starts a burst from the settled zero-input state,
+takes t90 against the settled Vo, and then ends the burst and takes the
+droop. The settling time constant C1 n VT / I1 is 3 to 5 us, so a single
+burst would need 12 to 15 us to settle to the drift limit, which costs about
+20 minutes a corner at 5 ps. The bench therefore settles in separate runs:
+
+1. Attack. From the zero-input operating point, a burst from 20 ns for 800
+   periods (2 us). Vo, OUTP and OUTN are written.
+2. Start value. Near its settled value OUTP rises at fall x (exp((Vs - OUTP)
+   / n VT) - 1), where fall is its rate of fall with the carrier off. The
+   first start value solves that law from the attack's last 80-period window
+   (OUTP and its drift), with n VT from the kit fit and the fall from I1 of
+   the ibias sizing and C1.
+3. Settle runs. ``.ic`` sets OUTP to the start value, and the burst runs for
+   8 lead periods and two windows of 80 periods, then ends, and the hold
+   runs 1 us. The drift is the difference of the two windows' means over
+   their length. If it is within 0.5 mV/us, the run is the settled state;
+   otherwise the next start comes from the law through the last two (OUTP,
+   drift) points with the fall that the run measured. After three runs the
+   bench fails. It never reports an unsettled value.
+4. Figures. The settled Vo is the mean of the last window. t90 is the first
+   time in the attack at which the mean over the period just past (2.5 ns)
+   reaches 90 % of it, counted from the burst's start. The droop is the fall
+   of Vo over the 1 us of hold as a share of the last period's mean.
+
+OUTP alone sets the start value, because OUTN still carries a step of about
+1 mV from the 23 fF between OUTP and OUTN in the extraction during the
+attack. That step decays with OUTN's own time constant and is not part of
+the settled state, so the settle runs start OUTN at its zero-input value.
+
+``signoff sim signoff/rxfe.toml burst --samples 0`` on the extracted cells
+with the setting below gave these figures. Each corner settled in its second
+settle run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - burst.t90_ns
+     - burst.droop_pct
+     - settled Vo
+     - last drift
+     - fall in the hold
+   * - tt
+     - 1016.2
+     - 2.085
+     - 411.70 mV
+     - +0.157 mV/us
+     - 8.59 mV/us
+   * - ss_cold
+     - 685.0
+     - 1.222
+     - 421.68 mV
+     - +0.441 mV/us
+     - 5.16 mV/us
+   * - ff_hot
+     - 1126.3
+     - 3.444
+     - 402.81 mV
+     - +0.028 mV/us
+     - 13.87 mV/us
+
+Droop is met at every corner, with 1.56 points of margin at ff_hot. The fall
+in the hold agrees with I1 / C1 from the ibias sizing within 0.7 % at every
+corner (8.59, 5.13 and 13.98 mV/us). Attack is not met: t90 is 7 to 11 times
+the 100 ns limit, as R1 of the design review expects, and the row stays on
+the pending list. The engine's quasi-static t90 of "Equation engine" is of
+the same order.
+
+The figures are those of a 5 ps maximum step, and the kit diode's reading
+has not converged at that step (next section). The settled value then reads
+low, so t90 reads early and the attack row is further from its limit than
+the table shows. Droop depends on the settled value only through the held Vo
+in its denominator, so a few mV of that error move it by about 1 % of its
+value. A run of the whole bench at 2.5 ps at ff_hot
+(``tests/cases/speed/burst_step.tcl ff_hot 2.5e-12``) gave t90 = 1215.6 ns, droop 3.414 % and a
+settled Vo of 406.46 mV in 933 s, against 1126.3 ns, 3.444 % and 402.81 mV
+at 5 ps. Halving the step moved droop by 0.03 points and t90 by 89 ns.
+
+Simulator setting
+~~~~~~~~~~~~~~~~~
+
+R6 of the design review asks the first detector bench to measure 1 us of a
+500 mV, 400 MHz burst on the extracted ampdet with ibias at each corner, on
+one thread, with the default settings. ``tclsh
+tests/cases/speed/burst_1us.tcl`` runs those decks one after the other, with
+IN and REF from ideal sources and through 50 Ohm. Its run on the extracted
+cells of this change, on cores that nothing else of this run used, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ideal sources
+     - 50 Ohm sources
+   * - tt
+     - 1 us in 108.8 s
+     - stopped at 5.0e-14 s
+   * - ss_cold
+     - 1 us in 114.3 s
+     - stopped at 8.0e-16 s
+   * - ff_hot
+     - 1 us in 111.4 s
+     - stopped at 1.5e-18 s
+
+With 50 Ohm in series the run stops at once with "timestep too small". The
+kit's pw2nd_05v5 card has a series resistance of about 1 nOhm, and a node
+held only by 50 Ohm on one side and that resistance on the other stalls the
+step. The plan's candidates, ``method=gear maxord=2 trtol=20`` and
+``reltol=1e-2``, stall the same way, as did gear, backward Euler, xmu down
+to 0.1, trtol, chgtol, pivrel, pivtol, vntol, gmin, cshunt and abstol from
+1e-15 to 1e-3 on a one-diode deck with 50 Ohm. That deck ran with an ideal
+source, and with 50 fF on its input node, but not with 5 fF or less, and the
+extracted IN carries 16 fF. The benches therefore drive IN and REF from
+ideal sources.
+
+With ideal sources the default settings still stopped in the hold of a settle
+run at tt, where D1's forward voltage crosses 0.1 V. There the card's
+junction charge steps by 0.09 fC, because its sidewall term turns linear,
+and the current of the source that feeds the diode jumps with the last bit
+of its node voltage. ``tests/cases/step/hold_0p1v.spice`` shows the stop on
+one diode with ideal parts. ``abstol=1e-4 reltol=1e-4`` runs through it, and
+it is the setting in [spice] options of ``signoff/rxfe.toml``.
+``tests/bench_setting.test`` runs the case both ways.
+
+The setting does not stand by the rule of R6, which asks for agreement with
+a fine-step trapezoidal reference within 0.1 mV on Vo and 1 ns on t90.
+``tests/bench_step.test`` runs the first 1.2 us of the tt attack with the
+setting at 5 ps and with plain settings at 2.5 ps, and fails by 1.16 mV and
+6.0 ns (its run in CI on this change). The same 1.2 us run with other
+settings (``tests/cases/speed/attack_step.tcl``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - options
+     - maximum step
+     - Vo, last 80 periods
+     - t90 against it
+   * - plain
+     - 5 ps
+     - 373.23 mV
+     - 318.7 ns
+   * - plain
+     - 2.5 ps
+     - 373.88 mV
+     - 323.2 ns
+   * - plain
+     - 1.25 ps
+     - 374.17 mV
+     - 325.4 ns
+   * - reltol=1e-4
+     - 5 ps
+     - 373.74 mV
+     - 323.1 ns
+   * - abstol=1e-4 reltol=1e-4 (the setting)
+     - 5 ps
+     - 372.72 mV
+     - 317.2 ns
+   * - abstol=1e-4 reltol=1e-4
+     - 2.5 ps
+     - 373.64 mV
+     - 322.4 ns
+
+The plain runs close in on about 374.4 mV and 327 ns, by less each halving,
+so even 2.5 ps is 0.5 mV from the end value. The tighter reltol alone comes
+within 0.14 mV and 0.1 ns of the 2.5 ps run at 5 ps, but it stops in the hold
+case, as do abstol from 1e-9 to 1e-5 with it and reltol=1e-5 with
+abstol=1e-4. Only the setting runs the hold, and its larger abstol costs
+about 1 mV of Vo at 5 ps. The kit diode's reading also converges slowly with
+the step in the settled state. ``tclsh tests/cases/step/settle_steps.tcl``
+settles one diode under the 500 mV sine for 12 us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - diode
+     - 5 ps
+     - 2.5 ps
+     - 1.25 ps
+   * - kit card, 4 um^2
+     - 904.18 mV
+     - 909.97 mV
+     - 912.60 mV
+   * - the card's Is, n and junction capacitance, no series resistance
+     - 915.18 mV
+     - 914.93 mV
+     - 914.20 mV
+   * - the same with 0.245 nOhm (the card's 981 pOhm over 4 um^2)
+     - 909.45 mV
+     - 912.34 mV
+     - 913.78 mV
+
+The card's tiny series resistance is what makes the reading depend on the
+step. Every
+halving doubles the bench's cost, so the bench keeps 5 ps, and the test is a
+listed miss. This leaves R5 open, and the transfer bench, whose limit is a
+few mV, must deal with it.
+
 Sign-off
 --------
 
-``signoff run signoff/rxfe.toml`` on the layout with the 26.60 um MIM units
-gave SIGNOFF OPEN with lock, drc, lvs, pex, lef and rebuilt passing for
-ampdet. Its items read "no violation" (KLayout deck and Magic's full rules),
-"45 devices and 10 ports match", "803.2 fF and 0 resistors of wiring" and
-"150.9 by 72.5 um" for the LEF. The extraction keeps capacitance only, because Magic's resistance
-extraction can fail on diodes. Every specification row stays open in
-``signoff/pending``, because no bench exists yet. The stretch row of the
-ampdet area is met at 10,959 um^2 against 20,000 um^2.
+``signoff run signoff/rxfe.toml`` passes lock, drc, lvs, pex, lef and
+rebuilt for ampdet and ibias. ampdet's items read "no violation" (KLayout
+deck and Magic's full rules), "45 devices and 10 ports match", "803.2 fF and
+0 resistors of wiring" and "150.9 by 72.5 um" for the LEF. The extraction
+keeps capacitance only, because Magic's resistance extraction can fail on
+diodes. Of the specification rows, zero_input_nominal and droop are met at
+the three corners and are off ``signoff/pending``. Attack is measured and
+not met, zero_input stops on the missing sample rows of the trim table, and
+the transfer row has no bench yet, so those stay on the list with their
+reasons. The stretch row of the ampdet area is met at 10,959 um^2 against
+20,000 um^2.

@@ -9,11 +9,13 @@ with the six findings R1 to R6 below. A second set of five cases came later
 from the issue tracker. No limit was eased for either set.
 
 At the time of writing, the repository holds ampdet's sizes, schematic and
-layout (step 1 of the plan's "Order of work") and the equation engine with
-its kit fit (step 2). The benches, the trim, the slicer and ibias do not
-exist yet, so most tests in the tables below are still to come, and each
-names the step that brings it. The engine found three more cases, listed
-after the second set.
+layout (step 1 of the plan's "Order of work"), the equation engine with its
+kit fit (step 2), and ibias with the detector's zero-input and burst benches
+and the nominal trim (part of step 3, brought forward from step 6 for
+ibias). The transfer bench, the Monte Carlo trim and the slicer do not exist
+yet, so some tests in the tables below are still to come, and each names the
+step that brings it. The engine found three more cases, and a review of the
+benches found more, both listed after the second set.
 
 First sizes of ampdet
 ---------------------
@@ -61,7 +63,7 @@ First set (R1 to R6)
      - Near its final value Vo settles with tau = C1 n VT / I1, and t90 is about 0.33 tau. Droop over 1 us is I1 x 1 us / (C1 Vo). The product of the two is 25 to 30 ns at 500 mV for any C1, I1 and diode, while the two limits together allow 100 ns x 5 % = 5 ns.
      - Blocks a binding row (attack).
      - The engine prints the bound. D1, I1 and C1 are chosen by a transient search over the attack and droop benches at the three corners. Droop is met with margin because c1_quarter needs a passing droop row, and the first sizes put it at 4 % at ff_hot. If no point meets attack at every corner, attack becomes a study row with three attempts and its best figure.
-     - Partly. ``sartrim engine`` prints t90 times droop as 26.2 ns at tt, 12.3 ns at ss_cold and 42.9 ns at ff_hot against 5 ns. Its large-signal t90 is held against an ideal-diode deck (10.51 against 10.27 us, held to 10 %, ``tests/engine_cases.test``) and a step-by-step integration (engine-13, 1 %). Droop is held against the same deck (1.1417 % both) and against the schematic (2.332 against 2.337 %), and tau against the schematic (3.798 against 3.748 us, ``tests/engine_schematic.test``). Still to come: step 3 runs the attack and droop benches at 4 and 40 um^2 at the three corners. Case 2 of the second set changes how t90 is to be measured.
+     - Partly. ``sartrim engine`` prints t90 times droop as 26.2 ns at tt, 12.3 ns at ss_cold and 42.9 ns at ff_hot against 5 ns. Its large-signal t90 is held against an ideal-diode deck (10.51 against 10.27 us, held to 10 %, ``tests/engine_cases.test``) and a step-by-step integration (engine-13, 1 %). Droop is held against the same deck (1.1417 % both) and against the schematic (2.332 against 2.337 %), and tau against the schematic (3.798 against 3.748 us, ``tests/engine_schematic.test``). The burst bench now measures both rows on the extracted ampdet with ibias (5 ps step, see "ampdet, the amplitude detector", section Benches): t90 is 1016, 685 and 1126 ns and droop 2.09, 1.22 and 3.44 % at tt, ss_cold and ff_hot, so droop is met and attack is not. Still to come: the D1, I1 and C1 search over the two benches, including the 40 um^2 diode.
    * - R2, absolute threshold
      - At zero input OUTP sits at 0.35, 0.49 and 0.63 V at -40, 27 and 85 C, and VCM adds 50 mV either way. A fixed threshold on OUTP sets Q without a signal at 85 C, or misses a 500 mV burst at -40 C.
      - The receiver fails at the corners.
@@ -76,17 +78,17 @@ First set (R1 to R6)
      - The trim table held 40 samples per sign-off corner and a missing entry is an error, so the rows without mismatch, ``make mc N=300`` past sample 40 and the crossings all stopped.
      - A check cannot run.
      - The table is keyed by process, passives and sample, with a nominal row for each corner. ``make mc`` and the crossings trim their own samples into a table under build/ by the same procedure.
-     - Not yet. Step 4 runs ``signoff sim`` of each row's bench without mismatch at tt and ``make mc N=41`` to the end. Step 8 runs a zero-input crossing at sf and -40 C.
+     - Partly. ``make trim`` writes the nominal row of each corner through ``signoff sim ... trim --samples 0``, and the zero and burst benches ran without mismatch at all three corners with the held codes (zero_input_nominal met at +0.709, +0.225 and -0.766 mV). A missing row stops the bench with its key (bench-20). Still open: the table's path and the trimmed corners and samples are fixed, so ``make mc`` and the crossings cannot trim their own table yet. Step 4 makes them parameters and runs ``make mc N=41`` to the end, and step 8 runs a zero-input crossing at sf and -40 C.
    * - R5, time step at 400 MHz
      - One detector deck gave Vo of 399, 418 and 422 mV and t90 of 85, 148 and 166 ns at steps of 50, 10 and 2.5 ps, so a coarse step passes attack falsely. Fine steps from a cold start cost about 40 minutes per corner.
      - A false pass, or a CI timeout.
      - A step rule (at most 5 ps at 400 MHz, 2 ps at 1 GHz to begin with) confirmed by halving the step (Vo within 2 mV). Every burst starts from .ic at the engine's prediction, the six amplitudes are separate runs of the row, and the stretch transfer rows run at tt only.
-     - Not yet. Step 3 adds one burst at two steps that fails beyond 2 mV. Our case 2 deck shows that one confirmation is not enough. With a 593 um^2 D1 and a 500 mV burst the settled mean moved from 234.7 to 267.4 to 288.8 mV at 5, 2.5 and 1.25 ps, while case 1 (4 um^2, 50 mV) moved by 0.01 mV. The halving must therefore be repeated for each D1 that the search visits.
+     - **Open.** The 5 ps rule does not hold for the kit diode. ``tests/bench_step.test`` runs the first 1.2 us of the tt attack at 5 ps and at 2.5 ps: Vo moves by 1.15 mV and t90 by 5.8 ns (listed miss bench_step-2). On one kit diode the settled OUTP read 904.18, 909.97 and 912.60 mV at 5, 2.5 and 1.25 ps, while a plain diode with the card's Is, n and junction capacitance moved by under 1 mV without series resistance and by 2.9 and 1.4 mV with the card's 0.245 nOhm (``tests/cases/step/settle_steps.tcl``). The burst bench keeps 5 ps because a finer step does not fit CI, and its figures read t90 early (see B2 below). Our case 2 deck showed the same with a 593 um^2 D1 (234.7, 267.4 and 288.8 mV at 5, 2.5 and 1.25 ps), while case 1 (4 um^2, 50 mV) moved by 0.01 mV.
    * - R6, CI time
      - 720 mismatch processes cost 35 minutes of model loads on two cores. The kit's pw2nd_05v5 collapses the time step under the default trapezoidal settings (0.15 us of a 50 mV burst took 5.7 M points and 141 s).
      - Blocks the project.
      - The remedy is a simulator setting in [spice], never a model edit, accepted only against a fine-step trapezoidal reference (0.1 mV on Vo, 1 ns on t90). ``method=gear maxord=2 trtol=20`` and ``reltol=1e-2`` are candidates. The other cuts are shooting for the transfer bench, both trims of a sample in one process, the zero_input_nominal row for the faults, one burst bench for attack and droop, and stretch transfer rows at tt only.
-     - Partly. ``.ci/run`` prints the time of each stage. The reference comparison of the simulator setting is step 3. Our decks use the gear candidate, and the six runs of the case 1 deck (2.5 us each) took 21 s in all. A short probe with a 50 Ohm source and 593 um^2 diodes collapsed the step under the same candidate (it reached only 9.8 ns in 136 s), so the candidate is not yet a general remedy.
+     - Partly. ``.ci/run`` prints the time of each stage. 1 us of the 500 mV burst on the extracted ampdet with ibias, default settings, one thread, took 108.8, 114.3 and 111.4 s at tt, ss_cold and ff_hot (``tests/cases/speed/burst_1us.tcl``). With 50 Ohm in series every run stopped within 1e-14 s, and so did both candidates and a dozen other options on a one-diode deck, so the benches drive IN and REF from ideal sources (B8 below). With ideal sources the default settings still stopped where D1 crosses 0.1 V forward (B1 below). ``abstol=1e-4 reltol=1e-4`` in [spice] runs through (``tests/bench_setting.test``), but it does not stand against the fine-step reference as this finding requires, because the 5 ps step does not (R5). The burst bench takes 2 us of attack and two settle runs of 1.4 us at each corner, about 8 minutes a corner on one thread.
 
 Second set
 ----------
@@ -114,7 +116,7 @@ needs ibias, so they were not simulated.
      - The transfer row defines Vo as a mean, but t90 has no such definition. With a large D1, feedthrough through its junction capacitance puts a large 400 MHz ripple on OUTP (83 mV peak in the case as filed), so raw Vo touches 90 % of the settled value long before its mean does.
      - A false pass of a binding row (attack).
      - The burst bench takes t90 and the settled value on Vo averaged over one carrier period (2.5 ns). The 61 ns figure of R1 (40 um^2 at -40 C) is repeated that way before it is used to choose D1.
-     - ``tests/cases/review/case2_attack_mean.sp`` (tt, gear, three steps). Raw Vo reaches 90 % at 5.5 to 23 ns, the mean at 137 to 548 ns, so the raw figure passes the 100 ns limit at every step while the mean fails it at 2.5 and 1.25 ps. The figures move with the step (R5). **Not built yet**. The burst bench of step 3 must measure on the one-period mean.
+     - ``tests/cases/review/case2_attack_mean.sp`` (tt, gear, three steps). Raw Vo reaches 90 % at 5.5 to 23 ns, the mean at 137 to 548 ns, so the raw figure passes the 100 ns limit at every step while the mean fails it at 2.5 and 1.25 ps. The figures move with the step (R5). Done for the rule: the burst bench takes t90 and the settled value on the mean over the period just past (bench-3 holds a ramp with ripple to a hand figure half a period after the raw crossing).
    * - Case 3, threshold common mode
      - At 85 C, VDD = 1.71 V, a detector common mode of 0.68 V and a threshold common mode of 0.30 V, the threshold pair has about three times the gm of the detector pair, so Vth = 50 mV acts like about 145 mV. At Vth = 8 mV the 16 mV reading of a 50 mV burst would then never be detected.
      - A wrong decision in a binding row (detect).
@@ -129,7 +131,7 @@ needs ibias, so they were not simulated.
      - Droop is I1 x 1 us / (C1 Vo). A fixed bias current reads it low at ff_hot, where the real ibias gives 1.55 x its tt current. With the plan's 4 pF the hand calculation gives 3.4 % with 50 nA and 5.3 % with 77.5 nA.
      - A false pass of a binding row (droop).
      - Every ampdet bench drives NB from the ibias netlist at the same corner. The first sizes already carry the 1.55 x factor (4.0 % at ff_hot). Because ibias comes at step 6, after the detector benches, the droop row is not met until its bench runs with ibias.
-     - Hand calculation below, no simulation. **Not built yet**. ibias and the bias-driven benches come at step 6.
+     - Done. ibias exists as a signed-off cell, and the trim, zero and burst benches drive NB from its extracted netlist at each corner. Its simulated I1 is 49.2, 33.0 and 70.7 nA at tt, ss_cold and ff_hot, and the burst bench reads droop 3.44 % at ff_hot, inside the hand calculation's range below.
 
 Found by the engine
 -------------------
@@ -162,6 +164,82 @@ that added the engine.
      - A fault may not trip.
      - None yet. A fault trips its row at any one corner, and ff_hot has 3.2 mV of margin. The design is not to be made weaker for the fault, so step 4 reports the fault's figure at each corner and lists a miss if it does not trip.
      - ``sartrim engine`` prints the held fault figure at each corner. Step 4 plants the fault in signoff.
+
+Review of the detector benches
+------------------------------
+
+Before the bench figures were taken, one review of the change that brought
+ibias and the trim, zero and burst benches read the plan, the first review,
+the limits, the bench and sizing code and the bench tests, and ran about 45
+short decks on copies of the bench runs, one thread each. It did not read
+the layout code. Its figures refer to the first version of the burst
+bench (Aitken start, secant aim, default options) unless a row says
+otherwise. Each row below gives what was changed after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 10 28 28
+
+   * - finding
+     - case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - B1, hold stops at 0.1 V
+     - A tt settle run stopped with "timestep too small" 480 ns into its hold. One kit diode from 0.9005 V under IN at 1.0 V, 6 pF and 43 nA stops at 69.8 ns, exactly when D1's forward voltage crosses 0.100 V. There the card's junction charge steps from 5.8627e-16 to 6.7808e-16 C (the sidewall term turns linear at fc x php), while its capacitance stays continuous (review run of a charge sweep). Gear, a gated source, abstol up to 1e-5 and reltol=1e-4 alone stopped too. The c1_quarter fault's hold passes the same point.
+     - A check cannot run (attack, droop).
+     - ``abstol=1e-4 reltol=1e-4`` in [spice] options runs through, and every burst run since has finished at all three corners. It is not accepted by the R6 rule (R5 and B2).
+     - ``tests/bench_setting.test`` runs ``tests/cases/step/hold_0p1v.spice``: plain settings stop, the setting finishes with OUTP where 43 nA over 1 us puts it. The burst bench in CI at three corners.
+   * - B2, 5 ps is not converged
+     - One kit diode settled at 904.18, 909.97, 912.60 and 914.18 mV at 5, 2.5, 1.25 and 0.625 ps (``tests/cases/step/settle_steps.tcl`` for the first three, a review run for the last), so one halving from 5 ps moves the reading 5.8 mV against a 2 mV rule, and the settled Vo reads several mV low. t90 moves by 40 to 60 ns per mV of settled value.
+     - A check passes falsely (t90 reads early; the transfer row shares the rule).
+     - None within CI's time: each halving doubles the burst bench's 8 minutes a corner, and the reading still moves 1.6 mV at 0.625 ps. The attack row fails by a factor of 7 or more at every step, and droop moves by about 1 % of its value per 4 mV (ampdet, section Benches). The transfer bench must take this on, since its limit is a few mV.
+     - ``tests/bench_step.test`` (listed miss bench_step-2: 1.15 mV and 5.8 ns between 5 and 2.5 ps). The whole bench at 2.5 ps at ff_hot (``tests/cases/speed/burst_step.tcl``).
+   * - B3, the aim does not converge
+     - At 5 ps with default options a start of 402.1 mV drifted 2.82 mV/us and one of 406.5 mV 2.88 mV/us, so the secant's third start would have been near 206 mV.
+     - A check cannot run.
+     - The aim now solves the diode law on OUTP alone, with the fall rate measured in the hold (ln(1 + drift / fall) is straight in OUTP). With the [spice] setting the drift follows the start (tt: -2.07 mV/us from 0.9067 V, +0.16 mV/us from 0.8991 V), and every corner settled in its second run.
+     - bench-12 and bench-13 (the law from one and two points, both orders, and the refusals). The burst runs at three corners.
+   * - B4, residual drift
+     - A drift of 0.5 mV/us leaves the settled value 1.7 to 2.8 mV below its end value, which moves t90 by up to about 100 ns.
+     - Minor now.
+     - None. The drift limit is the plan's, and the bench reports the settled mean it measured rather than an extrapolation. The attack row fails by far more.
+     - bench-9 holds the limit just past 0.5 mV/us in both senses.
+   * - B5, attack window
+     - With the step converged, the settled value rises and t90 could pass the end of the 2 us attack run (about 405 mV settled at ff_hot would already need 416.5 mV).
+     - A check cannot run.
+     - None yet. At 5 ps t90 is 1126 ns at the slowest corner. A t90 beyond the run stops the bench with a clear error rather than a figure.
+     - bench-5.
+   * - B6, I1 below its target
+     - MB's 10 um fingers carry more than five of M1's 2 um fingers, so the first ibias gave I1 of 43.8, 29.7 and 62.5 nA instead of 50 nA at tt.
+     - Minor (droop read low).
+     - MB's finger count now comes from the simulated current of one of M1's fingers at MB's gate voltage: 27 fingers and I1 of 49.2, 33.0 and 70.7 nA. C1 keeps the plan's spread of 0.63 and 1.55, which covers the simulated 0.67 and 1.44.
+     - ibias-1 (I1 within 2 % at tt), ibias-2 and ibias-3 (hand figures of the resistor and Iref).
+   * - B7, c1_quarter
+     - With droop at 2.1 % at tt and 3.4 % at ff_hot, a quarter of C1 gives roughly 8 and 14 %.
+     - None needed.
+     - The fault trips droop at every corner when it is planted. Its hold passes 0.1 V, which the setting of B1 carries.
+     - The c1_quarter fault of step 6.
+   * - B8, ideal sources
+     - With 50 Ohm the first periods of the attack are slower (period means of 87 against 138 mV after one period, 254 against 262 mV after 16), about 9 ns. The settled value moves about 20 uV, and droop and zero input not at all. The 50 Ohm run then stopped at 64.9 ns.
+     - Minor while t90 is far from 100 ns.
+     - None yet. The offset is recorded here and in ampdet, section Benches. The transfer bench needs 50 Ohm and must find how to run it.
+     - Review run. Not in the suite.
+   * - B9, R4 still open
+     - The table path is fixed and the trim covers the sign-off corners without mismatch only, so ``make mc`` and the crossings would stop with "no trim code".
+     - A check cannot run (outside CI).
+     - Step 4 makes the path and the corner and sample set parameters.
+     - ``make mc N=41`` and a crossing at sf and -40 C, at step 4.
+   * - B10, stale table
+     - Only signoff's rebuilt check, after ``make trim``, catches a table that no longer fits the design, and the pending list still said the zero bench was not built.
+     - Minor.
+     - ``make`` runs the trim before sign-off and CI rebuilds the table, so a stale table fails the rebuilt check. The pending list was updated.
+     - signoff's rebuilt check of ``trim/rxfe_codes.csv``.
+   * - B11, CI time
+     - The burst bench costs about 3.3 minutes of attack and up to three settle runs of 1 to 2.3 minutes a corner at 5 ps, and about four times that at 1.25 ps.
+     - Blocks the project if the step is cut.
+     - The CI time on two CPUs is measured with each stage's share and given in the issue's closing note.
+     - ``.ci/run``.
 
 Simulations
 -----------

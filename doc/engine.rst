@@ -126,7 +126,11 @@ Predicted figures
 -----------------
 
 From ``make engine`` on the first sizes, with the bias spread of the plan
-(1.0, 0.63 and 1.55 times 50 nA) until ibias exists. The trim code is the
+(1.0, 0.63 and 1.55 times 50 nA). The drawn ibias gives I1 of 49.2, 33.0 and
+70.7 nA (see "ibias, the bias cell"), and the engine does not take those yet.
+The nominal codes, the held zero-input values and the droop that the benches
+measured are compared with these figures in "ampdet, the amplitude
+detector", section Benches. The trim code is the
 one that the nominal search would find at 27 C with the corner's process,
 held at the corner's temperature.
 
@@ -375,5 +379,6 @@ Not covered yet
   and droop benches. The engine gives the bounds that the search starts from.
 - The held coefficients a and b are predicted only. The Monte Carlo trim
   compares them with a held code at one sample.
-- The bias spread is the plan's figure until ibias gives it.
+- The bias spread is the plan's figure. The engine does not yet read the
+  simulated I1 of the ibias sizing.
 - The diode mismatch is an assumption, which no simulation here can check.

@@ -1,7 +1,8 @@
 set cell $env(SARTRIM_CELL)
 set build $env(SARTRIM_BUILD)
+source [file join $env(SARTRIM_ROOT) layout library.tcl]
 source [file join $env(SARTRIM_ROOT) layout $cell.tcl]
-set ${cell}::ports $env(SARTRIM_PORTS)
+set layout::ports $env(SARTRIM_PORTS)
 
 # SIZES
 set handle [open $env(SARTRIM_SIZES)]

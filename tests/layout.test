@@ -1,5 +1,11 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $root layout library.tcl]
 set topology [sartrim::topology::read [file join $root topology ampdet.tcl]]
+set resistor {model sky130_fd_pr__res_xhigh_po_0p35 w_um 0.35 segments 8 segment_l_um 23.42}
+
+proc rounded {values} {
+    return [lmap value $values {format %.3f $value}]
+}
 
 proc netlist {text} {
     set path [file join [temporaryDirectory] ports_[incr ::netlists].spice]
@@ -24,5 +30,28 @@ test layout-4 {an unknown port use is refused} -body {
     sartrim::write_text $path [string map {"use ground" "use bulk"} [sartrim::read_text [file join $root topology ampdet.tcl]]]
     error_of {sartrim::topology::read $path}
 } -match glob -result {SARTRIM: *port VSS: use must be signal, power or ground, not 'bulk'}
+
+test layout-5 {resistor segments stack at the kit's pitch and link at alternate ends} -body {
+    set plan [layout::resistor_plan $resistor 10.0 0.0]
+    list [rounded [dict get $plan segments]] [lmap link [dict get $plan links] {lindex $link 0}]
+} -result {{0.175 1.005 1.835 2.665 3.495 4.325 5.155 5.985} {right left right left right left right}}
+
+test layout-6 {a segment is its body, l less 0.16 um, between two contact heads} -body {
+    set plan [layout::resistor_plan $resistor 10.0 0.0]
+    rounded [expr {[dict get $plan x1] - [dict get $plan x0]}]
+} -result 27.580
+
+test layout-7 {an even series ends on the left head, an odd one on the right} -body {
+    set even [layout::resistor_plan $resistor 10.0 0.0]
+    set odd [layout::resistor_plan [dict replace $resistor segments 3] 10.0 0.0]
+    set single [layout::resistor_plan [dict replace $resistor segments 1] 10.0 0.0]
+    list [rounded [dict get $even first]] [rounded [dict get $even last]] [rounded [dict get $odd last]] \
+        [rounded [dict get $single last]] [dict get $single links]
+} -result {{11.080 0.175} {11.080 5.985} {36.500 1.835} {36.500 0.175} {}}
+
+test layout-8 {the unit fingers sit symmetrically among MB, with a dummy at each end} -body {
+    set row [layout::matched_row {MB 32 MU 4} 2]
+    list [llength $row] [lsearch -all $row MU] [lsearch -all $row D] [expr {$row eq [lreverse $row]}]
+} -result {38 {5 14 23 32} {0 37} 1}
 
 cleanupTests

@@ -24,4 +24,17 @@ test toml-4 {a comment mark inside a string is text} -body {
     dict get [sartrim::toml::read $path] about
 } -result {row # one}
 
+test toml-5 {a plain table reads as a dict under its name, after arrays of tables} -body {
+    set path [file join [temporaryDirectory] table.toml]
+    sartrim::write_text $path "name = \"x\"\n\[\[bench\]\]\nname = \"zero\"\n\[spice\]\noptions = \"abstol=1e-4\"\n"
+    set data [sartrim::toml::read $path]
+    list [dict get $data spice] [dict get $data bench] [dict get $data name]
+} -result {{options abstol=1e-4} {{name zero}} x}
+
+test toml-6 {a plain table given twice fails} -body {
+    set path [file join [temporaryDirectory] twice.toml]
+    sartrim::write_text $path "\[spice\]\noptions = \"a\"\n\[spice\]\noptions = \"b\"\n"
+    error_of {sartrim::toml::read $path}
+} -match glob -result {SARTRIM: *twice.toml:3: table 'spice' given twice}
+
 cleanupTests

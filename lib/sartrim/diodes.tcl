@@ -89,7 +89,7 @@ proc sartrim::diodes::compare {schematicPath extractedPath model workdir} {
         set currents {}
         foreach side {s e} {
             set probe [string tolower "@d.x${side}$index.d$model\[id\]"]
-            if {![dict exists $printed $probe] || ![string is double -strict [dict get $printed $probe]]} {
+            if {![dict exists $printed $probe] || ![sartrim::finite [dict get $printed $probe]]} {
                 sartrim::fail $deckPath "ngspice printed no current for $probe"
             }
             lappend currents [dict get $printed $probe]

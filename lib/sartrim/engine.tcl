@@ -245,7 +245,7 @@ proc sartrim::engine::read_table {path columns} {
             sartrim::fail "$path:$number" "expected $columns numbers"
         }
         foreach word $words {
-            if {![string is double -strict $word]} {
+            if {![sartrim::finite $word]} {
                 sartrim::fail "$path:$number" "'$word' is not a number"
             }
         }

@@ -26,8 +26,9 @@ proc sartrim::layout::ports {topology netlistPath} {
 
 proc sartrim::layout::run {cell sizesPath buildDir {ports {}}} {
     set script [file join $sartrim::root layout build.tcl]
+    set library [file join $sartrim::root layout library.tcl]
     set drawing [file join $sartrim::root layout $cell.tcl]
-    foreach path [list $script $drawing $sizesPath] {
+    foreach path [list $script $library $drawing $sizesPath] {
         if {![file readable $path]} {
             sartrim::fail $path "missing"
         }

@@ -52,6 +52,30 @@ proc sartrim::read_dict {path} {
     return $body
 }
 
+# A number that arithmetic can use. Tcl takes 'nan' and 'inf' as doubles,
+# and ngspice prints them when a simulation goes wrong.
+proc sartrim::finite {value} {
+    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
+}
+
+# Values that ngspice printed as 'name = value', each exactly once.
+proc sartrim::printed {output names where} {
+    set result {}
+    foreach name $names {
+        set pattern "^\\s*[string map {( \\( ) \\) . \\. \[ \\\[ \] \\\]} $name]\\s*=\\s*(\\S+)\\s*$"
+        set values [regexp -all -inline -line -nocase $pattern $output]
+        if {[llength $values] != 2} {
+            fail $where "ngspice printed [expr {[llength $values] / 2}] values of $name, expected 1"
+        }
+        set value [lindex $values 1]
+        if {![finite $value]} {
+            fail $where "$name is '$value', not a number"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
 proc sartrim::need {where data key {test {}}} {
     if {![dict exists $data $key]} {
         fail $where "missing key '$key'"
@@ -82,7 +106,7 @@ proc sartrim::need {where data key {test {}}} {
     return $value
 }
 
-foreach part {toml spec topology engine sizing xschem layout diodes} {
+foreach part {toml spec topology engine bias sizing xschem layout diodes bench} {
     source [file join $sartrim::libdir $part.tcl]
 }
 unset part

@@ -12,7 +12,7 @@ proc sartrim::sizing::bias_spread {where design spec} {
 
 proc sartrim::sizing::ampdet {topology spec {fits {}}} {
     set where "topology [dict get $topology cell] design"
-    set design [dict get $topology design]
+    set design [sartrim::need "topology [dict get $topology cell]" $topology design dict]
     foreach key {i1_na diode_area_um2 droop_target_pct hold_vp_mv
                  mirror_w_unit_um mirror_l_um trim_step_mv
                  switch_w_um switch_l_um switch_pw_um} {
@@ -141,11 +141,7 @@ proc sartrim::sizing::ampdet_instances {sizes topology} {
     set unitW [dict get $mirror w_unit_um]
     set length [dict get $mirror l_um]
     foreach {name count} [list M1 [dict get $mirror m1_fingers] M2 [dict get $mirror base_fingers]] {
-        set m [dict get $devices $name]
-        for {set i 0} {$i < $count} {incr i} {
-            lappend list [fet ${name}_$i [dict get $m model] [dict get $m d] [dict get $m g] \
-                [dict get $m s] [dict get $m b] $fingerW $length]
-        }
+        lappend list {*}[fingers $name [dict get $devices $name] $count $fingerW $length]
     }
 
     set bank [dict get $devices bank]
@@ -193,7 +189,154 @@ proc sartrim::sizing::check_ampdet {sizes} {
     }
 }
 
+# Equal fingers of one topology device, named NAME_0 on.
+proc sartrim::sizing::fingers {name device count w l} {
+    set list {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend list [fet ${name}_$i [dict get $device model] [dict get $device d] [dict get $device g] \
+            [dict get $device s] [dict get $device b] $w $l]
+    }
+    return $list
+}
+
 proc sartrim::sizing::fet {name model d g s b w l {kind nfet}} {
     return [dict create name $name kind $kind model $model pins [list $d $g $s $b] \
         params [dict create W $w L $l]]
+}
+
+# IBIAS
+
+# MB takes the length of ampdet's mirror. Its finger count comes from the
+# simulated current of one of M1's fingers at MB's gate voltage, because
+# the kit's narrow fingers carry less than their width's share. The
+# resistor is cut into equal straight segments whose length comes from the
+# same simulation at tt and 27 C.
+proc sartrim::sizing::ibias {topology spec ampdet} {
+    set where "topology [dict get $topology cell] design"
+    set design [sartrim::need "topology [dict get $topology cell]" $topology design dict]
+    foreach key {iref_ua iu_na finger_w_um resistor_w_um load_v} {
+        set $key [sartrim::need $where $design $key positive]
+    }
+    foreach key {segments dummies} {
+        set $key [sartrim::need $where $design $key integer]
+        if {[set $key] < 1} {
+            sartrim::fail $where "'$key' must be at least 1"
+        }
+    }
+    if {$resistor_w_um != 0.35} {
+        sartrim::fail $where "the resistor is drawn as res_xhigh_po_0p35 only, not $resistor_w_um um wide"
+    }
+    set mirror [sartrim::need "ampdet sizes" $ampdet mirror dict]
+    set i1 [expr {[sartrim::need "ampdet sizes" [sartrim::need "ampdet sizes" $ampdet predicted dict] i1_na positive] * 1e-9}]
+    set m1Fingers [sartrim::need "ampdet sizes, mirror" $mirror m1_fingers integer]
+    set m1Width [sartrim::need "ampdet sizes, mirror" $mirror finger_w_um positive]
+    set length [sartrim::need "ampdet sizes, mirror" $mirror l_um positive]
+    set iref [expr {$iref_ua * 1e-6}]
+    set tt [dict get $spec corners tt]
+    set folder [file join $sartrim::root build kit ibias]
+
+    # MB fingers by width first, then by M1's simulated finger current
+    set points [sartrim::bias::points $tt $finger_w_um $length $m1Width $load_v [file join $folder points]]
+    set start [expr {max(1, round($iref / $i1 * $m1Fingers * $m1Width / $finger_w_um))}]
+    set mbFingers [mb_fingers [dict get $points sweep] $iref $i1 $m1Fingers $start]
+    set at [sartrim::engine::mirror_at [dict get $points sweep] [expr {$iref / $mbFingers}] $sartrim::engine::room_c]
+    set share [dict get $at unit_share]
+    set muFingers [expr {round($iu_na * 1e-9 / $iref * $mbFingers)}]
+    if {$muFingers < 1} {
+        sartrim::fail $where "IU of $iu_na nA is under half of one of $mbFingers MB fingers"
+    }
+
+    # resistor segments
+    set total [expr {([dict get $tt vdd] - [dict get $at vgs_v]) / $iref}]
+    set segment [expr {($total / $segments - [dict get $points fixed_ohm]) / [dict get $points ohm_per_um]}]
+    set segment [expr {round($segment * 100.0) / 100.0}]
+    if {$segment < 1.0} {
+        sartrim::fail $where "a resistor segment of $segment um is too short: use fewer segments"
+    }
+
+    set sizes [dict create \
+        cell [dict get $topology cell] \
+        resistor [dict create model [dict get $topology devices R model] w_um $resistor_w_um \
+            segments $segments segment_l_um [format %.2f $segment]] \
+        mirror [dict create finger_w_um $finger_w_um l_um $length \
+            mb_fingers $mbFingers mu_fingers $muFingers dummies $dummies]]
+
+    # each corner of the drawn cell, with M1 on NB
+    set load [dict create fingers $m1Fingers w_um $m1Width load_v $load_v]
+    set figures {}
+    dict for {name corner} [dict get $spec corners] {
+        dict set figures $name [sartrim::bias::corner_figures $name $corner $sizes $load [file join $folder $name]]
+    }
+    set ttIref [dict get $figures tt iref_na]
+    if {abs($ttIref / ($iref * 1e9) - 1.0) > $sartrim::bias::iref_tolerance} {
+        sartrim::fail $where "the drawn resistor gives Iref = $ttIref nA at tt, not [expr {$iref * 1e9}] nA"
+    }
+    dict for {name values} $figures {
+        dict set figures $name spread [format %.3f [expr {[dict get $values iref_na] / $ttIref}]]
+    }
+    dict set sizes predicted [dict create \
+        vgs_v [format %.4f [dict get $at vgs_v]] \
+        resistor_mohm [format %.4f [expr {$total * 1e-6}]] \
+        finger_share [format %.4f $share] \
+        corners $figures]
+    return $sizes
+}
+
+# MB's finger count for I1 on M1's fingers: the count whose finger current
+# gives, by the gate sweep, a mirror finger current that asks for that same
+# count. Each step takes the share at the last count's finger current.
+proc sartrim::sizing::mb_fingers {sweep iref i1 m1Fingers start} {
+    set count $start
+    set tried [list $count]
+    for {set step 0} {$step < 8} {incr step} {
+        set at [sartrim::engine::mirror_at $sweep [expr {double($iref) / $count}] $sartrim::engine::room_c]
+        set next [expr {max(1, round($iref * [dict get $at unit_share] * $m1Fingers / $i1))}]
+        if {$next == $count} {
+            return $count
+        }
+        set count $next
+        lappend tried $count
+    }
+    sartrim::fail "ibias sizing" "MB's finger count does not settle: [join $tried {, }]"
+}
+
+proc sartrim::sizing::check_ibias {sizes} {
+    set layout {
+        resistor {model {} w_um positive segments integer segment_l_um positive}
+        mirror   {finger_w_um positive l_um positive mb_fingers integer mu_fingers integer dummies integer}
+    }
+    dict for {group keys} $layout {
+        set part [sartrim::need "sizes of ibias" $sizes $group dict]
+        dict for {key test} $keys {
+            sartrim::need "sizes of ibias, $group" $part $key $test
+        }
+    }
+}
+
+# Segments in series from VDD to NB, linked by metal in the layout.
+proc sartrim::sizing::ibias_instances {sizes topology} {
+    check_ibias $sizes
+    set devices [dict get $topology devices]
+    set resistor [dict get $sizes resistor]
+    set mirror [dict get $sizes mirror]
+    set list {}
+
+    set r [dict get $devices R]
+    set count [dict get $resistor segments]
+    for {set i 0} {$i < $count} {incr i} {
+        set from [expr {$i == 0 ? [dict get $r top] : "RS$i"}]
+        set to [expr {$i == $count - 1 ? [dict get $r bottom] : "RS[expr {$i + 1}]"}]
+        lappend list [dict create name R_$i kind resistor model [dict get $r model] \
+            pins [list $from $to [dict get $r body]] params [dict create L [dict get $resistor segment_l_um]]]
+    }
+
+    set w [dict get $mirror finger_w_um]
+    set l [dict get $mirror l_um]
+    foreach {name count} [list MB [dict get $mirror mb_fingers] MU [dict get $mirror mu_fingers]] {
+        lappend list {*}[fingers $name [dict get $devices $name] $count $w $l]
+    }
+    for {set i 0} {$i < [dict get $mirror dummies]} {incr i} {
+        lappend list [fet MD_$i [dict get $devices MB model] VSS VSS VSS VSS $w $l]
+    }
+    return $list
 }

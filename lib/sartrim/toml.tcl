@@ -1,13 +1,15 @@
 namespace eval sartrim::toml {}
 
-# Reads the subset of TOML that a signoff limits file uses: top-level keys,
-# arrays of tables ([[spec]]), strings, numbers, booleans, and arrays or
-# inline tables on one line. Arrays and inline tables come back as Tcl lists
-# or dicts of their plain values.
+# Reads the subset of TOML that a signoff configuration uses: top-level keys,
+# arrays of tables ([[spec]]), plain tables ([spice]), strings, numbers,
+# booleans, and arrays or inline tables on one line. Arrays and inline tables
+# come back as Tcl lists or dicts of their plain values, and a plain table as
+# a dict under its name.
 proc sartrim::toml::read {path} {
     set result [dict create]
     set current {}
     set section {}
+    set table {}
     set number 0
     foreach line [split [sartrim::read_text $path] \n] {
         incr number
@@ -18,7 +20,18 @@ proc sartrim::toml::read {path} {
         if {[regexp {^\[\[([A-Za-z_][A-Za-z0-9_]*)\]\]$} $line -> name]} {
             flush_table result $section $current
             set section $name
+            set table {}
             set current [dict create]
+            continue
+        }
+        if {[regexp {^\[([A-Za-z_][A-Za-z0-9_]*)\]$} $line -> name]} {
+            flush_table result $section $current
+            set section {}
+            if {[dict exists $result $name]} {
+                sartrim::fail "$path:$number" "table '$name' given twice"
+            }
+            set table $name
+            dict set result $name [dict create]
             continue
         }
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.+)$} $line -> key raw]} {
@@ -27,7 +40,9 @@ proc sartrim::toml::read {path} {
         if {[catch {value $raw} parsed]} {
             sartrim::fail "$path:$number" "cannot read value of '$key': $parsed"
         }
-        if {$section eq ""} {
+        if {$table ne ""} {
+            dict set result $table $key $parsed
+        } elseif {$section eq ""} {
             dict set result $key $parsed
         } else {
             dict set current $key $parsed

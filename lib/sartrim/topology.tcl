@@ -3,6 +3,7 @@ namespace eval sartrim::topology {
     variable kinds {
         diode       {model anode cathode}
         mim         {model top bottom}
+        resistor    {model top bottom body}
         nfet        {model d g s b}
         pfet        {model d g s b}
         trim_bank   {model d s b code bits}
@@ -11,6 +12,7 @@ namespace eval sartrim::topology {
     variable models {
         diode       {sky130_fd_pr__diode_pw2nd_05v5}
         mim         {sky130_fd_pr__cap_mim_m3_1}
+        resistor    {sky130_fd_pr__res_xhigh_po_0p35}
         nfet        {sky130_fd_pr__nfet_01v8}
         pfet        {sky130_fd_pr__pfet_01v8}
     }
@@ -83,7 +85,7 @@ proc sartrim::topology::check_models {where kind device} {
 # whole (TD) where a device takes the code.
 proc sartrim::topology::check_nets {where kind device ports} {
     set terminals {
-        diode {anode cathode} mim {top bottom} nfet {d g s b} pfet {d g s b}
+        diode {anode cathode} mim {top bottom} resistor {top bottom body} nfet {d g s b} pfet {d g s b}
         trim_bank {d s b} gate_switch {on off}
     }
     foreach key [dict get $terminals $kind] {

@@ -5,12 +5,14 @@ namespace eval sartrim::xschem {
         pfet  {D {20 30} G {-20 0} S {20 -30} B {20 0}}
         diode {A {0 30} K {0 -30}}
         mim   {T {0 -30} B {0 30}}
+        resistor {P {0 -30} M {0 30} B {-20 0}}
     }
     variable symbols {
         nfet  sky130_fd_pr/nfet_01v8.sym
         pfet  sky130_fd_pr/pfet_01v8.sym
         diode sky130_fd_pr/diode.sym
         mim   sky130_fd_pr/cap_mim_m3_1.sym
+        resistor sky130_fd_pr/res_xhigh_po_0p35.sym
     }
 }
 
@@ -44,6 +46,9 @@ proc sartrim::xschem::attributes {instance} {
         mim {
             return "name=[dict get $instance name] model=$model W=[dict get $params W] L=[dict get $params L] MF=1 spiceprefix=X"
         }
+        resistor {
+            return "name=[dict get $instance name] model=$model L=[dict get $params L] mult=1 spiceprefix=X"
+        }
     }
 }
 
@@ -69,7 +74,7 @@ proc sartrim::xschem::schematic {topology instances generator} {
         incr y 20
     }
 
-    set columns {diode 0 mim 1 nfet 2 pfet 3}
+    set columns {diode 0 mim 1 resistor 1 nfet 2 pfet 3}
     set counts {}
     foreach instance $instances {
         set kind [dict get $instance kind]

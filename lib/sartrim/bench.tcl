@@ -1,0 +1,633 @@
+namespace eval sartrim::bench {
+    variable carrier_hz 400e6
+    variable burst_vp 0.5
+    variable max_step 5e-12
+    variable attack_delay 20e-9
+    variable attack_periods 800          ;# 2 us
+    variable lead_periods 8              ;# after the start value, before the drift windows
+    variable window_periods 80           ;# drift window, 200 ns
+    variable settle_runs 3
+    variable hold 1e-6
+    variable drift_limit 0.5             ;# mV/us
+    variable iu_load_v 0.9
+    variable env_names {HEADER NETLIST DIR CORNER PROCESS VDD TEMP RES CAP SEED}
+}
+
+# RUN ENVIRONMENT
+
+# What signoff sets for one run of a command bench. An empty seed is the
+# run without mismatch.
+proc sartrim::bench::environment {} {
+    variable env_names
+    set result {}
+    foreach name $env_names {
+        if {![info exists ::env(SIGNOFF_$name)]} {
+            sartrim::fail bench "SIGNOFF_$name is not set: run the bench through signoff"
+        }
+        dict set result [string tolower $name] $::env(SIGNOFF_$name)
+    }
+    foreach name {header netlist} {
+        if {![file readable [dict get $result $name]]} {
+            sartrim::fail bench "cannot read SIGNOFF_[string toupper $name] '[dict get $result $name]'"
+        }
+    }
+    if {![file isdirectory [dict get $result dir]]} {
+        sartrim::fail bench "SIGNOFF_DIR '[dict get $result dir]' is no folder"
+    }
+    foreach name {vdd temp} {
+        if {![string is double -strict [dict get $result $name]]} {
+            sartrim::fail bench "SIGNOFF_[string toupper $name] '[dict get $result $name]' is not a number"
+        }
+    }
+    dict set result passives [passives [dict get $result res] [dict get $result cap]]
+    set seed [dict get $result seed]
+    if {$seed eq ""} {
+        dict set result sample nominal
+    } elseif {[string is integer -strict $seed] && $seed > 0} {
+        dict set result sample $seed
+    } else {
+        sartrim::fail bench "SIGNOFF_SEED '$seed' is not a sample number"
+    }
+    return $result
+}
+
+# One word for the resistors and capacitors of a corner, which move together on sky130.
+proc sartrim::bench::passives {res cap} {
+    set words {typ nominal typical nominal nominal nominal high high low low}
+    if {![dict exists $words $res] || ![dict exists $words $cap]} {
+        sartrim::fail bench "unknown passives res '$res', cap '$cap'"
+    }
+    if {[dict get $words $res] ne [dict get $words $cap]} {
+        sartrim::fail bench "res '$res' and cap '$cap' differ; the trim table keys one passives word"
+    }
+    return [dict get $words $res]
+}
+
+# TRIM TABLE
+
+proc sartrim::bench::read_codes {path} {
+    set text [sartrim::read_text $path]
+    set header "process,passives,sample,code,vo_mv"
+    set rows {}
+    set number 0
+    set seen 0
+    foreach line [split [string trimright $text \n] \n] {
+        incr number
+        if {[string match "#*" $line]} {
+            continue
+        }
+        if {!$seen} {
+            if {$line ne $header} {
+                sartrim::fail "$path line $number" "the first row must be '$header'"
+            }
+            set seen 1
+            continue
+        }
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            sartrim::fail "$path line $number" "expected 5 fields, not [llength $fields]"
+        }
+        lassign $fields process passives sample code vo
+        if {![regexp {^[a-z]{2}$} $process] || $passives ni {nominal high low}
+                || ($sample ne "nominal" && ![string is integer -strict $sample])
+                || ![string is integer -strict $code] || $code < 0
+                || ![sartrim::finite $vo]} {
+            sartrim::fail "$path line $number" "garbled row '$line'"
+        }
+        set key [list $process $passives $sample]
+        if {[dict exists $rows $key]} {
+            sartrim::fail "$path line $number" "a second row for $process, $passives, $sample"
+        }
+        dict set rows $key [dict create code $code vo_mv $vo]
+    }
+    if {!$seen} {
+        sartrim::fail $path "no header row"
+    }
+    return $rows
+}
+
+proc sartrim::bench::held_code {path process passives sample bits} {
+    set rows [read_codes $path]
+    set key [list $process $passives $sample]
+    if {![dict exists $rows $key]} {
+        sartrim::fail $path "no trim code for process $process, passives $passives, sample $sample: run make trim"
+    }
+    set code [dict get $rows $key code]
+    if {$code >= (1 << $bits)} {
+        sartrim::fail $path "code $code does not fit the $bits-bit bank"
+    }
+    return $code
+}
+
+proc sartrim::bench::code_row {process passives sample code vo_mv} {
+    return "$process,$passives,$sample,$code,[format %.3f $vo_mv]"
+}
+
+# CIRCUIT
+
+proc sartrim::bench::subckt_ports {text cell} {
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]} {
+        sartrim::fail bench "the netlist has no subcircuit $cell"
+    }
+    return [string trim $ports]
+}
+
+# An instance with its pins in the subcircuit's order, each port mapped to a
+# net of the bench.
+proc sartrim::bench::instance {name cell ports nets} {
+    set line "x$name"
+    foreach port $ports {
+        if {![dict exists $nets $port]} {
+            sartrim::fail bench "no bench net for port $port of $cell"
+        }
+        append line " [dict get $nets $port]"
+    }
+    return "$line $cell\n"
+}
+
+# ibias feeding ampdet, a supply, the trim code and REF at VCM. IN is
+# driven by the caller's sources. Both inputs come from ideal sources: with
+# 50 ohm in series, the kit diode's internal node behind its 1 nohm series
+# resistance stalls the time step under every integration setting tried.
+proc sartrim::bench::circuit {environment vdd code bits vcm} {
+    variable iu_load_v
+    set netlist [sartrim::read_text [dict get $environment netlist]]
+    set nets {IN in REF ref NB nb VDD vdd VSS 0 OUTP outp OUTN outn IU iu}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        dict set nets "TD\[$bit\]" td$bit
+    }
+    set text ".include \"[dict get $environment header]\"\n"
+    append text ".include \"[dict get $environment netlist]\"\n"
+    append text "vdd vdd 0 $vdd\n"
+    append text [instance bias ibias [subckt_ports $netlist ibias] $nets]
+    append text "viu iu 0 $iu_load_v\n"
+    append text [instance det ampdet [subckt_ports $netlist ampdet] $nets]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        append text "vtd$bit td$bit 0 [expr {($code >> $bit) & 1 ? $vdd : 0}]\n"
+    }
+    append text "vref ref 0 $vcm\n"
+    return $text
+}
+
+# OUTPUT
+
+# Time and each vector from wrdata with wr_singlescale, in time order.
+proc sartrim::bench::read_wave {path {vectors 1}} {
+    set rows [sartrim::engine::read_table $path [expr {$vectors + 1}]]
+    set columns [lrepeat [expr {$vectors + 1}] {}]
+    set last -Inf
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$time < $last} {
+            sartrim::fail $path "time runs backwards at $time s"
+        }
+        for {set i 0} {$i <= $vectors} {incr i} {
+            lset columns $i end+1 [lindex $row $i]
+        }
+        set last $time
+    }
+    if {[llength [lindex $columns 0]] < 2} {
+        sartrim::fail $path "fewer than two time points"
+    }
+    return $columns
+}
+
+# WAVEFORM MEASURES
+
+# Running integral of a waveform, trapezoidal on its own time points.
+proc sartrim::bench::integral {times values} {
+    set sum 0.0
+    set result [list 0.0]
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set dt [expr {[lindex $times $i] - [lindex $times $i-1]}]
+        set sum [expr {$sum + 0.5 * $dt * ([lindex $values $i] + [lindex $values $i-1])}]
+        lappend result $sum
+    }
+    return $result
+}
+
+# Linear interpolation of ys at x, with xs ascending and x inside them.
+proc sartrim::bench::interpolate {xs ys x} {
+    set n [llength $xs]
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        sartrim::fail bench "time $x s is outside the waveform ([lindex $xs 0] to [lindex $xs end] s)"
+    }
+    set low 0
+    set high [expr {$n - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $xs $middle] <= $x} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set x0 [lindex $xs $low]
+    set x1 [lindex $xs $high]
+    if {$x1 == $x0} {
+        return [lindex $ys $high]
+    }
+    set y0 [lindex $ys $low]
+    return [expr {$y0 + ([lindex $ys $high] - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+# Mean over whole periods from 'from' to 'to', which must span a whole
+# number of periods.
+proc sartrim::bench::window_mean {times area period from to} {
+    set count [expr {($to - $from) / $period}]
+    if {$count < 0.999 || abs($count - round($count)) > 1e-6} {
+        sartrim::fail bench "a window of [format %.4g $count] periods is not a whole number of periods"
+    }
+    return [expr {([interpolate $times $area $to] - [interpolate $times $area $from]) / ($to - $from)}]
+}
+
+# Drift of the mean over the last window before 'end', against the window
+# before it, in mV/us. Vo is in volts.
+proc sartrim::bench::drift {times area period end periods} {
+    set width [expr {$periods * $period}]
+    set last [window_mean $times $area $period [expr {$end - $width}] $end]
+    set before [window_mean $times $area $period [expr {$end - 2 * $width}] [expr {$end - $width}]]
+    return [dict create mean $last drift_mv_per_us [expr {1e-3 * ($last - $before) / $width}]]
+}
+
+# First time at which the mean over the period just past reaches 90 % of
+# the settled value, counted from the burst start. The window's start is
+# followed with a second index, since both ends only move forward.
+proc sartrim::bench::t90 {times area period start settled} {
+    if {$settled <= 0} {
+        sartrim::fail bench "the settled Vo of [format %.4g $settled] V is not positive"
+    }
+    set target [expr {0.9 * $settled}]
+    set previous {}
+    set back 0
+    set count [llength $times]
+    for {set i 0} {$i < $count} {incr i} {
+        set time [lindex $times $i]
+        if {$time < $start + $period} {
+            continue
+        }
+        set from [expr {$time - $period}]
+        while {[lindex $times $back+1] <= $from} {
+            incr back
+        }
+        set t0 [lindex $times $back]
+        set t1 [lindex $times $back+1]
+        set a0 [lindex $area $back]
+        set areaFrom [expr {$t1 == $t0 ? $a0 : $a0 + ([lindex $area $back+1] - $a0) * ($from - $t0) / ($t1 - $t0)}]
+        set mean [expr {([lindex $area $i] - $areaFrom) / $period}]
+        if {$mean >= $target} {
+            if {$previous eq ""} {
+                return [expr {$time - $start}]
+            }
+            lassign $previous tp mp
+            return [expr {$tp + ($time - $tp) * ($target - $mp) / ($mean - $mp) - $start}]
+        }
+        set previous [list $time $mean]
+    }
+    sartrim::fail bench "Vo never reaches 90 % of its settled value"
+}
+
+# Fall over the hold as a share of the held value, in percent.
+proc sartrim::bench::droop {held after} {
+    if {$held <= 0} {
+        sartrim::fail bench "the held Vo of [format %.4g $held] V is not positive"
+    }
+    return [expr {100.0 * ($held - $after) / $held}]
+}
+
+# DECKS
+
+proc sartrim::bench::control {body} {
+    return ".control\nset num_threads=1\n$body.endc\n.end\n"
+}
+
+# Vo at zero input with the held code, at the corner's temperature and supply.
+proc sartrim::bench::zero_deck {environment code bits vcm} {
+    set deck "zero-input output of ampdet with ibias, code $code\n"
+    append deck [circuit $environment [dict get $environment vdd] $code $bits $vcm]
+    append deck "vin in 0 $vcm\n"
+    append deck [control "op\nlet vo = v(outp) - v(outn)\nprint vo\n"]
+    return $deck
+}
+
+# Every code at zero input, at 27 C and the nominal supply, in one process.
+proc sartrim::bench::trim_deck {environment bits vdd temp vcm} {
+    set deck "trim search of ampdet's TD at zero input, $temp C, $vdd V\n"
+    append deck [circuit $environment $vdd 0 $bits $vcm]
+    append deck "vin in 0 $vcm\n"
+    set body "option temp=$temp\n"
+    for {set code 0} {$code < (1 << $bits)} {incr code} {
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            append body "alter vtd$bit [expr {($code >> $bit) & 1 ? $vdd : 0}]\n"
+        }
+        append body "op\nlet vo$code = v(outp) - v(outn)\nprint vo$code\n"
+    }
+    append deck [control $body]
+    return $deck
+}
+
+# A sine burst of whole periods on IN, from 'start' to 'end'. The second
+# source cancels the first from the burst's end.
+proc sartrim::bench::burst_sources {vcm start end} {
+    variable carrier_hz
+    variable burst_vp
+    set text "vcarrier in carrier SIN(0 $burst_vp $carrier_hz $start)\n"
+    append text "vstop carrier common SIN(0 -$burst_vp $carrier_hz $end)\n"
+    append text "vcm common 0 $vcm\n"
+    return $text
+}
+
+proc sartrim::bench::period {} {
+    return [expr {1.0 / $sartrim::bench::carrier_hz}]
+}
+
+proc sartrim::bench::transient {name stop step} {
+    if {$step eq ""} {
+        set step $sartrim::bench::max_step
+    }
+    set body "set wr_singlescale\nset wr_vecnames\nsave v(outp) v(outn)\n"
+    append body "tran $step $stop 0 $step\n"
+    append body "let vo = v(outp) - v(outn)\nlet outn = v(outn)\nwrdata $name.txt vo outn\n"
+    return [control $body]
+}
+
+# The attack from the zero-input operating point.
+proc sartrim::bench::attack_times {} {
+    variable attack_delay
+    variable attack_periods
+    set end [expr {$attack_delay + $attack_periods * [period]}]
+    return [dict create start $attack_delay end $end stop $end]
+}
+
+proc sartrim::bench::attack_deck {environment code bits vcm {step {}}} {
+    set times [attack_times]
+    set deck "attack of ampdet with ibias, code $code\n"
+    append deck [circuit $environment [dict get $environment vdd] $code $bits $vcm]
+    append deck [burst_sources $vcm [dict get $times start] [expr {[dict get $times end] + 1.0}]]
+    append deck [transient attack [dict get $times stop] $step]
+    return $deck
+}
+
+# The burst from a start value of OUTP, the drift windows, then the hold.
+proc sartrim::bench::settle_times {} {
+    variable lead_periods
+    variable window_periods
+    variable hold
+    set end [expr {($lead_periods + 2 * $window_periods) * [period]}]
+    return [dict create start 0 end $end stop [expr {$end + $hold + 5e-9}]]
+}
+
+proc sartrim::bench::settle_deck {environment code bits vcm outp {step {}}} {
+    set times [settle_times]
+    set deck "burst of ampdet with ibias from OUTP = [format %.6f $outp] V, code $code\n"
+    append deck [circuit $environment [dict get $environment vdd] $code $bits $vcm]
+    append deck [burst_sources $vcm 0 [dict get $times end]]
+    append deck ".ic v(outp)=[format %.6f $outp]\n"
+    append deck [transient settle [dict get $times stop] $step]
+    return $deck
+}
+
+# FIGURES
+
+# OUTP from the written Vo and OUTN.
+proc sartrim::bench::outp_of {wave} {
+    lassign $wave time vo outn
+    return [lmap v $vo n $outn {expr {$v + $n}}]
+}
+
+# The end of the attack: OUTP's mean over the last window and its drift,
+# and OUTN. OUTP is taken alone because OUTN still recovers from the step
+# that C1 and C2's coupling gave it.
+proc sartrim::bench::attack_tail {wave} {
+    variable window_periods
+    set time [lindex $wave 0]
+    set area [integral $time [outp_of $wave]]
+    set end [dict get [attack_times] end]
+    set settled [drift $time $area [period] $end $window_periods]
+    return [dict create outp [dict get $settled mean] drift_mv_per_us [dict get $settled drift_mv_per_us] \
+        outn [lindex $wave 2 end]]
+}
+
+# Drift over the last window before the burst's end against the window
+# before it, the settled Vo and OUTP, and the droop over the hold with its
+# rate of fall in mV/us.
+proc sartrim::bench::settle_figures {wave} {
+    variable window_periods
+    variable hold
+    lassign $wave time vo
+    set area [integral $time $vo]
+    set end [dict get [settle_times] end]
+    set settled [drift $time $area [period] $end $window_periods]
+    set outp [window_mean $time [integral $time [outp_of $wave]] [period] [expr {$end - $window_periods * [period]}] $end]
+    set held [window_mean $time $area [period] [expr {$end - [period]}] $end]
+    set after [interpolate $time $vo [expr {$end + $hold}]]
+    return [dict create mean [dict get $settled mean] drift_mv_per_us [dict get $settled drift_mv_per_us] \
+        outp $outp held $held after $after droop_pct [droop $held $after] \
+        fall_mv_per_us [expr {1e-3 * ($held - $after) / $hold}]]
+}
+
+proc sartrim::bench::is_settled {rate} {
+    if {![sartrim::finite $rate]} {
+        sartrim::fail bench "drift '$rate' is not a number"
+    }
+    return [expr {abs($rate) <= $sartrim::bench::drift_limit}]
+}
+
+# Near its settled value OUTP rises at fall * (exp((V - OUTP) / nVT) - 1),
+# where fall is its rate of fall with the carrier off, so ln(1 + drift /
+# fall) is a straight line in OUTP that crosses zero at the settled value.
+# With one (OUTP, drift) point the line's slope is -1 / nVT, with two it
+# is their own.
+proc sartrim::bench::next_start {points fall nvt} {
+    if {$fall <= 0 || $nvt <= 0} {
+        sartrim::fail bench "a fall of $fall mV/us and nVT of $nvt V cannot aim a start value"
+    }
+    set lines {}
+    foreach point $points {
+        lassign $point outp rate
+        if {1.0 + $rate / $fall <= 0} {
+            sartrim::fail bench "a drift of $rate mV/us is below the fall of -$fall mV/us"
+        }
+        lappend lines [list $outp [expr {log(1.0 + $rate / $fall)}]]
+    }
+    lassign [lindex $lines end] v1 u1
+    if {[llength $lines] == 1} {
+        return [expr {$v1 + $nvt * $u1}]
+    }
+    lassign [lindex $lines end-1] v0 u0
+    if {$u1 == $u0} {
+        sartrim::fail bench "two start values gave the same drift; cannot aim the next"
+    }
+    return [expr {$v1 - $u1 * ($v1 - $v0) / ($u1 - $u0)}]
+}
+
+# COMMANDS
+
+proc sartrim::bench::ampdet_facts {} {
+    set root $sartrim::root
+    set spec [sartrim::spec::read [file join $root spec rxfe.tcl] [file join $root signoff rxfe.limits.toml]]
+    set topology [sartrim::topology::read [file join $root topology ampdet.tcl]]
+    return [dict create \
+        bits [llength [dict get $topology devices bank bits]] \
+        vcm [lindex [dict get $spec range vcm_v] 0] \
+        vdd [dict get $spec supply vdd] \
+        table [file join $root trim rxfe_codes.csv]]
+}
+
+proc sartrim::bench::held {environment facts} {
+    return [held_code [dict get $facts table] [dict get $environment process] \
+        [dict get $environment passives] [dict get $environment sample] [dict get $facts bits]]
+}
+
+proc sartrim::bench::run_deck {environment name deck} {
+    set path [file join [dict get $environment dir] $name.sp]
+    sartrim::write_text $path $deck
+    return [sartrim::ngspice $path]
+}
+
+proc sartrim::bench::zero {} {
+    set environment [environment]
+    set facts [ampdet_facts]
+    set code [held $environment $facts]
+    set output [run_deck $environment zero [zero_deck $environment $code [dict get $facts bits] [dict get $facts vcm]]]
+    set vo [dict get [sartrim::printed $output vo [file join [dict get $environment dir] zero.out]] vo]
+    return [dict create vo_mv [expr {1e3 * $vo}] code $code]
+}
+
+# The code of least |Vo| from the trim deck's printed values, in mV.
+proc sartrim::bench::pick_code {output bits where} {
+    set names {}
+    for {set code 0} {$code < (1 << $bits)} {incr code} {
+        lappend names vo$code
+    }
+    set values [sartrim::printed $output $names $where]
+    set pairs {}
+    for {set code 0} {$code < (1 << $bits)} {incr code} {
+        lappend pairs $code [expr {1e3 * [dict get $values vo$code]}]
+    }
+    set code [sartrim::engine::least_abs $pairs]
+    return [list $code [dict get $pairs $code]]
+}
+
+proc sartrim::bench::trim {} {
+    set environment [environment]
+    set facts [ampdet_facts]
+    set bits [dict get $facts bits]
+    set deck [trim_deck $environment $bits [dict get $facts vdd] $sartrim::engine::room_c [dict get $facts vcm]]
+    set output [run_deck $environment trim $deck]
+    lassign [pick_code $output $bits [file join [dict get $environment dir] trim.out]] code vo
+    sartrim::write_text [file join [dict get $environment dir] trim_row.csv] \
+        "[code_row [dict get $environment process] [dict get $environment passives] [dict get $environment sample] $code $vo]\n"
+    return [dict create code $code vo_mv $vo]
+}
+
+# Attack from the zero-input state, then the settled value reached from a
+# start value and confirmed by its drift, then the droop after the burst.
+# The first start takes nVT from the kit fit and the fall from I1 and C1
+# as sized; later ones take the fall that the last run measured.
+proc sartrim::bench::burst {} {
+    variable settle_runs
+    variable drift_limit
+    set environment [environment]
+    set facts [ampdet_facts]
+    set code [held $environment $facts]
+    set bits [dict get $facts bits]
+    set vcm [dict get $facts vcm]
+    set dir [dict get $environment dir]
+    set corner [dict get $environment corner]
+
+    run_deck $environment attack [attack_deck $environment $code $bits $vcm]
+    set attack [read_wave [file join $dir attack.txt] 2]
+    set tail [attack_tail $attack]
+    set points [list [list [dict get $tail outp] [dict get $tail drift_mv_per_us]]]
+    set nvt [expected_nvt $corner]
+    set start [next_start $points [expected_fall $corner] $nvt]
+
+    for {set run 1} {1} {incr run} {
+        set name settle$run
+        run_deck $environment $name [settle_deck $environment $code $bits $vcm $start]
+        file rename -force [file join $dir settle.txt] [file join $dir $name.txt]
+        set settle [settle_figures [read_wave [file join $dir $name.txt] 2]]
+        set rate [dict get $settle drift_mv_per_us]
+        if {[is_settled $rate]} {
+            break
+        }
+        if {$run == $settle_runs} {
+            sartrim::fail $dir "Vo still drifts [format %.3f $rate] mV/us after $settle_runs start values (limit $drift_limit)"
+        }
+        lappend points [list [dict get $settle outp] $rate]
+        set start [next_start $points [dict get $settle fall_mv_per_us] $nvt]
+    }
+
+    lassign $attack time vo
+    set t90 [t90 $time [integral $time $vo] [period] [dict get [attack_times] start] [dict get $settle mean]]
+    return [dict create t90_ns [expr {1e9 * $t90}] droop_pct [dict get $settle droop_pct] \
+        settled_mv [expr {1e3 * [dict get $settle mean]}] drift_mv_per_us $rate \
+        held_mv [expr {1e3 * [dict get $settle held]}] settle_runs $run code $code]
+}
+
+# nVT of the corner's kit fit, from build/kit.
+proc sartrim::bench::expected_nvt {corner} {
+    set path [file join $sartrim::root build kit $corner fit.tcl]
+    if {![file exists $path]} {
+        sartrim::fail $path "no kit fit of corner $corner: run make engine"
+    }
+    return [sartrim::need $path [sartrim::need $path [sartrim::read_dict $path] diode dict] nvt_v positive]
+}
+
+# I1 over C1 in mV/us: I1 as ibias's sizing simulated it at the corner, C1
+# as sized with the corner's capacitors.
+proc sartrim::bench::expected_fall {corner} {
+    foreach cell {ampdet ibias} {
+        set path [file join $sartrim::root build sizes $cell.tcl]
+        if {![file exists $path]} {
+            sartrim::fail $path "no sizes of $cell: run make views"
+        }
+        set $cell [sartrim::read_dict $path]
+    }
+    set spec [sartrim::spec::read [file join $sartrim::root spec rxfe.tcl] [file join $sartrim::root signoff rxfe.limits.toml]]
+    if {![dict exists $spec corners $corner] || ![dict exists $ibias predicted corners $corner i1_na]} {
+        sartrim::fail "ibias sizes" "no I1 at corner $corner"
+    }
+    set mim [sartrim::need "ampdet sizes" $ampdet mim dict]
+    set cap [sartrim::engine::mim_cap [dict get $mim units] [dict get $mim side_um] [dict get $spec corners $corner cap]]
+    return [expr {1e3 * [dict get $ibias predicted corners $corner i1_na] * 1e-9 / $cap * 1e-6}]
+}
+
+proc sartrim::bench::format_figures {figures} {
+    set text ""
+    dict for {name value} $figures {
+        append text "$name = [expr {[string is integer -strict $value] ? $value : [format %.6g $value]}]\n"
+    }
+    return $text
+}
+
+# TRIM TABLE BUILD
+
+# Runs the trim bench through signoff at every corner without mismatch and
+# writes one row a corner, in the specification's corner order.
+proc sartrim::bench::collect_trim {config output} {
+    set root $sartrim::root
+    set name [file rootname [file tail $config]]
+    set spec [sartrim::spec::read [file join $root spec rxfe.tcl] [file join $root signoff rxfe.limits.toml]]
+    set folder [file join $root build signoff $name.sim.trim spec trim]
+    file delete -force $folder
+    if {[auto_execok signoff] eq ""} {
+        sartrim::fail signoff "not found on PATH"
+    }
+    set status [catch {exec sh -c "cd '$root' && signoff sim '$config' trim --samples 0" 2>@1} message]
+    if {$status} {
+        sartrim::fail $config "signoff sim of the trim bench failed: [string range $message end-600 end]"
+    }
+    set text "process,passives,sample,code,vo_mv\n"
+    dict for {corner body} [dict get $spec corners] {
+        set path [file join $folder $corner trim_row.csv]
+        if {![file exists $path]} {
+            sartrim::fail $path "the trim bench left no row for corner $corner"
+        }
+        append text [sartrim::read_text $path]
+    }
+    sartrim::write_text $output "# Generated by sartrim (sartrim trim $config). Do not edit: run make trim.\n$text"
+    read_codes $output
+    return $output
+}

@@ -1,0 +1,284 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+set period 2.5e-9
+set toml [sartrim::toml::read $limits]
+
+proc limit {row key} {
+    foreach spec [dict get $::toml spec] {
+        if {[dict get $spec name] eq $row} {
+            return [dict get $spec $key]
+        }
+    }
+    error "no row $row"
+}
+
+# A ramp from 'start' at 'slope' V/s up to 'top', with a carrier ripple of
+# zero mean over each period, sampled 'points' times a period.
+proc ramp {start slope top ripple periods {points 100}} {
+    set times {}
+    set values {}
+    set step [expr {$::period / $points}]
+    for {set i 0} {$i <= $periods * $points} {incr i} {
+        set t [expr {$i * $step}]
+        set v [expr {$t < $start ? 0.0 : min($top, $slope * ($t - $start))}]
+        set v [expr {$v + $ripple * sin(2.0 * acos(-1) * $t / $::period)}]
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
+proc t90_of {wave start settled} {
+    lassign $wave times values
+    return [sartrim::bench::t90 $times [sartrim::bench::integral $times $values] $::period $start $settled]
+}
+
+# Output of a trim deck with one value a code, in volts.
+proc trim_output {values} {
+    set text "Circuit: trim\n"
+    set code 0
+    foreach value $values {
+        append text "vo$code = $value\n"
+        incr code
+    }
+    return $text
+}
+
+proc table {lines} {
+    set path [file join [temporaryDirectory] codes_[incr ::tableCount].csv]
+    sartrim::write_text $path "[join $lines \n]\n"
+    return $path
+}
+
+set header "process,passives,sample,code,vo_mv"
+
+# WAVEFORM MEASURES
+
+test bench-1 {the whole-period mean of a sine on an offset is the offset} -body {
+    lassign [ramp 0 0 0 0.2 10] times values
+    set values [lmap v $values {expr {$v + 0.1}}]
+    set area [sartrim::bench::integral $times $values]
+    format %.6f [sartrim::bench::window_mean $times $area $period [expr {2 * $period}] [expr {6 * $period}]]
+} -result 0.100000
+
+test bench-2 {a window of a partial period fails} -body {
+    lassign [ramp 0 0 0 0.2 10] times values
+    set area [sartrim::bench::integral $times $values]
+    error_of {sartrim::bench::window_mean $times $area $period $period [expr {3.5 * $period}]}
+} -match glob -result {SARTRIM: bench: a window of 2.5 periods is not a whole number of periods}
+
+test bench-3 {t90 is taken on the period mean: a ramp reaches 90 % half a period later than its raw value} -body {
+    # 0.4 V over 400 ns, ripple 20 mV; raw Vo would touch 0.36 V about 20 ns early
+    set wave [ramp 10e-9 1e6 0.4 0.02 400]
+    set t90 [t90_of $wave 10e-9 0.4]
+    set hand [expr {0.36 / 1e6 + $period / 2}]
+    list [expr {abs($t90 - $hand) < 0.01e-9}] [format %.2f [expr {$t90 * 1e9}]]
+} -result {1 361.25}
+
+test bench-4 {t90 just under and just past the attack limit lands on each side} -body {
+    set limit [limit attack max]
+    set result {}
+    foreach target [list [expr {$limit - 0.5}] [expr {$limit + 0.5}]] {
+        # the slope that puts the period mean at 90 % at the target
+        set slope [expr {0.36 / ($target * 1e-9 - $period / 2)}]
+        set t90 [expr {1e9 * [t90_of [ramp 10e-9 $slope 0.4 0.01 80 200] 10e-9 0.4]}]
+        lappend result [format %.2f $t90] [expr {$t90 <= $limit}]
+    }
+    set result
+} -result {99.50 1 100.50 0}
+
+test bench-5 {t90 fails when the mean never reaches 90 %} -body {
+    error_of {t90_of [ramp 10e-9 1e6 0.3 0.0 200] 10e-9 0.4}
+} -result {SARTRIM: bench: Vo never reaches 90 % of its settled value}
+
+test bench-6 {t90 refuses a settled value that is not positive} -body {
+    error_of {t90_of [ramp 10e-9 1e6 0.3 0.0 20] 10e-9 0.0}
+} -match glob -result {SARTRIM: bench: the settled Vo of 0 V is not positive}
+
+test bench-7 {droop just under and just past the droop limit, against a hand figure} -body {
+    set limit [limit droop max]
+    set result {}
+    foreach after {0.3802 0.3798} {
+        set droop [sartrim::bench::droop 0.4 $after]
+        lappend result [format %.3f $droop] [expr {$droop <= $limit}]
+    }
+    set result
+} -result {4.950 1 5.050 0}
+
+test bench-8 {droop of a held value that is not positive fails} -body {
+    error_of {sartrim::bench::droop -0.001 -0.002}
+} -match glob -result {SARTRIM: bench: the held Vo of -0.001 V is not positive}
+
+test bench-9 {drift just past the limit is not settled, in both senses} -body {
+    set limit $sartrim::bench::drift_limit
+    lmap rate [list [expr {$limit - 0.01}] [expr {$limit + 0.01}] [expr {-$limit + 0.01}] [expr {-$limit - 0.01}]] {
+        sartrim::bench::is_settled $rate
+    }
+} -result {1 0 1 0}
+
+test bench-10 {the drift of a slope is its slope, in mV/us} -body {
+    # 0.8 mV/us on a level of 0.4 V
+    set wave [ramp 0 0 0 0.01 400]
+    lassign $wave times values
+    set values [lmap t $times v $values {expr {$v + 0.4 + 800.0 * $t}}]
+    set drift [sartrim::bench::drift $times [sartrim::bench::integral $times $values] $period [expr {400 * $period}] 80]
+    format %.4f [dict get $drift drift_mv_per_us]
+} -result 0.8000
+
+test bench-11 {the attack tail is OUTP's last window and drift, and OUTN's last value} -body {
+    # OUTP rises at 0.8 mV/us from 0.88 V while OUTN falls back to 0.49 V
+    set times {}
+    set vo {}
+    set outn {}
+    set end [dict get [sartrim::bench::attack_times] end]
+    for {set t 0.0} {$t <= $end + 1e-15} {set t [expr {$t + $period / 20}]} {
+        set n [expr {0.49 + 0.002 * exp(-$t / 1e-6)}]
+        lappend times $t
+        lappend outn $n
+        lappend vo [expr {0.88 + 800.0 * $t - $n}]
+    }
+    set tail [sartrim::bench::attack_tail [list $times $vo $outn]]
+    set hand [expr {0.88 + 800.0 * ($end - 40 * $period)}]
+    list [expr {abs([dict get $tail outp] - $hand) < 1e-9}] [format %.4f [dict get $tail drift_mv_per_us]] \
+        [format %.4f [dict get $tail outn]]
+} -result {1 0.8000 0.4903}
+
+test bench-12 {the next start follows the diode law from one point, and crosses zero drift from two in either order} -body {
+    # one point: 0.90 V rising at 2 mV/us with a fall of 8 mV/us and nVT of 33 mV
+    set one [sartrim::bench::next_start {{0.90 2.0}} 8.0 0.033]
+    set hand [expr {0.90 + 0.033 * log(1.25)}]
+    # two points on a law with 0.91 V and 40 mV, aimed with a wrong nVT
+    set points {}
+    foreach v {0.88 0.90} {
+        lappend points [list $v [expr {8.0 * (exp((0.91 - $v) / 0.04) - 1.0)}]]
+    }
+    list [expr {abs($one - $hand) < 1e-12}] [format %.6f [sartrim::bench::next_start $points 8.0 0.033]] \
+        [format %.6f [sartrim::bench::next_start [lreverse $points] 8.0 0.033]]
+} -result {1 0.910000 0.910000}
+
+test bench-13 {equal drifts, a drift below the fall or no fall cannot aim a start} -body {
+    list [string match *same\ drift* [error_of {sartrim::bench::next_start {{0.90 1.0} {0.91 1.0}} 8.0 0.033}]] \
+        [string match *below* [error_of {sartrim::bench::next_start {{0.90 -9.0}} 8.0 0.033}]] \
+        [string match *cannot\ aim* [error_of {sartrim::bench::next_start {{0.90 1.0}} 0.0 0.033}]]
+} -result {1 1 1}
+
+# OUTPUT
+
+test bench-14 {the trim search picks the least |Vo|, with unequal values in both orders} -body {
+    set low {-0.0096 -0.0072 -0.0051 -0.0003 0.0004 0.0023 0.0041 0.0060}
+    set high {-0.0096 -0.0072 -0.0051 -0.0004 0.0003 0.0023 0.0041 0.0060}
+    list [sartrim::bench::pick_code [trim_output $low] 3 trim.out] \
+        [sartrim::bench::pick_code [trim_output $high] 3 trim.out]
+} -result {{3 -0.3} {4 0.3}}
+
+test bench-15 {codes at both ends of the range can win} -body {
+    list [lindex [sartrim::bench::pick_code [trim_output {0.0001 0.002 0.004 0.006 0.008 0.01 0.012 0.014}] 3 t] 0] \
+        [lindex [sartrim::bench::pick_code [trim_output {-0.014 -0.012 -0.01 -0.008 -0.006 -0.004 -0.002 -0.0001}] 3 t] 0]
+} -result {0 7}
+
+test bench-16 {a trim output with a value missing, garbled or printed twice fails} -body {
+    set full {-0.0096 -0.0072 -0.0051 -0.0003 0.0004 0.0023 0.0041 0.0060}
+    set missing [regsub -line {^vo5 = .*$} [trim_output $full] {}]
+    set garbled [regsub -line {^vo5 = .*$} [trim_output $full] {vo5 = nan}]
+    set twice "[trim_output $full]vo2 = 0.001\n"
+    list [error_of {sartrim::bench::pick_code $missing 3 trim.out}] \
+        [error_of {sartrim::bench::pick_code $garbled 3 trim.out}] \
+        [error_of {sartrim::bench::pick_code $twice 3 trim.out}] \
+        [error_of {sartrim::bench::pick_code "" 3 trim.out}]
+} -result {{SARTRIM: trim.out: ngspice printed 0 values of vo5, expected 1} {SARTRIM: trim.out: vo5 is 'nan', not a number} {SARTRIM: trim.out: ngspice printed 2 values of vo2, expected 1} {SARTRIM: trim.out: ngspice printed 0 values of vo0, expected 1}}
+
+test bench-17 {a missing, empty or garbled waveform file fails} -body {
+    set garbled [file join [temporaryDirectory] garbled.txt]
+    sartrim::write_text $garbled "time vo outn\n0 0.1 0.49\n1e-12 x 0.49\n"
+    set empty [file join [temporaryDirectory] empty.txt]
+    sartrim::write_text $empty ""
+    list [string match *cannot* [error_of {sartrim::bench::read_wave [file join [temporaryDirectory] none.txt] 2}]] \
+        [string match SARTRIM* [error_of {sartrim::bench::read_wave $garbled 2}]] \
+        [string match SARTRIM* [error_of {sartrim::bench::read_wave $empty 2}]]
+} -result {1 1 1}
+
+test bench-18 {a waveform whose time runs backwards fails} -body {
+    set path [file join [temporaryDirectory] backwards.txt]
+    sartrim::write_text $path "time vo\n0 0.1\n2e-12 0.1\n1e-12 0.1\n"
+    error_of {sartrim::bench::read_wave $path}
+} -match glob -result {*time runs backwards*}
+
+# TRIM TABLE
+
+test bench-19 {the held code is the row of the corner's process, passives and sample} -body {
+    set path [table [list "# generated" $header tt,nominal,nominal,5,0.719 ss,high,nominal,6,0.026 ff,low,nominal,4,-0.502]]
+    list [sartrim::bench::held_code $path tt nominal nominal 3] [sartrim::bench::held_code $path ss high nominal 3] \
+        [sartrim::bench::held_code $path ff low nominal 3]
+} -result {5 6 4}
+
+test bench-20 {a missing entry, a sample without a row or a code too wide for the bank stops the bench} -body {
+    set path [table [list $header tt,nominal,nominal,5,0.719 ss,high,nominal,9,0.026]]
+    list [error_of {sartrim::bench::held_code $path ff low nominal 3}] \
+        [string match *sample\ 7:* [error_of {sartrim::bench::held_code $path tt nominal 7 3}]] \
+        [string match *does\ not\ fit* [error_of {sartrim::bench::held_code $path ss high nominal 3}]]
+} -match glob -result {{SARTRIM: *: no trim code for process ff, passives low, sample nominal: run make trim} 1 1}
+
+test bench-21 {a table with a duplicated, garbled or short row, or no header, fails} -body {
+    set rows [list tt,nominal,nominal,5,0.719]
+    list [string match *second\ row* [error_of {sartrim::bench::read_codes [table [list $header {*}$rows {*}$rows]]}]] \
+        [string match *garbled* [error_of {sartrim::bench::read_codes [table [list $header tt,nominal,nominal,five,0.7]]}]] \
+        [string match *garbled* [error_of {sartrim::bench::read_codes [table [list $header tt,medium,nominal,5,0.7]]}]] \
+        [string match *5\ fields* [error_of {sartrim::bench::read_codes [table [list $header tt,nominal,5,0.7]]}]] \
+        [string match *first\ row* [error_of {sartrim::bench::read_codes [table $rows]}]] \
+        [string match *cannot* [error_of {sartrim::bench::read_codes [file join [temporaryDirectory] none.csv]}]]
+} -result {1 1 1 1 1 1}
+
+test bench-22 {a row written by the search reads back} -body {
+    set path [table [list $header [sartrim::bench::code_row ss high 12 3 -0.51234]]]
+    sartrim::bench::read_codes $path
+} -result {{ss high 12} {code 3 vo_mv -0.512}}
+
+# RUN ENVIRONMENT
+
+proc with_environment {values script} {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    foreach {name value} $values {
+        set ::env(SIGNOFF_$name) $value
+    }
+    set status [catch {uplevel 1 $script} result options]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    array set ::env $saved
+    return -options $options $result
+}
+
+set header_file [file join [temporaryDirectory] header.spice]
+set netlist_file [file join [temporaryDirectory] cells.spice]
+sartrim::write_text $header_file "* header\n"
+sartrim::write_text $netlist_file "* cells\n"
+set good [list HEADER $header_file NETLIST $netlist_file DIR [temporaryDirectory] CORNER ss_cold PROCESS ss \
+    VDD 1.71 TEMP -40 RES high CAP high SEED ""]
+
+test bench-23 {the run environment gives the corner's key, nominal without a seed} -body {
+    with_environment $good {
+        set environment [sartrim::bench::environment]
+        list [dict get $environment process] [dict get $environment passives] [dict get $environment sample]
+    }
+} -result {ss high nominal}
+
+test bench-24 {a missing variable, a garbled seed or unequal passives fail} -body {
+    set missing [dict remove $good NETLIST]
+    set seed [dict replace $good SEED x1]
+    set passives [dict replace $good CAP low]
+    list [with_environment $missing {error_of {sartrim::bench::environment}}] \
+        [with_environment $seed {error_of {sartrim::bench::environment}}] \
+        [with_environment $passives {error_of {sartrim::bench::environment}}]
+} -result {{SARTRIM: bench: SIGNOFF_NETLIST is not set: run the bench through signoff} {SARTRIM: bench: SIGNOFF_SEED 'x1' is not a sample number} {SARTRIM: bench: res 'high' and cap 'low' differ; the trim table keys one passives word}}
+
+test bench-25 {a netlist without the cell's subcircuit stops the deck} -body {
+    error_of {sartrim::bench::subckt_ports "* cells\n.subckt other A B\n.ends\n" ampdet}
+} -result {SARTRIM: bench: the netlist has no subcircuit ampdet}
+
+test bench-26 {a port without a bench net stops the deck} -body {
+    error_of {sartrim::bench::instance det ampdet {IN REF XYZ} {IN in REF ref}}
+} -result {SARTRIM: bench: no bench net for port XYZ of ampdet}
+
+cleanupTests

@@ -4,13 +4,14 @@ sartrim is a Tcl tool that sizes, draws, trims and characterises analog
 blocks on SKY130A. It takes a specification table (`spec/rxfe.tcl`) and one
 topology dict per cell (`topology/*.tcl`), and builds device sizes, xschem
 schematics and symbols, Magic layouts with LEF, and the netlists that sign-off
-judges. The first block is the amplitude detector `ampdet` of a sub-GHz
+judges. The first blocks are the amplitude detector `ampdet` of a sub-GHz
 receiver front end at 1.8 V, after Fig. 1 of "A 1.5 V 2 GHz Low-Power Peak
-Detector". The slicer, the bias cell, the benches and the trim search follow.
+Detector", and its bias cell `ibias`. The slicer and the Monte Carlo trim
+follow.
 
 ## Commands
 
-    make          # sizes, schematic, layout, extraction and sign-off of spec/rxfe.tcl
+    make          # sizes, schematic, layout, extraction, trim and sign-off of spec/rxfe.tcl
     make test     # sartrim's own tests; the last line reads "N passed, N failed"
 
 `make` builds everything under `build/`, prints the engine's predicted
@@ -18,8 +19,17 @@ figures (`make engine`, also written to `build/engine/ampdet.txt`) and ends with
 `signoff run signoff/rxfe.toml`, then prints `signoff/pending`, the list of
 figures and parts not met or not built yet. Other targets: `make views`
 (schematic and layout only), `make diodes` (extracted diodes against the
-schematic, after `make views`), and `make update-views`, which copies the
-views just built over the committed ones after a design change.
+schematic, after `make views`), `make trim` (the nominal TD code of each
+corner at 27 C, written to `build/trim/rxfe_codes.csv`), and `make
+update-views` and `make update-trim`, which copy the views or the trim table
+just built over the committed ones after a design change. Some tests
+simulate the extracted netlists, so `make test` builds the views and
+extracts them first where they are missing.
+
+The detector's benches (`zero`, `burst` and `trim`) are command benches of
+signoff: signoff runs `./sartrim bench NAME` at each corner, and sartrim
+writes the ngspice decks with the corner's models and the extracted cells,
+runs them on one thread and prints the figures as `name = value`.
 
 ## Sign-off
 
