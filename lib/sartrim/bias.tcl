@@ -5,27 +5,6 @@ namespace eval sartrim::bias {
     variable iref_tolerance 0.02
 }
 
-# MODEL HEADER
-
-# The combined cards of one corner, with its passives, listed as signoff
-# lists them.
-proc sartrim::bias::header {corner} {
-    set process [sartrim::need "corner" $corner process]
-    set res [dict get {nominal nom low low high high} [sartrim::need "corner" $corner res]]
-    set cap [dict get {nominal nom low low high high} [sartrim::need "corner" $corner cap]]
-    set rescap "res_[dict get {nom typical low low high high} $res]__cap_[dict get {nom typical low low high high} $cap]"
-    set text ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n"
-    foreach name [list parameters_fet_$process parameters_res_$res parameters_cap_$cap models_global \
-            models_fet models_bjt models_diodes models_resistors models_capacitors] {
-        append text ".include [sartrim::engine::kit_file continuous $name.spice]\n"
-    }
-    foreach path [list corners/$process.spice corners/$process/specialized_cells.spice \
-            rescap/$rescap.spice rescap/${rescap}__lin.spice] {
-        append text ".include [sartrim::engine::kit_file {*}[file split $path]]\n"
-    }
-    return $text
-}
-
 # Runs a deck in its own folder, or reads the output of the same deck run
 # before, with the files that it writes.
 proc sartrim::bias::cached_run {folder deck {written {}}} {
@@ -61,7 +40,7 @@ proc sartrim::bias::points_deck {corner finger_w l_um load_w load_v} {
     set mb @m.xmb.msky130_fd_pr__nfet_01v8\[id\]
     set load @m.xload.msky130_fd_pr__nfet_01v8\[id\]
     set deck "ibias sizing points: res_xhigh_po_0p35 at two lengths, MB finger and ampdet finger against the gate\n"
-    append deck [header $corner]
+    append deck [sartrim::engine::model_header $corner]
     append deck ".temp 27\n"
     append deck "vg nb 0 0.4\n"
     append deck "xmb nb nb 0 0 sky130_fd_pr__nfet_01v8 L=$l_um W=$finger_w nf=1\n"
@@ -106,7 +85,7 @@ proc sartrim::bias::corner_deck {corner sizes load} {
     set resistor [dict get $sizes resistor]
     set mirror [dict get $sizes mirror]
     set deck "ibias at [dict get $corner process], [dict get $corner temp] C, [dict get $corner vdd] V\n"
-    append deck [header $corner]
+    append deck [sartrim::engine::model_header $corner]
     append deck ".temp [dict get $corner temp]\n"
     append deck "vdd vdd 0 [dict get $corner vdd]\nvsense vdd r0 0\nviu iu 0 0.5\nvi1 i1 0 [dict get $load load_v]\n"
     set count [dict get $resistor segments]

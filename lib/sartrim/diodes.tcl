@@ -53,7 +53,7 @@ proc sartrim::diodes::compare {schematicPath extractedPath model workdir} {
 
     # one deck, every diode alone on its own source
     set deck "diode forward current, schematic against extraction\n"
-    append deck ".lib [file join $::env(PDK_ROOT) $::env(PDK) libs.tech combined sky130.lib.spice] tt\n"
+    append deck [sartrim::engine::model_header {process tt res nominal cap nominal}]
     append deck ".options temp=27\n"
     set probes {}
     set index 0

@@ -193,6 +193,26 @@ proc sartrim::engine::kit_file {args} {
     return [file join $::env(PDK_ROOT) $::env(PDK) libs.tech combined {*}$args]
 }
 
+# The combined cards of one process with the corner's passives, listed as
+# signoff lists them: the kit's .lib section of the process, whose
+# passives are nominal, with those of the corner in their place.
+proc sartrim::engine::model_header {corner} {
+    set process [sartrim::need "corner" $corner process]
+    set res [dict get {nominal nom low low high high} [sartrim::need "corner" $corner res]]
+    set cap [dict get {nominal nom low low high high} [sartrim::need "corner" $corner cap]]
+    set rescap "res_[dict get {nom typical low low high high} $res]__cap_[dict get {nom typical low low high high} $cap]"
+    set text ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n"
+    foreach name [list parameters_fet_$process parameters_res_$res parameters_cap_$cap models_global \
+            models_fet models_bjt models_diodes models_resistors models_capacitors] {
+        append text ".include [kit_file continuous $name.spice]\n"
+    }
+    foreach path [list corners/$process.spice corners/$process/specialized_cells.spice \
+            rescap/$rescap.spice rescap/${rescap}__lin.spice] {
+        append text ".include [kit_file {*}[file split $path]]\n"
+    }
+    return $text
+}
+
 # One deck a corner. The diode is swept at the corner's temperature, the
 # mirror's two finger widths at the corner's temperature and at 27 C, where
 # the trim code is found.
@@ -208,7 +228,7 @@ proc sartrim::engine::fit_deck {corner design} {
     set finger @m.xfinger.msky130_fd_pr__nfet_01v8\[id\]
     set unit @m.xunit.msky130_fd_pr__nfet_01v8\[id\]
     set deck "kit fit of pw2nd_05v5 and the mirror fingers, $process at $temp C\n"
-    append deck ".lib [kit_file sky130.lib.spice] $process\n"
+    append deck [model_header $corner]
     append deck ".options temp=$temp\n"
     append deck "vd a 0 0.5\n"
     append deck "xd a 0 sky130_fd_pr__diode_pw2nd_05v5 area=$diode_area_um2 perim=$diode_perim_um\n"

@@ -114,15 +114,27 @@ unset part
 # Runs ngspice on one thread in batch mode in the deck's folder, and fails
 # on any error line or a non-zero exit.
 proc sartrim::ngspice {deck} {
+    return [ngspice_finish $deck [ngspice_start $deck]]
+}
+
+# Starts the run of sartrim::ngspice and returns its channel, so that
+# several decks can run at once, each on its own thread.
+proc sartrim::ngspice_start {deck} {
     if {[auto_execok ngspice] eq ""} {
         fail ngspice "not found on PATH"
     }
     set folder [file dirname [file normalize $deck]]
     set spinit [file join $::env(PDK_ROOT) $::env(PDK) libs.tech combined spinit]
     file copy -force $spinit [file join $folder .spiceinit]
-    set status [catch {
-        exec env OMP_NUM_THREADS=1 sh -c "cd '$folder' && ngspice -b '[file tail $deck]'" 2>@1
-    } output]
+    return [open |[list env OMP_NUM_THREADS=1 sh -c "cd '$folder' && ngspice -b '[file tail $deck]'" 2>@1] r]
+}
+
+# Waits for a run that sartrim::ngspice_start began, writes its output
+# beside the deck and fails as sartrim::ngspice does.
+proc sartrim::ngspice_finish {deck channel} {
+    set output [read $channel]
+    set status [catch {close $channel}]
+    set output [string trimright $output \n]
     write_text [file rootname $deck].out $output
     if {$status != 0} {
         fail $deck "ngspice failed: [string range $output end-400 end]"

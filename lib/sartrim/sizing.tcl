@@ -181,10 +181,16 @@ proc sartrim::sizing::check_ampdet {sizes} {
                 base_fingers integer bank_bits {} mid_code integer dummies integer}
         switch {w_um positive l_um positive pw_um positive}
     }
+    check_groups ampdet $layout $sizes
+}
+
+# Each group of a cell's sizes is a dict with the keys that the layout
+# reads, each passing its test of sartrim::need.
+proc sartrim::sizing::check_groups {cell layout sizes} {
     dict for {group keys} $layout {
-        set part [sartrim::need "sizes of ampdet" $sizes $group dict]
+        set part [sartrim::need "sizes of $cell" $sizes $group dict]
         dict for {key test} $keys {
-            sartrim::need "sizes of ampdet, $group" $part $key $test
+            sartrim::need "sizes of $cell, $group" $part $key $test
         }
     }
 }
@@ -305,12 +311,7 @@ proc sartrim::sizing::check_ibias {sizes} {
         resistor {model {} w_um positive segments integer segment_l_um positive}
         mirror   {finger_w_um positive l_um positive mb_fingers integer mu_fingers integer dummies integer}
     }
-    dict for {group keys} $layout {
-        set part [sartrim::need "sizes of ibias" $sizes $group dict]
-        dict for {key test} $keys {
-            sartrim::need "sizes of ibias, $group" $part $key $test
-        }
-    }
+    check_groups ibias $layout $sizes
 }
 
 # Segments in series from VDD to NB, linked by metal in the layout.

@@ -16,7 +16,7 @@ foreach name {header.spice cells.spice} {
 }
 
 # the corner's values as signoff sets them
-set spec [sartrim::spec::read [file join $root spec rxfe.tcl] [file join $root signoff rxfe.limits.toml]]
+set spec [sartrim::bench::project_spec]
 set values [dict get $spec corners $corner]
 set names [dict create HEADER [file join $folder header.spice] NETLIST [file join $folder cells.spice] \
     DIR $folder CORNER $corner PROCESS [dict get $values process] VDD [dict get $values vdd] \
