@@ -3,8 +3,9 @@ CELLS   := ampdet ibias
 DIODE_CELLS := ampdet
 SARTRIM := ./sartrim
 CONFIG  := signoff/rxfe.toml
+N       ?= 300
 
-.PHONY: all sizes engine schematic layout views extract diodes trim update-trim signoff test update-views clean
+.PHONY: all sizes engine schematic layout views extract diodes trim update-trim mc signoff test update-views clean
 
 all: views engine diodes trim signoff
 
@@ -32,13 +33,19 @@ extract:
 diodes: extract
 	$(foreach cell,$(DIODE_CELLS),$(SARTRIM) diodes $(cell) &&) true
 
-# Nominal TD code of each corner at 27 C, on the extracted netlists.
+# TD code of each corner at 27 C, nominal and for each sample, on the extracted netlists.
 trim: extract
 	$(SARTRIM) trim $(CONFIG)
 
 # Copies the table just built over the committed one, after a design change.
 update-trim: trim
 	cp build/trim/rxfe_codes.csv trim/
+
+# Monte Carlo of the held zero-input Vo over N samples, into build/mc; not
+# part of all or CI.
+mc:
+	@$(foreach cell,$(CELLS),[ -f build/extracted/$(cell).spice ] &&) true || $(MAKE) views extract
+	$(SARTRIM) mc $(CONFIG) $(N)
 
 signoff:
 	signoff run $(CONFIG)

@@ -60,17 +60,17 @@ droop, and the benches below run with the real bias.
      - 2 x 2 um (4 um^2) pw2nd_05v5, each in its own isolated p-well
      - the plan's diode
    * - C1, C2
-     - four MIM units of 26.60 x 26.60 um each, 5.725 pF
-     - droop at ff_hot at 4 %, against the 5 % limit, with M1 at 83.2 nA (1.55 x 50 nA and its output conductance at the held OUTP), low passives and Vo = 411.6 mV for a 500 mV sine
+     - four MIM units of 26.63 x 26.63 um each, 5.737 pF
+     - droop at ff_hot at 4 %, against the 5 % limit, with M1 at 83.4 nA (1.55 x 50 nA and its output conductance at the held OUTP), low passives and Vo = 411.6 mV for a 500 mV sine
    * - M1
-     - 8 fingers, W = 2 um, L = 4 um
-     - 16 unit widths of 1 um
+     - 10 fingers, W = 2 um, L = 4 um
+     - the fewest fingers whose held residual budget is within half the zero-input limit
    * - M2 base
-     - 6 fingers, W = 2 um, L = 4 um
-     - 12 unit widths, so the mid code 4 gives I2 = I1
+     - 8 fingers, W = 2 um, L = 4 um
+     - M1 less the mid code's four unit fingers, each 0.434 of a wide one, so the mid code 4 gives I2 = I1 within one base finger
    * - trim bank
      - 1, 2 and 4 fingers, W = 1 um, L = 4 um, for TD[0], TD[1] and TD[2]
-     - counted in unit widths for a 2.0 mV step; a 1 um finger carries 0.434 of a 2 um finger, so the step is 1.83 mV at 27 C
+     - a 1 um finger carries 0.434 of a 2 um finger, so the step is 1.83 mV at 27 C; M1's finger count comes from the held residual budget (see "Trim")
    * - dummies
      - one finger of W = 2 um at each end of the mirror row, all terminals on VSS
      -
@@ -78,12 +78,14 @@ droop, and the benches below run with the real bias.
      - per bit a pass nfet NB to the bank gate, a pull-down nfet, and an inverter (nfet 0.42/0.15, pfet 0.84/0.15)
      - a code bit high connects its group to NB, low grounds its gates
 
-The step count is rounded so that M1 and M2's base both have an even number
-of fingers, because the common-centroid row then needs only the single
-TD[0] finger at its centre. With the fitted finger currents the codes 0 to
-7 read -9.62 to +4.09 mV at tt and 27 C, the mid code -1.12 mV, and the
-search would hold code 5 (+0.71 mV). A base finger is two unit widths, so the
-m2_short_finger fault moves Vo by -4.36 mV with that code, 2.4 steps. These
+M1 takes the fewest fingers, in pairs, whose held residual budget stays
+within half the zero-input limit, and M2's base is M1 less the mid code's
+bank fingers counted by their fitted current ("Trim", section Bank sizing).
+The pairs keep M1 and M2's base even, because the common-centroid row then
+needs only the single TD[0] finger at its centre. With the fitted finger currents the codes 0 to
+7 read -7.46 to +3.32 mV at tt and 27 C, the mid code -0.88 mV, and the
+search would hold code 5 (+0.58 mV). A base finger is two unit widths, so the
+m2_short_finger fault moves Vo by -3.46 mV with that code, 2.4 steps. These
 figures are predictions printed by ``sartrim sizes`` and ``sartrim engine``,
 and "Equation engine" holds the codes 000 and 111 against ngspice on this
 schematic.
@@ -109,8 +111,8 @@ Layout
 which reads the sizes dict and calls the drawing procedures of
 ``layout/ampdet.tcl``. Devices, wells, taps and wiring are painted. It writes
 ``build/gds/ampdet.gds`` and the LEF, which Magic's ``lef write`` makes and
-which is committed as ``lef/ampdet.lef``. The cell is 150.9 x 72.5 um
-(10,959 um^2).
+which is committed as ``lef/ampdet.lef``. The cell is 151.0 x 72.6 um
+(10,977 um^2).
 
 - The mirror is one row, with a dummy at each end. Its order is built from
   the finger counts, common-centroid about the row's centre, and with the
@@ -245,15 +247,13 @@ periods of the attack are slower, by about 9 ns.
 Trim table
 ~~~~~~~~~~
 
-``make trim`` runs ``signoff sim signoff/rxfe.toml trim --samples 0``, so
-the trim sees the same models and extracted cells as the sign-off, and
-writes ``build/trim/rxfe_codes.csv``. The committed ``trim/rxfe_codes.csv``
-must equal it (signoff's rebuilt check), and ``make update-trim`` copies it
-after a design change. Rows are keyed by process, passives and sample. The
-sample is ``nominal`` here, and the Monte Carlo trim adds one row per seed.
-A bench that finds no row for its corner and sample, a row that is there
-twice, a garbled row or a code wider than the bank stops with an error
-(``tests/bench.test``). The table of this commit:
+``make trim`` runs the trim bench through ``signoff sim``, once without
+mismatch and once for the 40 samples of the zero_input row at each corner,
+so the trim sees the same models, draws and extracted cells as the
+sign-off. It writes ``build/trim/rxfe_codes.csv``, which the committed
+``trim/rxfe_codes.csv`` must equal (signoff's rebuilt check), and ``make
+update-trim`` copies it after a design change. "Trim" describes the table
+and its samples. The nominal rows of this commit:
 
 .. list-table::
    :header-rows: 1
@@ -267,21 +267,21 @@ twice, a garbled row or a code wider than the bank stops with an error
      - nominal
      - nominal
      - 5
-     - 0.709 mV
+     - 0.578 mV
    * - ss
      - high
      - nominal
      - 5
-     - 0.017 mV
+     - 0.022 mV
    * - ff
      - low
      - nominal
      - 4
-     - -0.512 mV
+     - -0.399 mV
 
-At tt the eight codes read -9.573 mV (000) to +4.072 mV (111), with a step
-of 1.818 mV between codes 4 and 5. The engine predicted -9.62 mV, +4.09 mV, a
-step of 1.83 mV and code 5 with +0.71 mV.
+At tt the eight codes read -7.425 mV (000) to +3.309 mV (111), with a step
+of 1.454 mV between codes 4 and 5. The engine predicted -7.46 mV, +3.32 mV, a
+step of 1.46 mV and code 5 with +0.58 mV.
 
 Zero input
 ~~~~~~~~~~
@@ -299,22 +299,22 @@ on the extracted cells gave:
      - engine
    * - tt
      - 5
-     - +0.709
-     - +0.71
+     - +0.578
+     - +0.58
    * - ss_cold
      - 5
-     - +0.225
-     - +0.22
+     - +0.190
+     - +0.19
    * - ff_hot
      - 4
-     - -0.766
-     - -0.78
+     - -0.603
+     - -0.61
 
 The row (-3 to 3 mV) is met at every corner. At tt the zero bench reads what
 the trim search read at the same code, because both run at 27 C and 1.8 V
-on the same models and cells. The zero_input row (40 samples) runs the same
-bench, which stops on each sample's missing table row until the Monte Carlo
-trim writes them.
+on the same models and cells. The zero_input row (40 samples at each
+corner) runs the same bench with each sample's own code and is met too
+("Trim", section Spread).
 
 Burst
 ~~~~~
@@ -349,7 +349,7 @@ OUTP alone sets the start value, because OUTN still carries a step of about
 attack. That step decays with OUTN's own time constant and is not part of
 the settled state, so the settle runs start OUTN at its zero-input value.
 
-``signoff sim signoff/rxfe.toml burst --samples 0`` on the extracted cells
+``signoff run signoff/rxfe.toml`` on the extracted cells of this change
 with the setting below gave these figures. Each corner settled in its second
 settle run.
 
@@ -363,27 +363,27 @@ settle run.
      - last drift
      - fall in the hold
    * - tt
-     - 1016.2
-     - 2.085
-     - 411.70 mV
-     - +0.157 mV/us
-     - 8.59 mV/us
+     - 1001.2
+     - 2.133
+     - 411.82 mV
+     - +0.146 mV/us
+     - 8.78 mV/us
    * - ss_cold
-     - 685.0
-     - 1.222
-     - 421.68 mV
-     - +0.441 mV/us
-     - 5.16 mV/us
+     - 678.8
+     - 1.248
+     - 421.96 mV
+     - +0.415 mV/us
+     - 5.27 mV/us
    * - ff_hot
-     - 1126.3
-     - 3.444
-     - 402.81 mV
-     - +0.028 mV/us
-     - 13.87 mV/us
+     - 1104.0
+     - 3.523
+     - 403.14 mV
+     - +0.025 mV/us
+     - 14.20 mV/us
 
-Droop is met at every corner, with 1.56 points of margin at ff_hot. The fall
-in the hold agrees with I1 / C1 from the ibias sizing within 0.7 % at every
-corner (8.59, 5.13 and 13.98 mV/us). Attack is not met: t90 is 7 to 11 times
+Droop is met at every corner, with 1.48 points of margin at ff_hot. The fall
+in the hold agrees with I1 / C1 from the ibias sizing within 0.8 % at every
+corner (8.80, 5.25 and 14.32 mV/us). Attack is not met: t90 is 7 to 11 times
 the 100 ns limit, as R1 of the design review expects, and the row stays on
 the pending list. The engine's quasi-static t90 of "Equation engine" is of
 the same order.
@@ -394,9 +394,10 @@ low, so t90 reads early and the attack row is further from its limit than
 the table shows. Droop depends on the settled value only through the held Vo
 in its denominator, so a few mV of that error move it by about 1 % of its
 value. A run of the whole bench at 2.5 ps at ff_hot
-(``tests/cases/speed/burst_step.tcl ff_hot 2.5e-12``) gave t90 = 1215.6 ns, droop 3.414 % and a
+(``tests/cases/speed/burst_step.tcl ff_hot 2.5e-12``), on the design before
+the bank sizing of "Trim" (8 M1 fingers), gave t90 = 1215.6 ns, droop 3.414 % and a
 settled Vo of 406.46 mV in 933 s, against 1126.3 ns, 3.444 % and 402.81 mV
-at 5 ps. Halving the step moved droop by 0.03 points and t90 by 89 ns.
+at 5 ps on that design. Halving the step moved droop by 0.03 points and t90 by 89 ns.
 
 Simulator setting
 ~~~~~~~~~~~~~~~~~
@@ -406,7 +407,8 @@ R6 of the design review asks the first detector bench to measure 1 us of a
 one thread, with the default settings. ``tclsh
 tests/cases/speed/burst_1us.tcl`` runs those decks one after the other, with
 IN and REF from ideal sources and through 50 Ohm. Its run on the extracted
-cells of this change, on cores that nothing else of this run used, gave:
+cells of the design before the bank sizing of "Trim" (8 M1 fingers), on cores
+that nothing else of this run used, gave:
 
 .. list-table::
    :header-rows: 1
@@ -447,9 +449,11 @@ it is the setting in [spice] options of ``signoff/rxfe.toml``.
 The setting does not stand by the rule of R6, which asks for agreement with
 a fine-step trapezoidal reference within 0.1 mV on Vo and 1 ns on t90.
 ``tests/bench_step.test`` runs the first 1.2 us of the tt attack with the
-setting at 5 ps and with plain settings at 2.5 ps, and fails by 1.16 mV and
-6.0 ns (its run in CI on this change). The same 1.2 us run with other
-settings (``tests/cases/speed/attack_step.tcl``) gave:
+setting at 5 ps and with plain settings at 2.5 ps, and fails by 1.15 mV and
+5.8 ns (373.24 against 374.38 mV, 316.1 against 321.9 ns, its run on this
+change). The same 1.2 us run with other settings
+(``tests/cases/speed/attack_step.tcl``), on the design before the bank
+sizing of "Trim" (8 M1 fingers), gave:
 
 .. list-table::
    :header-rows: 1
@@ -523,12 +527,13 @@ Sign-off
 
 ``signoff run signoff/rxfe.toml`` passes lock, drc, lvs, pex, lef and
 rebuilt for ampdet and ibias. ampdet's items read "no violation" (KLayout
-deck and Magic's full rules), "45 devices and 10 ports match", "803.2 fF and
-0 resistors of wiring" and "150.9 by 72.5 um" for the LEF. The extraction
+deck and Magic's full rules), "49 devices and 10 ports match", "814.2 fF and
+0 resistors of wiring" and "151.02 by 72.56 um" for the LEF. The extraction
 keeps capacitance only, because Magic's resistance extraction can fail on
-diodes. Of the specification rows, zero_input_nominal and droop are met at
-the three corners and are off ``signoff/pending``. Attack is measured and
-not met, zero_input stops on the missing sample rows of the trim table, and
-the transfer row has no bench yet, so those stay on the list with their
-reasons. The stretch row of the ampdet area is met at 10,959 um^2 against
+diodes. Of the specification rows, zero_input_nominal, zero_input (40
+samples) and droop are met at the three corners and are off
+``signoff/pending``. Attack is measured and not met, and the transfer row
+has no bench yet, so those stay on the list with their reasons. The faults
+m2_short_finger and d2_open trip zero_input_nominal ("Trim", section
+Faults). The stretch row of the ampdet area is met at 10,977 um^2 against
 20,000 um^2.

@@ -12,8 +12,9 @@ At the time of writing, the repository holds ampdet's sizes, schematic and
 layout (step 1 of the plan's "Order of work"), the equation engine with its
 kit fit (step 2), and ibias with the detector's zero-input and burst benches
 and the nominal trim (part of step 3, brought forward from step 6 for
-ibias). The transfer bench, the Monte Carlo trim and the slicer do not exist
-yet, so some tests in the tables below are still to come, and each names the
+ibias), and the Monte Carlo trim with the zero_input row and the faults
+m2_short_finger and d2_open (step 4). The transfer bench and the slicer do
+not exist yet, so some tests in the tables below are still to come, and each names the
 step that brings it. The engine found three more cases, and a review of the
 benches found more, both listed after the second set.
 
@@ -35,17 +36,17 @@ current ones.
    * - I1, I2
      - 50 nA at tt
    * - C1, C2
-     - four equal MIM units each, 5.725 pF
+     - four equal MIM units each, 5.737 pF
    * - droop at ff_hot
-     - 4 % (1.55 x the bias current and M1's output conductance, 83.2 nA, low passives, Vo = 411.6 mV)
+     - 4 % (1.55 x the bias current and M1's output conductance, 83.4 nA, low passives, Vo = 411.6 mV)
    * - M1
-     - 8 fingers of W = 2 um, L = 4 um
+     - 10 fingers of W = 2 um, L = 4 um, the fewest whose held residual budget is within half the zero-input limit
    * - M2 base and trim bank
-     - 6 fingers of 2 um, bank of 1, 2 and 4 fingers of 1 um, mid code 4 gives I2 = I1 in widths
+     - 8 fingers of 2 um, bank of 1, 2 and 4 fingers of 1 um, mid code 4 gives I2 = I1 within one base finger by the fitted finger currents
    * - trim step
-     - 1.83 mV at 27 C, because a 1 um finger carries 0.434 of a 2 um finger
+     - 1.46 mV at 27 C at the mid code, because a 1 um finger carries 0.434 of a 2 um finger
    * - m2_short_finger shift
-     - -4.36 mV at 27 C with the code that the search would hold (5)
+     - -3.46 mV at 27 C with the code that the search would hold (5)
 
 First set (R1 to R6)
 --------------------
@@ -63,7 +64,7 @@ First set (R1 to R6)
      - Near its final value Vo settles with tau = C1 n VT / I1, and t90 is about 0.33 tau. Droop over 1 us is I1 x 1 us / (C1 Vo). The product of the two is 25 to 30 ns at 500 mV for any C1, I1 and diode, while the two limits together allow 100 ns x 5 % = 5 ns.
      - Blocks a binding row (attack).
      - The engine prints the bound. D1, I1 and C1 are chosen by a transient search over the attack and droop benches at the three corners. Droop is met with margin because c1_quarter needs a passing droop row, and the first sizes put it at 4 % at ff_hot. If no point meets attack at every corner, attack becomes a study row with three attempts and its best figure.
-     - Partly. ``sartrim engine`` prints t90 times droop as 26.2 ns at tt, 12.3 ns at ss_cold and 42.9 ns at ff_hot against 5 ns. Its large-signal t90 is held against an ideal-diode deck (10.51 against 10.27 us, held to 10 %, ``tests/engine_cases.test``) and a step-by-step integration (engine-13, 1 %). Droop is held against the same deck (1.1417 % both) and against the schematic (2.332 against 2.337 %), and tau against the schematic (3.798 against 3.748 us, ``tests/engine_schematic.test``). The burst bench now measures both rows on the extracted ampdet with ibias (5 ps step, see "ampdet, the amplitude detector", section Benches): t90 is 1016, 685 and 1126 ns and droop 2.09, 1.22 and 3.44 % at tt, ss_cold and ff_hot, so droop is met and attack is not. Still to come: the D1, I1 and C1 search over the two benches, including the 40 um^2 diode.
+     - Partly. ``sartrim engine`` prints t90 times droop as 26.2 ns at tt, 12.3 ns at ss_cold and 42.9 ns at ff_hot against 5 ns. Its large-signal t90 is held against an ideal-diode deck (10.51 against 10.27 us, held to 10 %, ``tests/engine_cases.test``) and a step-by-step integration (engine-13, 1 %). Droop is held against the same deck (1.1417 % both) and against the schematic (2.332 against 2.337 %), and tau against the schematic (3.798 against 3.748 us, ``tests/engine_schematic.test``). The burst bench now measures both rows on the extracted ampdet with ibias (5 ps step, see "ampdet, the amplitude detector", section Benches): t90 is 1001, 679 and 1104 ns and droop 2.13, 1.25 and 3.52 % at tt, ss_cold and ff_hot, so droop is met and attack is not. Still to come: the D1, I1 and C1 search over the two benches, including the 40 um^2 diode. Note that M1's finger count now comes from the held residual budget ("Trim", section Bank sizing) before C1 is sized, so a change of that budget would move M1's output conductance and C1 with it. It now gives 10 fingers (T1 below), C1 grew from 5.725 to 5.737 pF, and droop at ff_hot moved from 3.44 to 3.52 %.
    * - R2, absolute threshold
      - At zero input OUTP sits at 0.35, 0.49 and 0.63 V at -40, 27 and 85 C, and VCM adds 50 mV either way. A fixed threshold on OUTP sets Q without a signal at 85 C, or misses a 500 mV burst at -40 C.
      - The receiver fails at the corners.
@@ -73,17 +74,17 @@ First set (R1 to R6)
      - The code corrects with n_d VT ln(W2/W1), which scales with T, while the mirror term m = (n_d / n_m) dVt does not. A residual e at 27 C becomes 0.78 e + 0.22 m at -40 C and 1.19 e - 0.19 m at 85 C. A fault of one unit finger trips the 3 mV row only if the step exceeds about 2 mV.
      - A binding row (zero_input) and a fault.
      - The engine sizes the mirror area and step from 1.19 x LSB/2 + 0.22 abs(m)max <= 3 mV with margin. Base fingers are twice the bank's unit finger. With the fitted finger currents the step is 1.83 mV and the fault moves Vo by -4.36 mV at 27 C. The engine computes a and b of each corner from its temperature and the mirror's fitted slope factors (0.78 and +0.20 at ss_cold, 1.19 and -0.19 at ff_hot) and predicts a worst budget of 1.39 mV at ff_hot with abs(m)max = 1.61 mV.
-     - Partly. engine-26 (``tests/engine.test``) holds the budget at a case just past 3 mV, with the worst corner taken in both orders. The mirror spread behind abs(m)max is held against a 100-copy Monte Carlo of the schematic (0.546 against 0.535 mV, engine-33). Still to come: step 4 runs zero_input with 40 samples at each corner, printing the 27 C residual and the held value against the formula, and plants m2_short_finger in signoff.
+     - Done. engine-26 (``tests/engine.test``) holds the budget at a case just past 3 mV, with the worst corner taken in both orders, and the mirror spread behind abs(m)max is held against a 100-copy Monte Carlo of the schematic (0.546 against 0.535 mV, engine-33). M1's finger count is now the fewest whose budget is within half the limit (sizing-14 to sizing-18), which gives 10 fingers and 1.29 mV. zero_input runs 40 samples at each corner on the extraction, worst -0.916 mV at ff_hot. The held output of all 40 samples follows a e + b m within 0.017 mV at ss_cold and ff_hot (``tests/cases/trim/held_drift.tcl``), trim-6 holds sample 30, whose swapped sign would miss by 0.30 to 0.38 mV, and trim-8 holds a alone to the code step's ratio within 4 %. m2_short_finger is a signoff fault and reads -2.87, -2.51 and -4.86 mV, so it trips at ff_hot only (T5). ("Trim", sections Spread, Held drift and Faults.)
    * - R4, missing trim entries
      - The trim table held 40 samples per sign-off corner and a missing entry is an error, so the rows without mismatch, ``make mc N=300`` past sample 40 and the crossings all stopped.
      - A check cannot run.
      - The table is keyed by process, passives and sample, with a nominal row for each corner. ``make mc`` and the crossings trim their own samples into a table under build/ by the same procedure.
-     - Partly. ``make trim`` writes the nominal row of each corner through ``signoff sim ... trim --samples 0``, and the zero and burst benches ran without mismatch at all three corners with the held codes (zero_input_nominal met at +0.709, +0.225 and -0.766 mV). A missing row stops the bench with its key (bench-20). Still open: the table's path and the trimmed corners and samples are fixed, so ``make mc`` and the crossings cannot trim their own table yet. Step 4 makes them parameters and runs ``make mc N=41`` to the end, and step 8 runs a zero-input crossing at sf and -40 C.
+     - Partly. ``make trim`` writes the nominal row and the 40 sample rows of each corner, each with the seed that its search drew (``tests/trim.test``), and zero_input_nominal and zero_input are met with the held codes. A missing row or a row of another seed stops the bench with its key (bench-20, bench-28). The benches take their table from ``$codes`` in the signoff configuration, so ``make mc`` trims its own samples into ``build/mc/`` and runs them past sample 40 ("Trim", section More samples). Still open: no crossing has been run, so step 8 runs a zero-input crossing at sf and -40 C.
    * - R5, time step at 400 MHz
      - One detector deck gave Vo of 399, 418 and 422 mV and t90 of 85, 148 and 166 ns at steps of 50, 10 and 2.5 ps, so a coarse step passes attack falsely. Fine steps from a cold start cost about 40 minutes per corner.
      - A false pass, or a CI timeout.
      - A step rule (at most 5 ps at 400 MHz, 2 ps at 1 GHz to begin with) confirmed by halving the step (Vo within 2 mV). Every burst starts from .ic at the engine's prediction, the six amplitudes are separate runs of the row, and the stretch transfer rows run at tt only.
-     - **Open.** The 5 ps rule does not hold for the kit diode. ``tests/bench_step.test`` runs the first 1.2 us of the tt attack at 5 ps and at 2.5 ps: Vo moves by 1.15 mV and t90 by 5.8 ns (listed miss bench_step-2). On one kit diode the settled OUTP read 904.18, 909.97 and 912.60 mV at 5, 2.5 and 1.25 ps, while a plain diode with the card's Is, n and junction capacitance moved by under 1 mV without series resistance and by 2.9 and 1.4 mV with the card's 0.245 nOhm (``tests/cases/step/settle_steps.tcl``). The burst bench keeps 5 ps because a finer step does not fit CI, and its figures read t90 early (see B2 below). Our case 2 deck showed the same with a 593 um^2 D1 (234.7, 267.4 and 288.8 mV at 5, 2.5 and 1.25 ps), while case 1 (4 um^2, 50 mV) moved by 0.01 mV.
+     - **Open.** The 5 ps rule does not hold for the kit diode. ``tests/bench_step.test`` runs the first 1.2 us of the tt attack at 5 ps and at 2.5 ps: Vo moves by 1.15 mV and t90 by 5.8 ns (listed miss bench_step-2). On one kit diode the settled OUTP read 904.18, 909.97 and 912.60 mV at 5, 2.5 and 1.25 ps, while a plain diode with the card's Is, n and junction capacitance moved by under 1 mV without series resistance and by 2.9 and 1.4 mV with the card's 0.245 nOhm (``tests/cases/step/settle_steps.tcl``). The burst bench keeps 5 ps because a finer step does not fit CI, and its figures read t90 early (see B2 below). Our case 2 deck showed the same with a 593 um^2 D1 (234.7, 267.4 and 288.8 mV at 5, 2.5 and 1.25 ps), while case 1 (4 um^2, 50 mV) moved by 0.01 mV. The trim search, zero_input and zero_input_nominal are operating points with no time step, so the held codes and the zero-input figures do not depend on this finding.
    * - R6, CI time
      - 720 mismatch processes cost 35 minutes of model loads on two cores. The kit's pw2nd_05v5 collapses the time step under the default trapezoidal settings (0.15 us of a 50 mV burst took 5.7 M points and 141 s).
      - Blocks the project.
@@ -131,7 +132,7 @@ needs ibias, so they were not simulated.
      - Droop is I1 x 1 us / (C1 Vo). A fixed bias current reads it low at ff_hot, where the real ibias gives 1.55 x its tt current. With the plan's 4 pF the hand calculation gives 3.4 % with 50 nA and 5.3 % with 77.5 nA.
      - A false pass of a binding row (droop).
      - Every ampdet bench drives NB from the ibias netlist at the same corner. The first sizes already carry the 1.55 x factor (4.0 % at ff_hot). Because ibias comes at step 6, after the detector benches, the droop row is not met until its bench runs with ibias.
-     - Done. ibias exists as a signed-off cell, and the trim, zero and burst benches drive NB from its extracted netlist at each corner. Its simulated I1 is 49.2, 33.0 and 70.7 nA at tt, ss_cold and ff_hot, and the burst bench reads droop 3.44 % at ff_hot, inside the hand calculation's range below.
+     - Done. ibias exists as a signed-off cell, and the trim, zero and burst benches drive NB from its extracted netlist at each corner. Its simulated I1 is 50.5, 33.8 and 72.6 nA at tt, ss_cold and ff_hot, and the burst bench reads droop 3.52 % at ff_hot, inside the hand calculation's range above.
 
 Found by the engine
 -------------------
@@ -152,18 +153,18 @@ that added the engine.
    * - E1, bank finger current
      - The bank counts its fingers in unit widths, but a 1 um finger carries 0.434 of a 2 um finger's current at tt and 27 C (0.41 to 0.46 over the corners), because of the kit's narrow-width effect. The mid code then reads -1.12 mV instead of zero, the step is 1.83 mV instead of 2.03 mV, and code 111 reads +4.07 mV instead of +5.75 mV.
      - A wrong prediction (zero_input, trim range).
-     - The engine fits the two finger widths at each corner and at 27 C and predicts every code with the fitted share. The trim search finds the code by simulation anyway, so no size changed. The bank sizing of step 4 must count fingers by the fitted share.
-     - ``tests/engine_schematic.test``: code 111 on the schematic reads 4.068 mV against 4.088 mV predicted (held to 0.5 mV, so half a finger's current would fail).
+     - The engine fits the two finger widths at each corner and at 27 C and predicts every code with the fitted share. The trim search finds the code by simulation anyway, so no size changed then. The bank sizing of step 4 now counts the mid code's fingers by the fitted share.
+     - ``tests/engine_schematic.test``: code 111 on the schematic read 4.068 mV against 4.088 mV predicted with the first sizes, and reads 3.306 against 3.323 mV with the 10-finger bank (held to 0.5 mV, so half a finger's current would fail).
    * - E2, M1's output conductance during the hold
      - M1 at L = 4 um carries about 6 % more than I1 when OUTP sits 0.4 V above its zero-input level, which is where it works while Vo is held. The reference sets I1 with its drain at its gate. Droop sized with I1 alone reads 6 % low at every corner.
      - A false pass of a binding row (droop).
-     - The engine takes M1's current at the lifted OUTP from a drain sweep of the kit fit, for droop, tau and the burst reading. C1 grew from 5.267 to 5.725 pF to keep 4 % at ff_hot (83.2 nA there). Note that the larger C1 slows the detect case above further.
-     - ``tests/engine_schematic.test``: droop over 1 us from 397 mV reads 2.337 % against 2.332 % predicted at M1's 53.02 nA (held to 5 %).
+     - The engine takes M1's current at the lifted OUTP from a drain sweep of the kit fit, for droop, tau and the burst reading. C1 grew from 5.267 to 5.725 pF to keep 4 % at ff_hot (83.2 nA there), and to 5.737 pF with the 10-finger M1 (83.4 nA). Note that the larger C1 slows the detect case above further.
+     - ``tests/engine_schematic.test``: droop over 1 us from 397 mV reads 2.337 % against 2.332 % predicted at M1's 53.15 nA (held to 5 %).
    * - E3, m2_short_finger margin
      - With the held codes the fault reads -3.66, -3.21 and -6.22 mV at tt, ss_cold and ff_hot. It trips the 3 mV row at every corner, but by only 0.21 mV at ss_cold and 0.66 mV at tt, so a nominal residual on the wrong side could hide it at one corner.
      - A fault may not trip.
      - None yet. A fault trips its row at any one corner, and ff_hot has 3.2 mV of margin. The design is not to be made weaker for the fault, so step 4 reports the fault's figure at each corner and lists a miss if it does not trip.
-     - ``sartrim engine`` prints the held fault figure at each corner. Step 4 plants the fault in signoff.
+     - ``sartrim engine`` prints the held fault figure at each corner. The fault is now planted in signoff's faults check. With the first 8-finger bank it read -3.636, -3.196 and -6.182 mV on the extraction, and with the 10-finger bank that the corrected budget asks for it reads -2.865, -2.513 and -4.855 mV, so it trips at ff_hot only (T5, "Trim", section Faults).
 
 Review of the detector benches
 ------------------------------
@@ -208,12 +209,12 @@ otherwise. Each row below gives what was changed after it.
    * - B5, attack window
      - With the step converged, the settled value rises and t90 could pass the end of the 2 us attack run (about 405 mV settled at ff_hot would already need 416.5 mV).
      - A check cannot run.
-     - None yet. At 5 ps t90 is 1126 ns at the slowest corner. A t90 beyond the run stops the bench with a clear error rather than a figure.
+     - None yet. At 5 ps t90 is 1104 ns at the slowest corner. A t90 beyond the run stops the bench with a clear error rather than a figure.
      - bench-5.
    * - B6, I1 below its target
      - MB's 10 um fingers carry more than five of M1's 2 um fingers, so the first ibias gave I1 of 43.8, 29.7 and 62.5 nA instead of 50 nA at tt.
      - Minor (droop read low).
-     - MB's finger count now comes from the simulated current of one of M1's fingers at MB's gate voltage: 27 fingers and I1 of 49.2, 33.0 and 70.7 nA. C1 keeps the plan's spread of 0.63 and 1.55, which covers the simulated 0.67 and 1.44.
+     - MB's finger count now comes from the simulated current of one of M1's fingers at MB's gate voltage: 27 fingers and I1 of 49.2, 33.0 and 70.7 nA on the 8-finger M1, and 33 fingers and 50.5, 33.8 and 72.6 nA on the 10-finger M1. C1 keeps the plan's spread of 0.63 and 1.55, which covers the simulated 0.67 and 1.44.
      - ibias-1 (I1 within 2 % at tt), ibias-2 and ibias-3 (hand figures of the resistor and Iref).
    * - B7, c1_quarter
      - With droop at 2.1 % at tt and 3.4 % at ff_hot, a quarter of C1 gives roughly 8 and 14 %.
@@ -228,8 +229,8 @@ otherwise. Each row below gives what was changed after it.
    * - B9, R4 still open
      - The table path is fixed and the trim covers the sign-off corners without mismatch only, so ``make mc`` and the crossings would stop with "no trim code".
      - A check cannot run (outside CI).
-     - Step 4 makes the path and the corner and sample set parameters.
-     - ``make mc N=41`` and a crossing at sf and -40 C, at step 4.
+     - The benches read the table named by ``$codes`` and ``make trim`` takes a sample count, so ``make mc`` trims its own table under ``build/mc/``. A crossing needs its own corner in the configuration, which is not done.
+     - ``make mc`` ("Trim", section More samples). No crossing was run.
    * - B10, stale table
      - Only signoff's rebuilt check, after ``make trim``, catches a table that no longer fits the design, and the pending list still said the zero bench was not built.
      - Minor.
@@ -240,6 +241,62 @@ otherwise. Each row below gives what was changed after it.
      - Blocks the project if the step is cut.
      - The CI time on two CPUs is measured with each stage's share and given in the issue's closing note.
      - ``.ci/run``.
+
+Review of the Monte Carlo trim
+------------------------------
+
+A review of the change that brought the bank sizing rule, the 40-sample
+trim table, the held-drift comparison and the two zero-input faults read the
+plan's Trim, Corners and Budgets sections, the first review, this file and
+the change, and ran copies of the trim, zero and fault runs on the extracted
+cells (cores apart from CI, one thread a run). It did not run the burst bench
+or a whole CI. Its figures refer to the first version of the rule, which
+gave 8 M1 fingers, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 10 28 28
+
+   * - finding
+     - case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - T1, budget step
+     - The budget took the step at tt's mid code, 1.83 mV. At ff the nominal step at 27 C is 2.045 mV between codes 3 and 4, and bank-finger mismatch widens single steps further (2.064 mV at tt sample 40). With ff's own step the ff_hot budget was 1.52 mV, above the 1.5 mV share, and table residuals of 0.994 and -0.991 mV passed the 0.915 mV that the rule assumed.
+     - Minor (the rule's decision changes; no row at risk).
+     - The budget now takes, at each corner's process, the widest step at 27 C that an untrimmed output within 4 sigma can fall into. The rule then takes 10 fingers (budget 1.29 mV at ff_hot, LSB 1.71 mV), and the design moved from 8 to 10 M1 fingers and from 6 to 8 base fingers. The bank fingers' own mismatch on a step is not in the budget and is left to the other half of the limit.
+     - sizing-14 (8 fingers at a share of 0.51, 10 at 0.50), sizing-17 (a hand budget at ff_hot from its widest step), sizing-18 (the worst corner in both orders).
+   * - T2, a is not tested
+     - After the nominal twin's drift is taken out, the held-drift comparison tests only a + b, which is n_room / n_corner. With a forced to 0.5 and a + b kept, sample 40 still passed at both corners, while a x LSB/2 is most of the budget.
+     - A check passes falsely.
+     - The drift decks also read the nominal twin at the neighbouring code, and the code step at the corner over the step at 27 C is held against a.
+     - trim-8 (``tests/trim.test``): 0.796 against 0.777 at ss_cold and 1.177 against 1.193 at ff_hot, within 4 %, where a = 1 would miss by 19 to 28 %.
+   * - T3, another draw
+     - signoff keys a sample of a ``--seed N`` draw as N x 10000 + k, and ``signoff sim ... zero --seed 3`` stopped on "no trim code for ... sample 30001: run make trim", which no make target could mend.
+     - A check cannot run (review draws, outside CI).
+     - ``./sartrim trim CONFIG --seed N --table TABLE`` trims that draw into a table of its own, taking the samples as they come, and the benches read it with ``-D codes=TABLE``. The missing-row error names that route.
+     - trim-9 (a table of samples 30001 and 30002, and a corner that lacks one). The route itself was run once by hand ("Trim", section Other draws).
+   * - T4, what the seed check sees
+     - The table's sample and seed both come from signoff's one seed for the run, so under signoff the seed check trips only on a hand-edited row. The draw also follows the order of the devices in the netlist: moving one M1 finger line moved ff_hot sample 1 from -0.6097 to -0.6593 mV at the same seed, and every seed still matched.
+     - Minor.
+     - None in the benches. A hash of the netlist would stop the faults, which must meet the stale table, so signoff's rebuilt check after ``make trim`` stays the guard against a table of another layout. The seed column records the draw and catches a row of another draw or a nominal row with mismatch on.
+     - bench-28, bench-31 and the rebuilt check.
+   * - T5, the fault at a finer bank
+     - At 8 fingers m2_short_finger trips at every corner. At 10 fingers the review's rebuild read the fault at -2.866, -2.513 and -4.855 mV, so only ff_hot trips, by 1.86 mV.
+     - Minor (a fault trips on one corner).
+     - None. The finer bank is what the corrected budget asks for, the design is not made coarser for the fault, and signoff counts a fault as caught when any corner fails. The engine predicts the miss at tt and ss_cold.
+     - signoff's faults check ("Trim", section Faults).
+   * - T6, wording
+     - The configuration and the trim note said the faults meet a stale table "as a die in production" would. A die is trimmed after it is made, and the fault's shift lies inside the bank's range. The share's reason also named the diode mismatch, which scales with T like the code and is trimmed out with e. The plan puts the short finger in the generator, the patch in the layout.
+     - Minor.
+     - The stale table now stands for a design change without a new trim, as the plan has it. The diode mismatch is named only for the range. The layout patch follows the issue, which asks for the finger to be drawn short, and "Trim" says so.
+     - None needed.
+   * - T7, shared .spiceinit
+     - Found while the held-drift study ran twelve decks in one folder at once: one run of ss_cold sample 7 read 1.1126 mV at 27 C where the table and signoff's zero bench read -0.3458 mV, and the same deck alone read -0.3458 mV again. Each start copied the kit's spinit over the folder's .spiceinit, so a run could start on a file being rewritten.
+     - A check passes falsely or fails at random.
+     - ``sartrim::ngspice_start`` keeps an equal .spiceinit and renames a new one into place whole. The whole study was rerun afterwards, and every sample matched its table row.
+     - ``tests/cases/trim/held_drift.tcl`` over 40 samples, trim-6.
 
 Simulations
 -----------

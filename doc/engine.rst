@@ -100,9 +100,11 @@ holds them to 1 %). Is at tt is within 5 % of the card's js A + jsw P moved
 from its tref of 30 C (engine-17).
 
 Two results of the fit change the first sizes. A 1 um bank finger carries
-only 0.41 to 0.46 of a 2 um finger's current, not half, so the trim step is
-1.83 mV rather than 2.03 mV, the mid code reads -1.12 mV and not zero, and
-the nominal code at tt is 5. M1's output conductance at L = 4 um adds about
+only 0.41 to 0.46 of a 2 um finger's current, not half, so with the first
+sizes (8 M1 fingers) the trim step was 1.83 mV rather than 2.03 mV, the mid
+code read -1.12 mV and not zero, and the nominal code at tt was 5. The bank
+sizing of "Trim" now counts the mid code's fingers by that share, and with
+its 10 M1 fingers the step is 1.46 mV and the mid code reads -0.88 mV. M1's output conductance at L = 4 um adds about
 6 % to I1 when OUTP sits 0.4 V above its zero-input level, which is where M1
 works while Vo is held. The engine therefore takes M1's current from the
 drain sweep at the lifted OUTP (``sink_current``) for droop, tau and the
@@ -117,17 +119,17 @@ The MIM figures come from the kit's parameter files, which the engine reads:
 fF/um^2 and 0.055 um at low, 2.23 fF/um^2 and 0.245 um at high. C1 is sized
 for 4 % droop at ff_hot with low passives, with 1.55 times the tt bias
 current and the 500 mV sine reading there (411.6 mV). With M1's current at
-the lifted OUTP (83.2 nA) this gives four units of 26.60 um, 5.725 pF at
-nominal passives. The cell grew to 150.9 by 72.5 um (10,959 um^2) and stays
-DRC and LVS clean (``signoff run signoff/rxfe.toml``, 45 devices and 10
-ports match, 803.2 fF of wiring).
+the lifted OUTP (83.4 nA on 10 M1 fingers) this gives four units of
+26.63 um, 5.737 pF at nominal passives. The cell is 151.0 by 72.6 um
+(10,977 um^2) and stays DRC and LVS clean (``signoff run
+signoff/rxfe.toml``, 49 devices and 10 ports match, 814.2 fF of wiring).
 
 Predicted figures
 -----------------
 
-From ``make engine`` on the first sizes, with the bias spread of the plan
-(1.0, 0.63 and 1.55 times 50 nA). The drawn ibias gives I1 of 49.2, 33.0 and
-70.7 nA (see "ibias, the bias cell"), and the engine does not take those yet.
+From ``make engine`` on the sizes of this commit, with the bias spread of the plan
+(1.0, 0.63 and 1.55 times 50 nA). The drawn ibias gives I1 of 50.5, 33.8 and
+72.6 nA (see "ibias, the bias cell"), and the engine does not take those yet.
 The nominal codes, the held zero-input values and the droop that the benches
 measured are compared with these figures in "ampdet, the amplitude
 detector", section Benches. The trim code is the
@@ -153,29 +155,29 @@ held at the corner's temperature.
      - 4
      -
    * - zero_input_nominal, held
-     - 0.71 mV
-     - 0.22 mV
-     - -0.78 mV
+     - 0.58 mV
+     - 0.19 mV
+     - -0.61 mV
      - -3 to 3 mV
    * - m2_short_finger, held
-     - -3.66 mV
-     - -3.21 mV
-     - -6.22 mV
+     - -2.88 mV
+     - -2.53 mV
+     - -4.88 mV
      - trips beyond 3 mV
    * - transfer err_ratio, worst, sine
-     - 4.64
+     - 4.65
      - 4.03
-     - 5.31
+     - 5.30
      - at most 1.0
    * - transfer err_ratio, worst, square
-     - 2.15
+     - 2.17
      - 1.84
-     - 2.57
+     - 2.55
      - at most 1.0 (stretch)
    * - C1
-     - 5.725 pF
-     - 6.428 pF
-     - 5.059 pF
+     - 5.737 pF
+     - 6.443 pF
+     - 5.070 pF
      -
    * - tau at the settled reading
      - 3.60 us
@@ -183,23 +185,24 @@ held at the corner's temperature.
      - 2.42 us
      -
    * - t90, 500 mV
-     - 1192 ns
-     - 1044 ns
+     - 1194 ns
+     - 1045 ns
      - 1070 ns
      - at most 100 ns
    * - droop over 1 us
-     - 2.20 %
+     - 2.19 %
      - 1.18 %
-     - 4.01 %
+     - 4.00 %
      - at most 5 %
    * - t90 times droop
      - 26.2 ns
      - 12.3 ns
-     - 42.9 ns
+     - 42.8 ns
      - 5 ns
 
-m2_short_finger trips at every corner, but with only 0.2 to 0.7 mV to spare
-at tt and ss_cold.
+m2_short_finger trips at ff_hot only. At tt and ss_cold the finer step of
+the 10-finger bank leaves the fault inside the 3 mV window ("Trim",
+section Faults).
 
 Zero input against transfer
 ---------------------------
@@ -230,7 +233,7 @@ attack from the zero-input state follows dV/dt = I1 / C1 (exp(e / n VT) -
 
 which is 0.33 tau at 500 mV and 27 C. Droop over 1 us is I1 x 1 us / (C1 Vo),
 so t90 times droop is n VT x 1 us / Vo times that factor and does not depend
-on C1 or I1. The engine predicts 26.2 ns at tt, 12.3 ns at ss_cold and 42.9
+on C1 or I1. The engine predicts 26.2 ns at tt, 12.3 ns at ss_cold and 42.8
 ns at ff_hot against the 5 ns that the two limits allow (100 ns x 5 %). No
 choice of C1, I1 or diode area moves the quasi-static product. Only the
 junction capacitance of a large D1 does, and it lowers the reading. With
@@ -245,8 +248,8 @@ The kit models mismatch of nfet_01v8 as a threshold shift with 3.356 mV um
 for one device, times a geometry factor in the device's subcircuit (1.10 for
 2/4 um, 1.24 for 1/4 um), over the square root of W L. The engine reads both
 from the kit's files. In weak inversion each finger's share of the current
-weights its shift, so at the tt code the mirror's threshold mismatch is 0.65
-mV (1 sigma) and its share of Vo is m = (n_d / n_m) dVt, 0.53 mV.
+weights its shift, so at the tt code the mirror's threshold mismatch is 0.59
+mV (1 sigma) with 10 M1 fingers and its share of Vo is m = (n_d / n_m) dVt, 0.48 mV.
 
 The kit's pw2nd_05v5 has no mismatch term. We assume a saturation-current
 mismatch taken from the only junction of the kit that has one, the emitter
@@ -266,27 +269,29 @@ term, because the kit does not draw it.
    * - figure at tt, 27 C
      - predicted
    * - mirror term m, 1 sigma
-     - 0.53 mV
+     - 0.48 mV
    * - diode pair, 1 sigma (assumed)
      - 0.27 mV
    * - zero-input output before trim, 1 sigma
-     - 0.60 mV
+     - 0.55 mV
    * - worst of 40 samples before trim (3.01 sigma holds all 40 with 90 % probability)
-     - 1.80 mV
-   * - untrimmed output at the mid code that the bank can null
-     - -6.12 to 9.42 mV
-   * - needed, systematic -1.12 mV with 4 sigma either side
-     - -3.51 to 1.27 mV
+     - 1.66 mV
+   * - shift from the nominal die that some code nulls at 27 C, tt process
+     - -4.09 to 8.23 mV
+   * - needed, 4 sigma either side
+     - -2.20 to 2.20 mV
 
 A code held from 27 C leaves Vo = a e + b m at a corner, with a residual e
 and the mirror term m at 27 C. Here a = T / 300.15 K, because the code and
 the diodes correct in proportion to T, and b = n_m(27 C) / n_m(T) - a,
 because the threshold term follows only the mirror's slope factor. With the
-fitted slope factors a and b are 0.78 and +0.20 at ss_cold and 1.19 and
+fitted slope factors a and b are 0.78 and +0.21 at ss_cold and 1.19 and
 -0.19 at ff_hot. The budget a LSB/2 + abs(b) abs(m)max, with abs(m)max = 3.01 sigma
-(1.61 mV), is 0.91 mV at tt, 1.03 mV at ss_cold and 1.39 mV at ff_hot,
-against 3 mV. engine-26 holds the budget at a case just past 3 mV, and the
-worst corner is picked with the corners in either order.
+(1.45 mV) and LSB the widest step at 27 C that the corner's process can
+hold a die on (1.53, 1.43 and 1.71 mV), is 0.76 mV at tt, 0.85 mV at
+ss_cold and 1.29 mV at ff_hot, against 3 mV. engine-26 holds the budget at
+a case just past 3 mV, and the worst corner is picked with the corners in
+either order. "Trim" sizes the bank from this budget.
 
 Checks against ngspice
 ----------------------

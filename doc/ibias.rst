@@ -40,17 +40,17 @@ its width's share, so the finger count comes from a short ngspice deck at tt
 and 27 C (``build/kit/ibias/points``). It sweeps the gate of one
 diode-connected MB finger beside one of M1's fingers with its drain at
 0.5 V, the zero-input OUTP, in 1 mV steps. At MB's finger current that
-finger carries 0.166 of an MB finger, not 0.2, so MB gets 27 fingers for
-Iref = 1 uA and I1 = 50 nA. The count starts from the width ratio and is
+finger carries 0.167 of an MB finger, not 0.2, so MB gets 33 fingers for
+Iref = 1 uA and I1 = 50 nA on ampdet's 10 M1 fingers. The count starts from the width ratio and is
 taken again at each new count's finger current, read from the same sweep,
 until it repeats; a count that swings stops the sizing.
-MU takes 3 of the same fingers, the nearest count to the 125 nA asked for
-IU (112 nA at tt).
+MU takes 4 of the same fingers, the nearest count to the 125 nA asked for
+IU (122.5 nA at tt).
 
 The same deck runs res_xhigh_po_0p35 at 10 and 30 um, from which the
-resistance per um and the heads follow. MB's gate sits at 0.427 V, so the
-1.373 MOhm are cut into 8 straight segments of 23.30 um. A second deck for
-each corner then simulates the cell as drawn, with ampdet's 8 M1 fingers on
+resistance per um and the heads follow. MB's gate sits at 0.419 V, so the
+1.381 MOhm are cut into 8 straight segments of 23.44 um. A second deck for
+each corner then simulates the cell as drawn, with ampdet's 10 M1 fingers on
 NB, and sizing stops if Iref at tt is more than 2 % from 1 uA. These are the
 figures that ``build/sizes/ibias.tcl`` records:
 
@@ -64,23 +64,23 @@ figures that ``build/sizes/ibias.tcl`` records:
      - I1 into 0.5 V
      - Iref / Iref at tt
    * - tt (1.80 V, 27 C)
-     - 1000.5 nA
-     - 0.427 V
-     - 112.2 nA
-     - 49.2 nA
+     - 1000.4 nA
+     - 0.419 V
+     - 122.5 nA
+     - 50.5 nA
      - 1.000
    * - ss_cold (1.71 V, -40 C, high passives)
-     - 762.5 nA
-     - 0.507 V
-     - 84.6 nA
-     - 33.0 nA
+     - 761.9 nA
+     - 0.500 V
+     - 92.4 nA
+     - 33.8 nA
      - 0.762
    * - ff_hot (1.89 V, 85 C, low passives)
-     - 1310.1 nA
-     - 0.362 V
-     - 147.8 nA
-     - 70.7 nA
-     - 1.309
+     - 1310.4 nA
+     - 0.352 V
+     - 161.5 nA
+     - 72.6 nA
+     - 1.310
 
 I1 moves by 0.67 and 1.44 against tt, a little less than the plan's figure
 of 0.63 and 1.55, which ampdet's C1 was sized with. C1 keeps that sizing, so droop at
@@ -92,17 +92,15 @@ Layout
 
 ``layout/ibias.tcl`` holds the placement and wiring. It draws with the shared
 procedures of ``layout/library.tcl``, as ampdet does. The mirror is one row of
-32 fingers with a dummy at each end. MU's three fingers sit at positions 8,
-16 and 23 (counted from 0), so the outer two are symmetric about the row's
-centre and the middle one is half a finger off it, because both groups have
-odd counts. A p+ substrate tap strip
+37 fingers with a dummy at each end. MU's four fingers sit at positions 4,
+13, 23 and 32 (counted from 0), symmetric about the row's centre. A p+ substrate tap strip
 runs under the row, and an NB column at the row's end joins MB's gates and
 drains. The 8 resistor segments lie beside the row at the kit generator's
 pitch of 0.83 um, with 2.16 um contact heads, and are linked at alternate ends
 in metal1. NB, VSS and IU are labelled at the left ends of their metal2 rails
-and VDD at the right edge. The cell is 185.3 x 15.2 um (2,816 um^2).
+and VDD at the right edge. The cell is 219.4 x 15.2 um (3,334 um^2).
 
 ``signoff run signoff/rxfe.toml`` passes drc, lvs, pex and lef for the cell.
-LVS matches 40 devices and 4 ports: 8 res_xhigh_po_0p35 segments of
-l = 23.30 um, which it merges into one series resistor, MB, MU and the two
-dummies, which it drops. The wiring capacitance is 177.8 fF.
+LVS matches 47 devices and 4 ports: 8 res_xhigh_po_0p35 segments of
+l = 23.44 um, which it merges into one series resistor, MB, MU and the two
+dummies, which it drops. The wiring capacitance is 219.5 fF.

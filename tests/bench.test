@@ -49,7 +49,7 @@ proc table {lines} {
     return $path
 }
 
-set header "process,passives,sample,code,vo_mv"
+set header "process,passives,sample,seed,code,vo_mv"
 
 # WAVEFORM MEASURES
 
@@ -205,32 +205,67 @@ test bench-18 {a waveform whose time runs backwards fails} -body {
 # TRIM TABLE
 
 test bench-19 {the held code is the row of the corner's process, passives and sample} -body {
-    set path [table [list "# generated" $header tt,nominal,nominal,5,0.719 ss,high,nominal,6,0.026 ff,low,nominal,4,-0.502]]
-    list [sartrim::bench::held_code $path tt nominal nominal 3] [sartrim::bench::held_code $path ss high nominal 3] \
-        [sartrim::bench::held_code $path ff low nominal 3]
-} -result {5 6 4}
+    set path [table [list "# generated" $header tt,nominal,nominal,none,5,0.719 ss,high,nominal,none,6,0.026 \
+        ff,low,nominal,none,4,-0.502 tt,nominal,7,7,3,-0.211]]
+    list [sartrim::bench::held_code $path tt nominal nominal none 3] [sartrim::bench::held_code $path ss high nominal none 3] \
+        [sartrim::bench::held_code $path ff low nominal none 3] [sartrim::bench::held_code $path tt nominal 7 7 3]
+} -result {5 6 4 3}
 
 test bench-20 {a missing entry, a sample without a row or a code too wide for the bank stops the bench} -body {
-    set path [table [list $header tt,nominal,nominal,5,0.719 ss,high,nominal,9,0.026]]
-    list [error_of {sartrim::bench::held_code $path ff low nominal 3}] \
-        [string match *sample\ 7:* [error_of {sartrim::bench::held_code $path tt nominal 7 3}]] \
-        [string match *does\ not\ fit* [error_of {sartrim::bench::held_code $path ss high nominal 3}]]
-} -match glob -result {{SARTRIM: *: no trim code for process ff, passives low, sample nominal: run make trim} 1 1}
+    set path [table [list $header tt,nominal,nominal,none,5,0.719 ss,high,nominal,none,9,0.026]]
+    list [error_of {sartrim::bench::held_code $path ff low nominal none 3}] \
+        [string match *sample\ 7:* [error_of {sartrim::bench::held_code $path tt nominal 7 7 3}]] \
+        [string match *does\ not\ fit* [error_of {sartrim::bench::held_code $path ss high nominal none 3}]]
+} -match glob -result {{SARTRIM: *: no trim code for process ff, passives low, sample nominal: run make trim,*} 1 1}
 
 test bench-21 {a table with a duplicated, garbled or short row, or no header, fails} -body {
-    set rows [list tt,nominal,nominal,5,0.719]
+    set rows [list tt,nominal,nominal,none,5,0.719]
     list [string match *second\ row* [error_of {sartrim::bench::read_codes [table [list $header {*}$rows {*}$rows]]}]] \
-        [string match *garbled* [error_of {sartrim::bench::read_codes [table [list $header tt,nominal,nominal,five,0.7]]}]] \
-        [string match *garbled* [error_of {sartrim::bench::read_codes [table [list $header tt,medium,nominal,5,0.7]]}]] \
-        [string match *5\ fields* [error_of {sartrim::bench::read_codes [table [list $header tt,nominal,5,0.7]]}]] \
+        [string match *garbled* [error_of {sartrim::bench::read_codes [table [list $header tt,nominal,nominal,none,five,0.7]]}]] \
+        [string match *garbled* [error_of {sartrim::bench::read_codes [table [list $header tt,medium,nominal,none,5,0.7]]}]] \
+        [string match *6\ fields* [error_of {sartrim::bench::read_codes [table [list $header tt,nominal,none,5,0.7]]}]] \
         [string match *first\ row* [error_of {sartrim::bench::read_codes [table $rows]}]] \
+        [string match *first\ row* [error_of {sartrim::bench::read_codes [table [list process,passives,sample,code,vo_mv tt,nominal,nominal,5,0.7]]}]] \
         [string match *cannot* [error_of {sartrim::bench::read_codes [file join [temporaryDirectory] none.csv]}]]
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 test bench-22 {a row written by the search reads back} -body {
-    set path [table [list $header [sartrim::bench::code_row ss high 12 3 -0.51234]]]
+    set path [table [list $header [sartrim::bench::code_row ss high 12 12 3 -0.51234]]]
     sartrim::bench::read_codes $path
-} -result {{ss high 12} {code 3 vo_mv -0.512}}
+} -result {{ss high 12} {seed 12 code 3 vo_mv -0.512}}
+
+test bench-27 {a seed column that does not fit its sample is garbled} -body {
+    lmap row {tt,nominal,nominal,4,5,0.7 tt,nominal,4,none,5,0.7 tt,nominal,4,0,5,0.7 tt,nominal,4,x,5,0.7 tt,nominal,0,none,5,0.7} {
+        string match *garbled* [error_of {sartrim::bench::read_codes [table [list $header $row]]}]
+    }
+} -result {1 1 1 1 1}
+
+test bench-28 {a code found under another draw stops the bench, in both directions} -body {
+    set path [table [list $header tt,nominal,nominal,none,5,0.719 tt,nominal,3,3,4,0.2]]
+    list [error_of {sartrim::bench::held_code $path tt nominal 3 30003 3}] \
+        [string match *found\ under\ seed\ none* [error_of {sartrim::bench::held_code $path tt nominal nominal 1 3}]] \
+        [string match *found\ under\ seed\ 3* [error_of {sartrim::bench::held_code $path tt nominal 3 none 3}]]
+} -match glob -result {{SARTRIM: *: the code for process tt, passives nominal, sample 3 was found under seed 3, and this run draws seed 30003: run make trim with the same draw} 1 1}
+
+proc header_with {text} {
+    set path [file join [temporaryDirectory] seeded.spice]
+    sartrim::write_text $path $text
+    return $path
+}
+
+test bench-29 {the draw of a header: its seed with mismatch on, none with it off or absent} -body {
+    list [sartrim::bench::header_seed [header_with ".param MC_MM_SWITCH=1\n.include x\n.option seed=17 abstol=1e-4\n"]] \
+        [sartrim::bench::header_seed [header_with ".param MC_MM_SWITCH=0\n.option seed=1 abstol=1e-4\n"]] \
+        [sartrim::bench::header_seed [header_with ".option seed=1\n"]] \
+        [sartrim::bench::header_seed [header_with ".param MC_MM_SWITCH=1\n.option seed=3\n.param MC_MM_SWITCH=1\n.options reltol=1e-4 seed=4\n"]]
+} -result {17 none none 4}
+
+test bench-30 {a header with mismatch on and no seed, a garbled seed or a garbled switch fails} -body {
+    list [error_of {sartrim::bench::header_seed [header_with ".param MC_MM_SWITCH=1\n.option abstol=1e-4\n"]}] \
+        [string match *not\ a\ positive* [error_of {sartrim::bench::header_seed [header_with ".param MC_MM_SWITCH=1\n.option seed=x\n"]}]] \
+        [string match *not\ 0\ or\ 1* [error_of {sartrim::bench::header_seed [header_with ".param MC_MM_SWITCH=2\n.option seed=3\n"]}]] \
+        [string match *cannot* [error_of {sartrim::bench::header_seed [file join [temporaryDirectory] none.spice]}]]
+} -match glob -result {{SARTRIM: *: mismatch is on (MC_MM_SWITCH=1) but no .option sets its seed} 1 1 1}
 
 # RUN ENVIRONMENT
 
@@ -272,6 +307,15 @@ test bench-24 {a missing variable, a garbled seed or unequal passives fail} -bod
         [with_environment $seed {error_of {sartrim::bench::environment}}] \
         [with_environment $passives {error_of {sartrim::bench::environment}}]
 } -result {{SARTRIM: bench: SIGNOFF_NETLIST is not set: run the bench through signoff} {SARTRIM: bench: SIGNOFF_SEED 'x1' is not a sample number} {SARTRIM: bench: res 'high' and cap 'low' differ; the trim table keys one passives word}}
+
+test bench-31 {a sample's run takes its draw from the header, and a header that disagrees with SIGNOFF_SEED fails} -body {
+    set drawn [header_with ".param MC_MM_SWITCH=1\n.option seed=12\n"]
+    set sample [dict replace $good SEED 12 HEADER $drawn]
+    list [with_environment $sample {dict get [sartrim::bench::environment] sample}] \
+        [with_environment $sample {dict get [sartrim::bench::environment] drawn}] \
+        [with_environment [dict replace $good HEADER $drawn] {error_of {sartrim::bench::environment}}] \
+        [with_environment [dict replace $good SEED 12] {error_of {sartrim::bench::environment}}]
+} -result {12 12 {SARTRIM: bench: a run without SIGNOFF_SEED has mismatch on in its header, seed 12} {SARTRIM: bench: SIGNOFF_SEED is 12, but the header leaves mismatch off}}
 
 test bench-25 {a netlist without the cell's subcircuit stops the deck} -body {
     error_of {sartrim::bench::subckt_ports "* cells\n.subckt other A B\n.ends\n" ampdet}

@@ -212,9 +212,10 @@ test engine-24 {a missing or garbled Vo in the code search fails} -body {
         [error_of {sartrim::engine::least_abs {0 1.0 1 nan?}}]
 } -match glob -result {{SARTRIM: engine: least_abs needs key and value pairs} {SARTRIM: engine: least_abs needs key and value pairs} {SARTRIM: engine: 'nan?' for '1' is not a number}}
 
-test engine-25 {code 0 of the first sizes gives n VT ln(6/8) and the codes count fingers} -body {
+test engine-25 {code 0 gives n VT ln(base / M1 fingers) and the codes count fingers} -body {
     set held [sartrim::engine::held_output $sizes [dict get $fits tt] 50e-9 0 room]
-    list [near $held [expr {$roomNvt * log(6.0 / 8.0)}] 1e-12] \
+    set mirror [dict get $sizes mirror]
+    list [near $held [expr {$roomNvt * log(double([dict get $mirror base_fingers]) / [dict get $mirror m1_fingers])}] 1e-12] \
         [sartrim::engine::code_fingers {1 2 4} 5] [sartrim::engine::code_fingers {1 2 4} 7]
 } -result {1 5 7}
 

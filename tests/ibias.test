@@ -26,7 +26,7 @@ test ibias-1 {MB's fingers give ampdet's I1 within 2 % at tt, at ampdet's length
     set i1 [dict get $sizes predicted corners tt i1_na]
     list [dict get $mirror mb_fingers] [dict get $mirror mu_fingers] [dict get $mirror l_um] \
         [expr {abs($i1 / [dict get $ampdet predicted i1_na] - 1.0) < 0.02}]
-} -result {27 3 4.0 1}
+} -result {33 4 4.0 1}
 
 test ibias-2 {the resistor's fitted um against the model card, within 3 %} -body {
     set points [sartrim::bias::points [dict get $spec corners tt] 10.0 4.0 2.0 0.5 \
@@ -54,7 +54,7 @@ test ibias-5 {the segments run in series from VDD to NB with their bodies on VSS
     set resistors [lmap i $instances {expr {[dict get $i kind] eq "resistor" ? [dict get $i pins] : [continue]}}]
     list [llength $resistors] [lindex $resistors 0] [lindex $resistors end] \
         [lsort -unique [lmap r $resistors {lindex $r 2}]] [llength $instances]
-} -result {8 {VDD RS1 VSS} {RS7 NB VSS} VSS 40}
+} -result {8 {VDD RS1 VSS} {RS7 NB VSS} VSS 47}
 
 test ibias-6 {a missing or garbled design key, a wrong resistor width or no segments fail} -body {
     list [error_of {sartrim::sizing::ibias [dict remove $topology design] $spec $ampdet}] \

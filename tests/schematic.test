@@ -21,7 +21,7 @@ test schematic-3 {xschem netlists every instance and port} -body {
     regexp -line {^\.subckt ampdet (.*)$} $netlist -> ports
     list [join [lsort $ports]] [llength [regexp -all -inline -line {^X\S+} $netlist]] \
         [llength [regexp -all -inline -line {^XD1 IN OUTP sky130_fd_pr__diode_pw2nd_05v5 area=4.0000 perim=8.0000$} $netlist]]
-} -result {{IN NB OUTN OUTP REF TD[0] TD[1] TD[2] VDD VSS} 45 1}
+} -result {{IN NB OUTN OUTP REF TD[0] TD[1] TD[2] VDD VSS} 49 1}
 
 test schematic-4 {a schematic with no ports netlists to an error} -body {
     set path [file join [temporaryDirectory] broken.sch]

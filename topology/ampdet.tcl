@@ -37,7 +37,8 @@ design {
     mirror_w_unit_um 1.0
     mirror_l_um      4.0
     base_finger_units 2
-    trim_step_mv     2.0
+    held_budget_share 0.5
+    m1_fingers_max   32
     trim_mid_code    4
     switch_w_um      0.42
     switch_l_um      0.15

@@ -11,6 +11,8 @@ namespace eval sartrim::bench {
     variable drift_limit 0.5             ;# mV/us
     variable iu_load_v 0.9
     variable env_names {HEADER NETLIST DIR CORNER PROCESS VDD TEMP RES CAP SEED}
+    variable codes_header "process,passives,sample,seed,code,vo_mv"
+    variable codes_default [file join trim rxfe_codes.csv]
 }
 
 # RUN ENVIRONMENT
@@ -41,13 +43,21 @@ proc sartrim::bench::environment {} {
     }
     dict set result passives [passives [dict get $result res] [dict get $result cap]]
     set seed [dict get $result seed]
+    set drawn [header_seed [dict get $result header]]
     if {$seed eq ""} {
+        if {$drawn ne "none"} {
+            sartrim::fail bench "a run without SIGNOFF_SEED has mismatch on in its header, seed $drawn"
+        }
         dict set result sample nominal
-    } elseif {[string is integer -strict $seed] && $seed > 0} {
+    } elseif {[regexp {^[1-9][0-9]*$} $seed]} {
+        if {$drawn eq "none"} {
+            sartrim::fail bench "SIGNOFF_SEED is $seed, but the header leaves mismatch off"
+        }
         dict set result sample $seed
     } else {
         sartrim::fail bench "SIGNOFF_SEED '$seed' is not a sample number"
     }
+    dict set result drawn $drawn
     return $result
 }
 
@@ -65,9 +75,16 @@ proc sartrim::bench::passives {res cap} {
 
 # TRIM TABLE
 
+# The table's columns. sample is "nominal" or the SIGNOFF_SEED of a
+# mismatch sample; seed is the draw that the search's header set
+# (MC_MM_SWITCH=1 with .option seed), or "none" without mismatch.
+
 proc sartrim::bench::read_codes {path} {
-    set text [sartrim::read_text $path]
-    set header "process,passives,sample,code,vo_mv"
+    return [read_codes_text [sartrim::read_text $path] $path]
+}
+
+proc sartrim::bench::read_codes_text {text path} {
+    variable codes_header
     set rows {}
     set number 0
     set seen 0
@@ -77,20 +94,22 @@ proc sartrim::bench::read_codes {path} {
             continue
         }
         if {!$seen} {
-            if {$line ne $header} {
-                sartrim::fail "$path line $number" "the first row must be '$header'"
+            if {$line ne $codes_header} {
+                sartrim::fail "$path line $number" "the first row must be '$codes_header'"
             }
             set seen 1
             continue
         }
         set fields [split $line ,]
-        if {[llength $fields] != 5} {
-            sartrim::fail "$path line $number" "expected 5 fields, not [llength $fields]"
+        if {[llength $fields] != 6} {
+            sartrim::fail "$path line $number" "expected 6 fields, not [llength $fields]"
         }
-        lassign $fields process passives sample code vo
+        lassign $fields process passives sample seed code vo
         if {![regexp {^[a-z]{2}$} $process] || $passives ni {nominal high low}
-                || ($sample ne "nominal" && ![string is integer -strict $sample])
-                || ![string is integer -strict $code] || $code < 0
+                || ($sample ne "nominal" && ![regexp {^[1-9][0-9]*$} $sample])
+                || ($seed ne "none" && ![regexp {^[1-9][0-9]*$} $seed])
+                || ($sample eq "nominal") != ($seed eq "none")
+                || ![regexp {^[0-9]+$} $code]
                 || ![sartrim::finite $vo]} {
             sartrim::fail "$path line $number" "garbled row '$line'"
         }
@@ -98,7 +117,7 @@ proc sartrim::bench::read_codes {path} {
         if {[dict exists $rows $key]} {
             sartrim::fail "$path line $number" "a second row for $process, $passives, $sample"
         }
-        dict set rows $key [dict create code $code vo_mv $vo]
+        dict set rows $key [dict create seed $seed code [scan $code %d] vo_mv $vo]
     }
     if {!$seen} {
         sartrim::fail $path "no header row"
@@ -106,21 +125,60 @@ proc sartrim::bench::read_codes {path} {
     return $rows
 }
 
-proc sartrim::bench::held_code {path process passives sample bits} {
+# The code held for a process, passives and sample, found under the same
+# draw as the caller's run.
+proc sartrim::bench::held_code {path process passives sample seed bits} {
     set rows [read_codes $path]
     set key [list $process $passives $sample]
     if {![dict exists $rows $key]} {
-        sartrim::fail $path "no trim code for process $process, passives $passives, sample $sample: run make trim"
+        sartrim::fail $path "no trim code for process $process, passives $passives, sample $sample: run make trim,\
+            or for another draw './sartrim trim CONFIG --seed N --table TABLE' and -D codes=TABLE"
     }
-    set code [dict get $rows $key code]
+    set row [dict get $rows $key]
+    if {[dict get $row seed] ne $seed} {
+        sartrim::fail $path "the code for process $process, passives $passives, sample $sample was found under\
+            seed [dict get $row seed], and this run draws seed $seed: run make trim with the same draw"
+    }
+    set code [dict get $row code]
     if {$code >= (1 << $bits)} {
         sartrim::fail $path "code $code does not fit the $bits-bit bank"
     }
     return $code
 }
 
-proc sartrim::bench::code_row {process passives sample code vo_mv} {
-    return "$process,$passives,$sample,$code,[format %.3f $vo_mv]"
+proc sartrim::bench::code_row {process passives sample seed code vo_mv} {
+    return "$process,$passives,$sample,$seed,$code,[format %.3f $vo_mv]"
+}
+
+# The mismatch draw that a model header sets: the seed of its last
+# '.option ... seed=N' when its last MC_MM_SWITCH is 1, "none" when it is 0
+# or absent.
+proc sartrim::bench::header_seed {path} {
+    set text [sartrim::read_text $path]
+    set switch 0
+    set seed ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {^\.param\s+mc_mm_switch\s*=\s*(\S+)$} $line -> value]} {
+            if {$value ni {0 1}} {
+                sartrim::fail $path "MC_MM_SWITCH is '$value', not 0 or 1"
+            }
+            set switch $value
+        } elseif {[regexp -nocase {^\.options?\s} $line]
+                && [regexp -nocase {(?:^|\s)seed\s*=\s*(\S+)} $line -> value]} {
+            if {![regexp {^[1-9][0-9]*$} $value]} {
+                sartrim::fail $path "seed '$value' is not a positive whole number"
+            }
+            set seed $value
+        }
+    }
+    if {!$switch} {
+        return none
+    }
+    if {$seed eq ""} {
+        sartrim::fail $path "mismatch is on (MC_MM_SWITCH=1) but no .option sets its seed"
+    }
+    return $seed
 }
 
 # CIRCUIT
@@ -469,20 +527,27 @@ proc sartrim::bench::project_spec {} {
     return [sartrim::spec::read [file join $root spec rxfe.tcl] [file join $root signoff rxfe.limits.toml]]
 }
 
-proc sartrim::bench::ampdet_facts {} {
+# The trim table is the committed one unless the command names another,
+# relative to the folder that the bench starts in.
+proc sartrim::bench::ampdet_facts {{table ""}} {
+    variable codes_default
     set root $sartrim::root
+    if {$table eq ""} {
+        set table [file join $root $codes_default]
+    }
     set spec [project_spec]
     set topology [sartrim::topology::read [file join $root topology ampdet.tcl]]
     return [dict create \
         bits [llength [dict get $topology devices bank bits]] \
         vcm [lindex [dict get $spec range vcm_v] 0] \
         vdd [dict get $spec supply vdd] \
-        table [file join $root trim rxfe_codes.csv]]
+        table [file normalize $table]]
 }
 
 proc sartrim::bench::held {environment facts} {
     return [held_code [dict get $facts table] [dict get $environment process] \
-        [dict get $environment passives] [dict get $environment sample] [dict get $facts bits]]
+        [dict get $environment passives] [dict get $environment sample] [dict get $environment drawn] \
+        [dict get $facts bits]]
 }
 
 proc sartrim::bench::run_deck {environment name deck} {
@@ -491,9 +556,9 @@ proc sartrim::bench::run_deck {environment name deck} {
     return [sartrim::ngspice $path]
 }
 
-proc sartrim::bench::zero {} {
+proc sartrim::bench::zero {{table ""}} {
     set environment [environment]
-    set facts [ampdet_facts]
+    set facts [ampdet_facts $table]
     set code [held $environment $facts]
     set output [run_deck $environment zero [zero_deck $environment $code [dict get $facts bits] [dict get $facts vcm]]]
     set vo [dict get [sartrim::printed $output vo [file join [dict get $environment dir] zero.out]] vo]
@@ -523,7 +588,8 @@ proc sartrim::bench::trim {} {
     set output [run_deck $environment trim $deck]
     lassign [pick_code $output $bits [file join [dict get $environment dir] trim.out]] code vo
     sartrim::write_text [file join [dict get $environment dir] trim_row.csv] \
-        "[code_row [dict get $environment process] [dict get $environment passives] [dict get $environment sample] $code $vo]\n"
+        "[code_row [dict get $environment process] [dict get $environment passives] [dict get $environment sample] \
+            [dict get $environment drawn] $code $vo]\n"
     return [dict create code $code vo_mv $vo]
 }
 
@@ -531,11 +597,11 @@ proc sartrim::bench::trim {} {
 # start value and confirmed by its drift, then the droop after the burst.
 # The first start takes nVT from the kit fit and the fall from I1 and C1
 # as sized; later ones take the fall that the last run measured.
-proc sartrim::bench::burst {} {
+proc sartrim::bench::burst {{table ""}} {
     variable settle_runs
     variable drift_limit
     set environment [environment]
-    set facts [ampdet_facts]
+    set facts [ampdet_facts $table]
     set code [held $environment $facts]
     set bits [dict get $facts bits]
     set vcm [dict get $facts vcm]
@@ -608,36 +674,6 @@ proc sartrim::bench::format_figures {figures} {
     return $text
 }
 
-# TRIM TABLE BUILD
-
-# Runs the trim bench through signoff at every corner without mismatch and
-# writes one row a corner, in the specification's corner order.
-proc sartrim::bench::collect_trim {config output} {
-    set root $sartrim::root
-    set name [file rootname [file tail $config]]
-    set spec [project_spec]
-    set folder [file join $root build signoff $name.sim.trim spec trim]
-    file delete -force $folder
-    if {[auto_execok signoff] eq ""} {
-        sartrim::fail signoff "not found on PATH"
-    }
-    set status [catch {exec sh -c "cd '$root' && signoff sim '$config' trim --samples 0" 2>@1} message]
-    if {$status} {
-        sartrim::fail $config "signoff sim of the trim bench failed: [string range $message end-600 end]"
-    }
-    set text "process,passives,sample,code,vo_mv\n"
-    dict for {corner body} [dict get $spec corners] {
-        set path [file join $folder $corner trim_row.csv]
-        if {![file exists $path]} {
-            sartrim::fail $path "the trim bench left no row for corner $corner"
-        }
-        append text [sartrim::read_text $path]
-    }
-    sartrim::write_text $output "# Generated by sartrim (sartrim trim $config). Do not edit: run make trim.\n$text"
-    read_codes $output
-    return $output
-}
-
 # STEP STUDY
 
 # The attack alone at one corner without mismatch, with a given maximum
@@ -661,7 +697,7 @@ proc sartrim::bench::attack_study {folder corner step options} {
     sartrim::write_text [file join $folder cells.spice] $cells
     set environment [dict create header [file join $folder header.spice] netlist [file join $folder cells.spice] \
         vdd [dict get $values vdd]]
-    set code [held_code [dict get $facts table] [dict get $values process] [dict get $values res] nominal \
+    set code [held_code [dict get $facts table] [dict get $values process] [dict get $values res] nominal none \
         [dict get $facts bits]]
     set deck [file join $folder attack.sp]
     sartrim::write_text $deck [attack_deck $environment $code [dict get $facts bits] [dict get $facts vcm] $step]

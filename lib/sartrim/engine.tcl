@@ -693,6 +693,60 @@ proc sartrim::engine::held_budget {step mirrorMax coefficients} {
     return $worst
 }
 
+# The trim bank's figures at 27 C and the held residual budget over the
+# corners. The random spread before trim comes from the tt fit, with the
+# 40-sample bound on its mirror term. At each corner's process the codes
+# are read at 27 C: the range of untrimmed outputs that some code nulls to
+# within half a step must hold the systematic output with 4 sigma either
+# side, and the budget takes the widest step that an output in that spread
+# can fall into.
+proc sartrim::engine::bank_budget {sizes fits spec spread i1 samples} {
+    set m1 [dict get $sizes mirror m1_fingers]
+    set codes [expr {1 << [llength [dict get $sizes mirror bank_bits]]}]
+    set tt [dict get $fits tt]
+    set current [expr {$i1 * [dict get $spread tt]}]
+    set trim [trim_figures $sizes $tt $current]
+    set spreads [mismatch $sizes $tt $current [dict get $trim code]]
+    set bound [sample_bound $samples 0.9]
+    set mirrorMax [expr {$bound * [dict get $spreads sigma_mirror_mv]}]
+    set cover [expr {4.0 * [dict get $spreads sigma_mv]}]
+    set coefficients {}
+    set budgets {}
+    set steps {}
+    set ranges {}
+    set covered 1
+    dict for {name corner} [dict get $spec corners] {
+        set fit [dict get $fits $name]
+        set current [expr {$i1 * [dict get $spread $name]}]
+        set outputs {}
+        for {set code 0} {$code < $codes} {incr code} {
+            lappend outputs [expr {1e3 * [held_output $sizes $fit $current $code room]}]
+        }
+        set widest 0.0
+        for {set code 1} {$code < $codes} {incr code} {
+            set low [lindex $outputs $code-1]
+            set high [lindex $outputs $code]
+            if {$high > -$cover && $low < $cover} {
+                set widest [expr {max($widest, $high - $low)}]
+            }
+        }
+        set range [list [expr {-[lindex $outputs end] - $widest / 2.0}] [expr {-[lindex $outputs 0] + $widest / 2.0}]]
+        if {[lindex $range 0] > -$cover || [lindex $range 1] < $cover} {
+            set covered 0
+        }
+        set pair [held_coefficients $fit $current $m1]
+        dict set coefficients $name $pair
+        dict set steps $name $widest
+        dict set ranges $name $range
+        dict set budgets $name [held_budget $widest $mirrorMax $pair]
+    }
+    set worst [lindex [lsort -real -decreasing [dict values $budgets]] 0]
+    set systematic [expr {1e3 * [held_output $sizes $tt [expr {$i1 * [dict get $spread tt]}] [dict get $sizes mirror mid_code] room]}]
+    return [dict create step_mv [dict get $trim step_mv] steps_mv $steps spreads $spreads bound $bound \
+        mirror_max_mv $mirrorMax systematic_mv $systematic cover_mv $cover ranges_mv $ranges covered $covered \
+        coefficients $coefficients budgets $budgets budget_mv $worst fault_shift_mv [dict get $trim fault_shift_mv]]
+}
+
 # The settled reading with M1's current at the lifted OUTP, by a few
 # fixed-point steps (the correction is a few mV).
 proc sartrim::engine::burst_reading {kind vp fit current m1 vcm ratio} {
@@ -832,39 +886,30 @@ proc sartrim::engine::predict {spec topology sizes fits} {
     }
 
     # mismatch and the held residual budget
-    set tt [dict get $fits tt]
-    set current [expr {$i1 * [dict get $spread tt]}]
-    set trim [trim_figures $sizes $tt $current]
-    set spreads [mismatch $sizes $tt $current [dict get $trim code]]
     set samples [dict get $rows zero_input samples]
-    set bound [sample_bound $samples 0.9]
-    set mirrorMax [expr {$bound * [dict get $spreads sigma_mirror_mv]}]
-    set step [dict get $trim step_mv]
+    set bank [bank_budget $sizes $fits $spec $spread $i1 $samples]
+    set spreads [dict get $bank spreads]
+    set step [dict get $bank step_mv]
     lappend out [row tt mirror_sigma [format %.2f [dict get $spreads sigma_mirror_mv]] mV "" \
         [format "Pelgrom %.3f mV um a device, sigma dVt %.2f mV" [dict get $spreads avt_mv_um] [dict get $spreads sigma_dvt_mv]]]
     lappend out [row tt diode_sigma [format %.2f [dict get $spreads sigma_diode_mv]] mV "" \
         [format "assumed Is mismatch %.2f %% a diode" [dict get $spreads diode_is_pct]]]
     lappend out [row tt zero_input_sigma [format %.2f [dict get $spreads sigma_mv]] mV "" "before trim, at 27 C"]
-    lappend out [row tt zero_input_spread [format %.2f [expr {$bound * [dict get $spreads sigma_mv]}]] mV "" \
-        [format "worst of %d samples untrimmed (%.2f sigma, 90 %%)" $samples $bound]]
-    set cover [expr {4.0 * [dict get $spreads sigma_mv]}]
-    set systematic [held_output $sizes $tt $current [dict get $sizes mirror mid_code] room]
-    set low [expr {1e3 * $systematic - [dict get $trim high_mv] - $step / 2.0}]
-    set high [expr {1e3 * $systematic - [dict get $trim low_mv] + $step / 2.0}]
-    lappend out [row tt trim_step [format %.2f $step] mV "" "at the mid code"]
-    lappend out [row tt trim_range [format "%.2f to %.2f" $low $high] mV \
-        [format "%.2f to %.2f" [expr {1e3 * $systematic - $cover}] [expr {1e3 * $systematic + $cover}]] \
-        [format "untrimmed output at the mid code that the bank nulls, against %.2f mV +- 4 sigma" [expr {1e3 * $systematic}]]]
-    set coefficients {}
+    lappend out [row tt zero_input_spread [format %.2f [expr {[dict get $bank bound] * [dict get $spreads sigma_mv]}]] mV "" \
+        [format "worst of %d samples untrimmed (%.2f sigma, 90 %%)" $samples [dict get $bank bound]]]
+    lappend out [row tt trim_step [format %.2f $step] mV "" \
+        [format "at the mid code, whose untrimmed output is %.2f mV" [dict get $bank systematic_mv]]]
+    set cover [dict get $bank cover_mv]
     dict for {name corner} [dict get $spec corners] {
-        set fit [dict get $fits $name]
-        lassign [held_coefficients $fit [expr {$i1 * [dict get $spread $name]}] $m1] a b
-        lappend coefficients $a $b
-        lappend out [row $name held_residual_budget [format %.2f [held_budget $step $mirrorMax [list $a $b]]] mV \
-            "at most $zeroLimit" [format "%.2f LSB/2 %+.2f m, |m|max %.2f mV" $a $b $mirrorMax]]
+        lassign [dict get $bank coefficients $name] a b
+        lappend out [row $name trim_range [format "%.2f to %.2f" {*}[dict get $bank ranges_mv $name]] mV \
+            [format "%.2f to %.2f" [expr {-$cover}] $cover] \
+            "untrimmed shift from the nominal die that some code nulls at 27 C, against +- 4 sigma"]
+        lappend out [row $name held_residual_budget [format %.2f [dict get $bank budgets $name]] mV \
+            "at most $zeroLimit" [format "%.2f LSB/2 %+.2f m, LSB %.2f mV, |m|max %.2f mV" $a $b \
+                [dict get $bank steps_mv $name] [dict get $bank mirror_max_mv]]]
     }
-    set worstBudget [held_budget $step $mirrorMax $coefficients]
-    lappend out [row all held_residual_budget [format %.2f $worstBudget] mV "at most $zeroLimit" "worst corner"]
+    lappend out [row all held_residual_budget [format %.2f [dict get $bank budget_mv]] mV "at most $zeroLimit" "worst corner"]
     return $out
 }
 

@@ -106,7 +106,7 @@ proc sartrim::need {where data key {test {}}} {
     return $value
 }
 
-foreach part {toml spec topology engine bias sizing xschem layout diodes bench} {
+foreach part {toml spec topology engine bias sizing xschem layout diodes bench trim mc} {
     source [file join $sartrim::libdir $part.tcl]
 }
 unset part
@@ -125,8 +125,18 @@ proc sartrim::ngspice_start {deck} {
     }
     set folder [file dirname [file normalize $deck]]
     set spinit [file join $::env(PDK_ROOT) $::env(PDK) libs.tech combined spinit]
-    file copy -force $spinit [file join $folder .spiceinit]
-    return [open |[list env OMP_NUM_THREADS=1 sh -c "cd '$folder' && ngspice -b '[file tail $deck]'" 2>@1] r]
+
+    # Decks that share a folder may start together. A copy over a
+    # .spiceinit that another run is reading lets that run start without the
+    # kit's settings (its mismatch draw then differed), so an equal file is
+    # kept and a new one is renamed into place whole.
+    set target [file join $folder .spiceinit]
+    if {![file exists $target] || [read_text $target] ne [read_text $spinit]} {
+        set partial $target.[pid]
+        file copy -force $spinit $partial
+        file rename -force $partial $target
+    }
+    return [open |[list env --chdir=$folder OMP_NUM_THREADS=1 ngspice -b [file tail $deck] 2>@1] r]
 }
 
 # Waits for a run that sartrim::ngspice_start began, writes its output

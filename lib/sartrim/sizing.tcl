@@ -14,11 +14,11 @@ proc sartrim::sizing::ampdet {topology spec {fits {}}} {
     set where "topology [dict get $topology cell] design"
     set design [sartrim::need "topology [dict get $topology cell]" $topology design dict]
     foreach key {i1_na diode_area_um2 droop_target_pct hold_vp_mv
-                 mirror_w_unit_um mirror_l_um trim_step_mv
+                 mirror_w_unit_um mirror_l_um held_budget_share
                  switch_w_um switch_l_um switch_pw_um} {
         set $key [sartrim::need $where $design $key positive]
     }
-    foreach key {mim_units base_finger_units trim_mid_code dummies} {
+    foreach key {mim_units base_finger_units trim_mid_code dummies m1_fingers_max} {
         set $key [sartrim::need $where $design $key integer]
         if {[set $key] < 0} {
             sartrim::fail $where "'$key' must not be negative"
@@ -47,18 +47,9 @@ proc sartrim::sizing::ampdet {topology spec {fits {}}} {
     # diodes
     set diodeSide [sartrim::engine::diode_side $diode_area_um2]
 
-    # mirror and trim bank, with the step counted in unit widths
-    set nvtRoom [expr {[dict get $fits $corner diode n] * [sartrim::engine::thermal_voltage $sartrim::engine::room_c]}]
-    set group [expr {2 * $base_finger_units}]
-    set unitsMid [expr {$group * round($nvtRoom / ($trim_step_mv * 1e-3) / $group)}]
-    if {$unitsMid <= $trim_mid_code} {
-        sartrim::fail $where "the trim step is too coarse for the mid code"
-    }
-    if {($unitsMid - $trim_mid_code) % $base_finger_units != 0} {
-        sartrim::fail $where "the mid code $trim_mid_code is not a whole number of base fingers"
-    }
-    set m1Fingers [expr {$unitsMid / $base_finger_units}]
-    set baseFingers [expr {($unitsMid - $trim_mid_code) / $base_finger_units}]
+    # mirror and trim bank
+    lassign [bank $topology $spec $fits $spread [expr {$i1_na * 1e-9}] $diodeSide] mirror bankFigures
+    set m1Fingers [dict get $mirror m1_fingers]
 
     # hold capacitors, sized for droop at the droop corner
     set hot [dict get $spec corners $corner]
@@ -80,14 +71,10 @@ proc sartrim::sizing::ampdet {topology spec {fits {}}} {
 
     set sizes [dict create \
         cell [dict get $topology cell] \
-        diode [dict create side_um $diodeSide area_um2 [format %.4f [expr {$diodeSide * $diodeSide}]] \
-            perim_um [format %.4f [expr {4.0 * $diodeSide}]]] \
+        diode [diode_sizes $diodeSide] \
         mim [dict create units $mim_units side_um [format %.2f $side] \
             cap_pf [format %.3f [expr {$capBuilt * 1e12}]]] \
-        mirror [dict create w_unit_um $mirror_w_unit_um l_um $mirror_l_um \
-            finger_w_um [format %.2f [expr {$mirror_w_unit_um * $base_finger_units}]] \
-            m1_fingers $m1Fingers base_fingers $baseFingers bank_bits $bits \
-            mid_code $trim_mid_code dummies $dummies] \
+        mirror $mirror \
         switch [dict create w_um $switch_w_um l_um $switch_l_um pw_um $switch_pw_um]]
 
     # trim figures at 27 C from the tt fit
@@ -100,8 +87,69 @@ proc sartrim::sizing::ampdet {topology spec {fits {}}} {
         droop_corner $corner \
         trim_step_mv [format %.2f [dict get $trim step_mv]] \
         trim_range_mv [list [format %.2f [dict get $trim low_mv]] [format %.2f [dict get $trim high_mv]]] \
-        short_finger_shift_mv [format %.2f [dict get $trim fault_shift_mv]]]
+        short_finger_shift_mv [format %.2f [dict get $trim fault_shift_mv]] \
+        held_budget_mv [format %.2f [dict get $bankFigures budget_mv]] \
+        zero_sigma_mv [format %.2f [dict get $bankFigures spreads sigma_mv]]]
     return $sizes
+}
+
+proc sartrim::sizing::diode_sizes {side} {
+    return [dict create side_um $side area_um2 [format %.4f [expr {$side * $side}]] \
+        perim_um [format %.4f [expr {4.0 * $side}]]]
+}
+
+# The M1 finger count and the M2 base of the trim bank. M1 takes the fewest
+# fingers, in pairs, whose held residual budget (the engine's worst corner of
+# a LSB/2 + b |m|max over the zero-input row's samples) stays within its
+# share of the zero-input limit, and whose codes null every untrimmed output
+# within 4 sigma of the systematic one. The base is M1 less the mid code's
+# bank fingers, each counted by the current that the kit fit gives a unit
+# finger against a wide one, so that the mid code gives I2 = I1. Returns the
+# mirror sizes and the engine's bank figures.
+proc sartrim::sizing::bank {topology spec fits spread i1 diodeSide} {
+    set where "topology [dict get $topology cell] design"
+    set design [dict get $topology design]
+    set unit [sartrim::need $where $design mirror_w_unit_um positive]
+    set units [sartrim::need $where $design base_finger_units integer]
+    set mid [sartrim::need $where $design trim_mid_code integer]
+    set most [sartrim::need $where $design m1_fingers_max integer]
+    set share [sartrim::need $where $design held_budget_share positive]
+    if {$share >= 1.0} {
+        sartrim::fail $where "held_budget_share $share leaves no margin to the zero-input limit"
+    }
+    if {$units < 1} {
+        sartrim::fail $where "'base_finger_units' must be at least 1"
+    }
+    set rows [dict get $spec rows]
+    set limit [dict get $rows zero_input max]
+    set allowed [expr {$share * $limit}]
+    set samples [dict get $rows zero_input samples]
+    set bits [dict get $topology devices bank bits]
+    set tt [dict get $fits tt]
+    set current [expr {$i1 * [dict get $spread tt]}]
+    set tried {}
+    for {set m1 2} {$m1 <= $most} {incr m1 2} {
+        set at [sartrim::engine::mirror_at [dict get $tt mirror_room] [expr {$current / $m1}] $sartrim::engine::room_c]
+        set base [expr {int(round($m1 - $mid * [dict get $at unit_share]))}]
+        if {$base < 1} {
+            continue
+        }
+        set mirror [dict create w_unit_um $unit l_um [sartrim::need $where $design mirror_l_um positive] \
+            finger_w_um [format %.2f [expr {$unit * $units}]] \
+            m1_fingers $m1 base_fingers $base bank_bits $bits \
+            mid_code $mid dummies [dict get $design dummies]]
+        set sizes [dict create diode [diode_sizes $diodeSide] mirror $mirror]
+        set figures [sartrim::engine::bank_budget $sizes $fits $spec $spread $i1 $samples]
+        set budget [dict get $figures budget_mv]
+        set ranges [lmap {corner range} [dict get $figures ranges_mv] {format "%s %.2f to %.2f" $corner {*}$range}]
+        lappend tried [format "%d fingers: budget %.2f mV, ranges %s mV against +- %.2f mV" \
+            $m1 $budget [join $ranges ", "] [dict get $figures cover_mv]]
+        if {$budget <= $allowed && [dict get $figures covered]} {
+            return [list $mirror $figures]
+        }
+    }
+    sartrim::fail $where "no M1 of 2 to $most fingers keeps the held residual budget within\
+        [format %.2f $allowed] mV with its range over 4 sigma ([join $tried {; }])"
 }
 
 proc sartrim::sizing::write {sizes path generator} {

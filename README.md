@@ -6,8 +6,7 @@ topology dict per cell (`topology/*.tcl`), and builds device sizes, xschem
 schematics and symbols, Magic layouts with LEF, and the netlists that sign-off
 judges. The first blocks are the amplitude detector `ampdet` of a sub-GHz
 receiver front end at 1.8 V, after Fig. 1 of "A 1.5 V 2 GHz Low-Power Peak
-Detector", and its bias cell `ibias`. The slicer and the Monte Carlo trim
-follow.
+Detector", and its bias cell `ibias`. The slicer follows.
 
 ## Commands
 
@@ -19,15 +18,18 @@ figures (`make engine`, also written to `build/engine/ampdet.txt`) and ends with
 `signoff run signoff/rxfe.toml`, then prints `signoff/pending`, the list of
 figures and parts not met or not built yet. Other targets: `make views`
 (schematic and layout only), `make diodes` (extracted diodes against the
-schematic, after `make views`), `make trim` (the nominal TD code of each
-corner at 27 C, written to `build/trim/rxfe_codes.csv`), and `make
-update-views` and `make update-trim`, which copy the views or the trim table
-just built over the committed ones after a design change. Some tests
+schematic, after `make views`), `make trim` (the TD code of each corner
+at 27 C, without mismatch and for each of the 40 Monte Carlo samples that
+sign-off draws, written to `build/trim/rxfe_codes.csv`), `make mc N=300`
+(the same trim and the zero-input run for N samples, into `build/mc/`, with
+a histogram and a summary; outside CI), and `make update-views` and `make
+update-trim`, which copy the views or the trim table just built over the
+committed ones after a design change. Some tests
 simulate the extracted netlists, so `make test` builds the views and
 extracts them first where they are missing.
 
 The detector's benches (`zero`, `burst` and `trim`) are command benches of
-signoff: signoff runs `./sartrim bench NAME` at each corner, and sartrim
+signoff: signoff runs `./sartrim bench NAME` at each corner and sample, and sartrim
 writes the ngspice decks with the corner's models and the extracted cells,
 runs them on one thread and prints the figures as `name = value`.
 
