@@ -127,11 +127,11 @@ and then by sample, and the committed ``trim/rxfe_codes.csv`` must equal it.
 
 The zero and burst benches look up their process, passives and sample and
 check that the row's seed is the one that their own header draws. A missing
-row, a row found under another seed (a ``signoff run --seed N`` draw, for
-example), a second row for one key or a garbled row stops the bench with an
-error that names the key. ``make trim`` itself stops when a run fails, when
-a corner lacks its nominal row or one of its samples, or when a run writes
-a row that nobody asked for.
+row (every sample of a ``signoff run --seed N`` draw, for example), a row
+found under another seed, a second row for one key or a garbled row stops
+the bench with an error that names the key. ``make trim`` itself stops when
+a run fails, when a corner lacks its nominal row or one of the first
+corner's samples, or when a corner holds more samples than were asked for.
 
 The trim and the sign-off see the same draw. ``tests/trim.test`` (trim-5)
 runs the zero bench through ``signoff sim`` at tt for samples 1 and 2 and
@@ -325,3 +325,9 @@ At 27 C the 300 samples read 0.543, -0.013 and -0.433 mV on average with the
 nominal row's code of each process (sigma 0.46 to 0.47 mV), and 0.054,
 0.003 and -0.064 mV with their own codes. The worst held residual over 300
 samples, -1.016 mV at ff_hot, is still inside the budget of 1.29 mV.
+
+The residuals at 27 C show the bank fingers' own mismatch, which the budget
+leaves out. Half the widest predicted step is 0.764, 0.714 and 0.855 mV at
+the tt, ss and ff processes. The 40 committed samples stay inside it, while
+of the 300 two ss samples pass it (171 at +0.727 mV and 214 at -0.725 mV).
+This is part of what the other half of the limit is kept for.
