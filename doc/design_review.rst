@@ -74,7 +74,7 @@ First set (R1 to R6)
      - The code corrects with n_d VT ln(W2/W1), which scales with T, while the mirror term m = (n_d / n_m) dVt does not. A residual e at 27 C becomes 0.78 e + 0.22 m at -40 C and 1.19 e - 0.19 m at 85 C. A fault of one unit finger trips the 3 mV row only if the step exceeds about 2 mV.
      - A binding row (zero_input) and a fault.
      - The engine sizes the mirror area and step from 1.19 x LSB/2 + 0.22 abs(m)max <= 3 mV with margin. Base fingers are twice the bank's unit finger. With the fitted finger currents the step is 1.83 mV and the fault moves Vo by -4.36 mV at 27 C. The engine computes a and b of each corner from its temperature and the mirror's fitted slope factors (0.78 and +0.20 at ss_cold, 1.19 and -0.19 at ff_hot) and predicts a worst budget of 1.39 mV at ff_hot with abs(m)max = 1.61 mV.
-     - Done. engine-26 (``tests/engine.test``) holds the budget at a case just past 3 mV, with the worst corner taken in both orders, and the mirror spread behind abs(m)max is held against a 100-copy Monte Carlo of the schematic (0.546 against 0.535 mV, engine-33). M1's finger count is now the fewest whose budget is within half the limit (sizing-14 to sizing-18), which gives 10 fingers and 1.29 mV. zero_input runs 40 samples at each corner on the extraction, worst -0.916 mV at ff_hot. The held output of all 40 samples follows a e + b m within 0.017 mV at ss_cold and ff_hot (``tests/cases/trim/held_drift.tcl``), trim-6 holds sample 30, whose swapped sign would miss by 0.30 to 0.38 mV, and trim-8 holds a alone to the code step's ratio within 4 %. m2_short_finger is a signoff fault and reads -2.87, -2.51 and -4.86 mV, so it trips at ff_hot only (T5). ("Trim", sections Spread, Held drift and Faults.)
+     - Done for the budget and the held drift, while the fault trips at ff_hot only (T5). engine-26 (``tests/engine.test``) holds the budget at a case just past 3 mV, with the worst corner taken in both orders, and the mirror spread behind abs(m)max is held against a 100-copy Monte Carlo of the schematic (0.546 against 0.535 mV, engine-33). M1's finger count is now the fewest whose budget is within half the limit (sizing-14 to sizing-18), which gives 10 fingers and 1.29 mV. zero_input runs 40 samples at each corner on the extraction, worst -0.916 mV at ff_hot. The held output of all 40 samples follows a e + b m within 0.017 mV at ss_cold and ff_hot (``tests/cases/trim/held_drift.tcl``), trim-6 holds sample 30, whose swapped sign would miss by 0.30 to 0.38 mV, and trim-8 holds a alone to the code step's ratio within 4 %. m2_short_finger is a signoff fault and reads -2.87, -2.51 and -4.86 mV, so it trips at ff_hot only (T5). ("Trim", sections Spread, Held drift and Faults.)
    * - R4, missing trim entries
      - The trim table held 40 samples per sign-off corner and a missing entry is an error, so the rows without mismatch, ``make mc N=300`` past sample 40 and the crossings all stopped.
      - A check cannot run.
@@ -276,9 +276,9 @@ gave 8 M1 fingers, unless a row says otherwise.
      - signoff keys a sample of a ``--seed N`` draw as N x 10000 + k, and ``signoff sim ... zero --seed 3`` stopped on "no trim code for ... sample 30001: run make trim", which no make target could mend.
      - A check cannot run (review draws, outside CI).
      - ``./sartrim trim CONFIG --seed N --table TABLE`` trims that draw into a table of its own, taking the samples as they come, and the benches read it with ``-D codes=TABLE``. The missing-row error names that route.
-     - trim-9 (a table of samples 30001 and 30002, and a corner that lacks one). The route itself was run once by hand ("Trim", section Other draws).
+     - trim-9 (a table of samples 30001 and 30002, and a corner that lacks one). The route itself was run once from the command line with two samples ("Trim", section Other draws).
    * - T4, what the seed check sees
-     - The table's sample and seed both come from signoff's one seed for the run, so under signoff the seed check trips only on a hand-edited row. The draw also follows the order of the devices in the netlist: moving one M1 finger line moved ff_hot sample 1 from -0.6097 to -0.6593 mV at the same seed, and every seed still matched.
+     - The table's sample and seed both come from signoff's one seed for the run, so under signoff the seed check trips only on a row edited outside sartrim. The draw also follows the order of the devices in the netlist: moving one M1 finger line moved ff_hot sample 1 from -0.6097 to -0.6593 mV at the same seed, and every seed still matched.
      - Minor.
      - None in the benches. A hash of the netlist would stop the faults, which must meet the stale table, so signoff's rebuilt check after ``make trim`` stays the guard against a table of another layout. The seed column records the draw and catches a row of another draw or a nominal row with mismatch on.
      - bench-28, bench-31 and the rebuilt check.

@@ -1,6 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 set spec [sartrim::spec::read [file join $root spec rxfe.tcl] $limits]
-set options [dict get [sartrim::toml::read [file join $root signoff rxfe.toml]] spice options]
+set options [sartrim::bench::spice_options]
 
 # The hold case with the tt models, with or without the sign-off options.
 proc hold_run {name options} {

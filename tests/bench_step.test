@@ -7,7 +7,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # the mean over the last 80 periods; t90 is taken against that value.
 set periods 480
 set sartrim::bench::attack_periods $periods
-set options [dict get [sartrim::toml::read [file join $root signoff rxfe.toml]] spice options]
+set options [sartrim::bench::spice_options]
 
 # both runs at once, one thread each
 set decks [dict create \

@@ -368,6 +368,15 @@ proc sartrim::bench::zero_deck {environment code bits vcm} {
     return $deck
 }
 
+# The TD sources of the circuit set to a code, for a control block.
+proc sartrim::bench::code_alters {code bits vdd} {
+    set text ""
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        append text "alter vtd$bit [expr {($code >> $bit) & 1 ? $vdd : 0}]\n"
+    }
+    return $text
+}
+
 # Every code at zero input, at 27 C and the nominal supply, in one process.
 proc sartrim::bench::trim_deck {environment bits vdd temp vcm} {
     set deck "trim search of ampdet's TD at zero input, $temp C, $vdd V\n"
@@ -375,9 +384,7 @@ proc sartrim::bench::trim_deck {environment bits vdd temp vcm} {
     append deck "vin in 0 $vcm\n"
     set body "option temp=$temp\n"
     for {set code 0} {$code < (1 << $bits)} {incr code} {
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            append body "alter vtd$bit [expr {($code >> $bit) & 1 ? $vdd : 0}]\n"
-        }
+        append body [code_alters $code $bits $vdd]
         append body "op\nlet vo$code = v(outp) - v(outn)\nprint vo$code\n"
     }
     append deck [control $body]
@@ -565,8 +572,8 @@ proc sartrim::bench::zero {{table ""}} {
     return [dict create vo_mv [expr {1e3 * $vo}] code $code]
 }
 
-# The code of least |Vo| from the trim deck's printed values, in mV.
-proc sartrim::bench::pick_code {output bits where} {
+# Vo of every code from the trim deck's printed values, in mV by code.
+proc sartrim::bench::code_outputs {output bits where} {
     set names {}
     for {set code 0} {$code < (1 << $bits)} {incr code} {
         lappend names vo$code
@@ -576,6 +583,12 @@ proc sartrim::bench::pick_code {output bits where} {
     for {set code 0} {$code < (1 << $bits)} {incr code} {
         lappend pairs $code [expr {1e3 * [dict get $values vo$code]}]
     }
+    return $pairs
+}
+
+# The code of least |Vo| from the trim deck's printed values, in mV.
+proc sartrim::bench::pick_code {output bits where} {
+    set pairs [code_outputs $output $bits $where]
     set code [sartrim::engine::least_abs $pairs]
     return [list $code [dict get $pairs $code]]
 }
@@ -674,14 +687,33 @@ proc sartrim::bench::format_figures {figures} {
     return $text
 }
 
-# STEP STUDY
+# STUDIES
+
+# The extracted ampdet and ibias in one file of a study's folder.
+proc sartrim::bench::study_cells {folder} {
+    set cells ""
+    foreach cell {ampdet ibias} {
+        append cells [sartrim::read_text [file join $sartrim::root build extracted $cell.spice]]
+    }
+    set path [file join $folder cells.spice]
+    sartrim::write_text $path $cells
+    return $path
+}
+
+# The simulator options that signoff applies, from the [spice] table.
+proc sartrim::bench::spice_options {} {
+    set config [sartrim::toml::read [file join $sartrim::root signoff rxfe.toml]]
+    if {![dict exists $config spice options]} {
+        sartrim::fail "signoff/rxfe.toml" "no options in \[spice\]"
+    }
+    return [dict get $config spice options]
+}
 
 # The attack alone at one corner without mismatch, with a given maximum
 # step and simulator options, from the extracted cells, in its own folder:
 # the deck of tests/bench_step.test and tests/cases/speed/attack_step.tcl.
 # Returns the deck's path.
 proc sartrim::bench::attack_study {folder corner step options} {
-    set root $sartrim::root
     set values [dict get [project_spec] corners $corner]
     set facts [ampdet_facts]
     file mkdir $folder
@@ -690,12 +722,7 @@ proc sartrim::bench::attack_study {folder corner step options} {
         append header ".option $options\n"
     }
     sartrim::write_text [file join $folder header.spice] $header
-    set cells ""
-    foreach cell {ampdet ibias} {
-        append cells [sartrim::read_text [file join $root build extracted $cell.spice]]
-    }
-    sartrim::write_text [file join $folder cells.spice] $cells
-    set environment [dict create header [file join $folder header.spice] netlist [file join $folder cells.spice] \
+    set environment [dict create header [file join $folder header.spice] netlist [study_cells $folder] \
         vdd [dict get $values vdd]]
     set code [held_code [dict get $facts table] [dict get $values process] [dict get $values res] nominal none \
         [dict get $facts bits]]

@@ -704,9 +704,9 @@ proc sartrim::engine::bank_budget {sizes fits spec spread i1 samples} {
     set m1 [dict get $sizes mirror m1_fingers]
     set codes [expr {1 << [llength [dict get $sizes mirror bank_bits]]}]
     set tt [dict get $fits tt]
-    set current [expr {$i1 * [dict get $spread tt]}]
-    set trim [trim_figures $sizes $tt $current]
-    set spreads [mismatch $sizes $tt $current [dict get $trim code]]
+    set ttCurrent [expr {$i1 * [dict get $spread tt]}]
+    set trim [trim_figures $sizes $tt $ttCurrent]
+    set spreads [mismatch $sizes $tt $ttCurrent [dict get $trim code]]
     set bound [sample_bound $samples 0.9]
     set mirrorMax [expr {$bound * [dict get $spreads sigma_mirror_mv]}]
     set cover [expr {4.0 * [dict get $spreads sigma_mv]}]
@@ -741,7 +741,7 @@ proc sartrim::engine::bank_budget {sizes fits spec spread i1 samples} {
         dict set budgets $name [held_budget $widest $mirrorMax $pair]
     }
     set worst [lindex [lsort -real -decreasing [dict values $budgets]] 0]
-    set systematic [expr {1e3 * [held_output $sizes $tt [expr {$i1 * [dict get $spread tt]}] [dict get $sizes mirror mid_code] room]}]
+    set systematic [expr {1e3 * [held_output $sizes $tt $ttCurrent [dict get $sizes mirror mid_code] room]}]
     return [dict create step_mv [dict get $trim step_mv] steps_mv $steps spreads $spreads bound $bound \
         mirror_max_mv $mirrorMax systematic_mv $systematic cover_mv $cover ranges_mv $ranges covered $covered \
         coefficients $coefficients budgets $budgets budget_mv $worst fault_shift_mv [dict get $trim fault_shift_mv]]

@@ -161,15 +161,10 @@ proc sartrim::mc::zero_values {folder corners count} {
 
 # Vo in mV at one code of a trim deck's output
 proc sartrim::mc::untrimmed_mv {path code bits} {
-    set names {}
-    for {set i 0} {$i < (1 << $bits)} {incr i} {
-        lappend names vo$i
-    }
     if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $bits)} {
         sartrim::fail $path "code $code does not fit the $bits-bit bank"
     }
-    set values [sartrim::printed [sartrim::read_text $path] $names $path]
-    return [expr {1e3 * [dict get $values vo$code]}]
+    return [dict get [sartrim::bench::code_outputs [sartrim::read_text $path] $bits $path] $code]
 }
 
 # Vo at 27 C by corner, before trim at the nominal row's code and after

@@ -172,27 +172,24 @@ proc sartrim::trim::collect {config output runs {count ""} {progress ""} {seed 0
 
 # HELD DRIFT
 
-# Decks of one sample and of its nominal twin at 27 C and the nominal
-# supply, and at a corner's temperature and supply, all with the code that
-# the table holds for the sample. The sample's header is the corner's model
-# cards with mismatch on under the sample's seed, as signoff writes it for
-# the zero_input row; the draw is confirmed against the table by the 27 C
-# value. Returns the deck paths by name.
+# Two decks, one for a sample and one for its nominal twin, each an
+# ngspice process that steps from 27 C and the nominal supply to a
+# corner's temperature and supply by alter. The sample reads the code that
+# the table holds for it, and the twin reads that code and its neighbour.
+# The sample's header is the corner's model cards with mismatch on under
+# the sample's seed, as signoff writes it for the zero_input row; the draw
+# is confirmed against the table by the 27 C value. Returns the deck paths
+# by twin.
 proc sartrim::trim::drift_decks {folder corner sample table} {
-    set root $sartrim::root
     set spec [sartrim::bench::project_spec]
     set values [sartrim::need "specification corners" [dict get $spec corners] $corner dict]
     set facts [sartrim::bench::ampdet_facts $table]
     set bits [dict get $facts bits]
     set passives [sartrim::bench::passives [dict get $values res] [dict get $values cap]]
     set code [sartrim::bench::held_code [dict get $facts table] [dict get $values process] $passives $sample $sample $bits]
-    set options [dict get [sartrim::toml::read [file join $root signoff rxfe.toml]] spice options]
+    set options [sartrim::bench::spice_options]
     file mkdir $folder
-    set cells ""
-    foreach cell {ampdet ibias} {
-        append cells [sartrim::read_text [file join $root build extracted $cell.spice]]
-    }
-    sartrim::write_text [file join $folder cells.spice] $cells
+    set cells [sartrim::bench::study_cells $folder]
     set models [sartrim::engine::model_header $values]
     set drawn [regsub {^\.param MC_MM_SWITCH=0\n} $models ".param MC_MM_SWITCH=1\n"]
     if {$drawn eq $models} {
@@ -200,21 +197,29 @@ proc sartrim::trim::drift_decks {folder corner sample table} {
     }
     sartrim::write_text [file join $folder sample.spice] "$drawn.option seed=$sample $options\n"
     sartrim::write_text [file join $folder nominal.spice] "$models.option $options\n"
+
     set next [expr {$code + 1 < (1 << $bits) ? $code + 1 : $code - 1}]
+    set room [list $sartrim::engine::room_c [dict get $facts vdd]]
+    set hot [list [dict get $values temp] [dict get $values vdd]]
+    set points [dict create \
+        sample [list sample_room $room $code sample_corner $hot $code] \
+        nominal [list nominal_room $room $code next_room $room $next nominal_corner $hot $code next_corner $hot $next]]
     set decks {}
-    foreach {name twin held} [list sample sample $code nominal nominal $code next nominal $next] {
-        foreach {where temp vdd} [list room $sartrim::engine::room_c [dict get $facts vdd] \
-                corner [dict get $values temp] [dict get $values vdd]] {
-            set environment [dict create header [file join $folder $twin.spice] \
-                netlist [file join $folder cells.spice] vdd $vdd]
-            set deck "zero-input output of the $twin of sample $sample at $where, code $held\n.temp $temp\n"
-            append deck [sartrim::bench::circuit $environment $vdd $held $bits [dict get $facts vcm]]
-            append deck "vin in 0 [dict get $facts vcm]\n"
-            append deck [sartrim::bench::control "op\nlet vo = v(outp) - v(outn)\nprint vo\n"]
-            set path [file join $folder ${name}_$where.sp]
-            sartrim::write_text $path $deck
-            dict set decks ${name}_$where $path
+    dict for {twin steps} $points {
+        set environment [dict create header [file join $folder $twin.spice] netlist $cells vdd [lindex $room 1]]
+        set deck "zero-input output of the $twin of sample $sample at 27 C and at $corner, code $code\n"
+        append deck [sartrim::bench::circuit $environment [lindex $room 1] $code $bits [dict get $facts vcm]]
+        append deck "vin in 0 [dict get $facts vcm]\n"
+        set body ""
+        foreach {name where held} $steps {
+            lassign $where temp vdd
+            append body "option temp=$temp\nalter vdd $vdd\n[sartrim::bench::code_alters $held $bits $vdd]"
+            append body "op\nlet $name = v(outp) - v(outn)\nprint $name\n"
         }
+        append deck [sartrim::bench::control $body]
+        set path [file join $folder $twin.sp]
+        sartrim::write_text $path $deck
+        dict set decks $twin $path
     }
     return [dict create decks $decks code $code next $next]
 }
@@ -234,8 +239,10 @@ proc sartrim::trim::drift_figures {corner sample table outputs} {
     set rows [sartrim::bench::read_codes $table]
     set e [dict get $rows [list [dict get $values process] $passives $sample] vo_mv]
     set vo {}
-    dict for {name output} $outputs {
-        dict set vo $name [expr {1e3 * [dict get [sartrim::printed $output vo $name] vo]}]
+    foreach {twin names} {sample {sample_room sample_corner} nominal {nominal_room next_room nominal_corner next_corner}} {
+        dict for {name value} [sartrim::printed [dict get $outputs $twin] $names $twin] {
+            dict set vo $name [expr {1e3 * $value}]
+        }
     }
     lassign [coefficients $corner] a b
     set m [expr {[dict get $vo sample_room] - [dict get $vo nominal_room]}]
@@ -269,7 +276,7 @@ proc sartrim::trim::coefficients {corner} {
     return [sartrim::engine::held_coefficients [dict get $fits $corner] $current $m1]
 }
 
-# Runs the four decks of each corner and sample at once, one thread each,
+# Runs the two decks of each corner and sample at once, one thread each,
 # and returns the figures by corner and sample.
 proc sartrim::trim::drift_study {folder pairs table} {
     set runs {}

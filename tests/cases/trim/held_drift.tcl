@@ -1,7 +1,7 @@
 # Held drift study: for each of the zero_input row's samples, the code held
 # from 27 C and its output at ss_cold and ff_hot, against the engine's
 # a e + b m and against the same with the sign of b swapped. Runs on the
-# extracted cells in build/, with the committed trim table, one sample (12
+# extracted cells in build/, with the committed trim table, one sample (4
 # ngspice runs, one thread each) at a time.
 #
 #   tclsh tests/cases/trim/held_drift.tcl [FIRST LAST]
