@@ -5,7 +5,7 @@ SARTRIM := ./sartrim
 CONFIG  := signoff/rxfe.toml
 N       ?= 300
 
-.PHONY: all sizes engine schematic layout views extract diodes trim update-trim mc signoff test update-views clean
+.PHONY: all sizes engine schematic layout views extract diodes trim update-trim mc transfer-check signoff test update-views clean
 
 all: views engine diodes trim signoff
 
@@ -46,6 +46,15 @@ update-trim: trim
 mc:
 	@$(foreach cell,$(CELLS),[ -f build/extracted/$(cell).spice ] &&) true || $(MAKE) views extract
 	$(SARTRIM) mc $(CONFIG) $(N)
+
+# Order of the detector's transient method at every corner, its
+# extrapolation against a finer pair and a plain transient from rest, and
+# the levers of the benches, into build/transfer_check; not part of all or
+# CI (about two hours, most of it the plain transient).
+transfer-check:
+	@$(foreach cell,$(CELLS),[ -f build/extracted/$(cell).spice ] &&) true || $(MAKE) views extract
+	@[ -f build/kit/tt/fit.tcl ] || $(MAKE) engine
+	$(SARTRIM) transfer-check
 
 signoff:
 	signoff run $(CONFIG)

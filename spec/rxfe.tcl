@@ -25,7 +25,7 @@ rows {
     zero_input         {figure zero.vo_mv min -3 max 3 unit mV cell ampdet samples 40}
     zero_input_nominal {figure zero.vo_mv min -3 max 3 unit mV cell ampdet}
     attack             {figure burst.t90_ns    max 100 unit ns cell ampdet}
-    droop              {figure burst.droop_pct max 5 unit % cell ampdet}
+    droop              {figure hold.droop_pct max 5 unit % cell ampdet}
     slicer_delay       {figure slicer.tdec_ns  max 10 unit ns cell rxfe samples 40}
     detect             {figure detect.errors   max 0 cell rxfe}
 }

@@ -1,15 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 set period 2.5e-9
-set toml [sartrim::toml::read $limits]
-
-proc limit {row key} {
-    foreach spec [dict get $::toml spec] {
-        if {[dict get $spec name] eq $row} {
-            return [dict get $spec $key]
-        }
-    }
-    error "no row $row"
-}
 
 # A ramp from 'start' at 'slope' V/s up to 'top', with a carrier ripple of
 # zero mean over each period, sampled 'points' times a period.
@@ -25,11 +15,6 @@ proc ramp {start slope top ripple periods {points 100}} {
         lappend values $v
     }
     return [list $times $values]
-}
-
-proc t90_of {wave start settled} {
-    lassign $wave times values
-    return [sartrim::bench::t90 $times [sartrim::bench::integral $times $values] $::period $start $settled]
 }
 
 # Output of a trim deck with one value a code, in volts.
@@ -66,34 +51,6 @@ test bench-2 {a window of a partial period fails} -body {
     error_of {sartrim::bench::window_mean $times $area $period $period [expr {3.5 * $period}]}
 } -match glob -result {SARTRIM: bench: a window of 2.5 periods is not a whole number of periods}
 
-test bench-3 {t90 is taken on the period mean: a ramp reaches 90 % half a period later than its raw value} -body {
-    # 0.4 V over 400 ns, ripple 20 mV; raw Vo would touch 0.36 V about 20 ns early
-    set wave [ramp 10e-9 1e6 0.4 0.02 400]
-    set t90 [t90_of $wave 10e-9 0.4]
-    set hand [expr {0.36 / 1e6 + $period / 2}]
-    list [expr {abs($t90 - $hand) < 0.01e-9}] [format %.2f [expr {$t90 * 1e9}]]
-} -result {1 361.25}
-
-test bench-4 {t90 just under and just past the attack limit lands on each side} -body {
-    set limit [limit attack max]
-    set result {}
-    foreach target [list [expr {$limit - 0.5}] [expr {$limit + 0.5}]] {
-        # the slope that puts the period mean at 90 % at the target
-        set slope [expr {0.36 / ($target * 1e-9 - $period / 2)}]
-        set t90 [expr {1e9 * [t90_of [ramp 10e-9 $slope 0.4 0.01 80 200] 10e-9 0.4]}]
-        lappend result [format %.2f $t90] [expr {$t90 <= $limit}]
-    }
-    set result
-} -result {99.50 1 100.50 0}
-
-test bench-5 {t90 fails when the mean never reaches 90 %} -body {
-    error_of {t90_of [ramp 10e-9 1e6 0.3 0.0 200] 10e-9 0.4}
-} -result {SARTRIM: bench: Vo never reaches 90 % of its settled value}
-
-test bench-6 {t90 refuses a settled value that is not positive} -body {
-    error_of {t90_of [ramp 10e-9 1e6 0.3 0.0 20] 10e-9 0.0}
-} -match glob -result {SARTRIM: bench: the settled Vo of 0 V is not positive}
-
 test bench-7 {droop just under and just past the droop limit, against a hand figure} -body {
     set limit [limit droop max]
     set result {}
@@ -107,59 +64,6 @@ test bench-7 {droop just under and just past the droop limit, against a hand fig
 test bench-8 {droop of a held value that is not positive fails} -body {
     error_of {sartrim::bench::droop -0.001 -0.002}
 } -match glob -result {SARTRIM: bench: the held Vo of -0.001 V is not positive}
-
-test bench-9 {drift just past the limit is not settled, in both senses} -body {
-    set limit $sartrim::bench::drift_limit
-    lmap rate [list [expr {$limit - 0.01}] [expr {$limit + 0.01}] [expr {-$limit + 0.01}] [expr {-$limit - 0.01}]] {
-        sartrim::bench::is_settled $rate
-    }
-} -result {1 0 1 0}
-
-test bench-10 {the drift of a slope is its slope, in mV/us} -body {
-    # 0.8 mV/us on a level of 0.4 V
-    set wave [ramp 0 0 0 0.01 400]
-    lassign $wave times values
-    set values [lmap t $times v $values {expr {$v + 0.4 + 800.0 * $t}}]
-    set drift [sartrim::bench::drift $times [sartrim::bench::integral $times $values] $period [expr {400 * $period}] 80]
-    format %.4f [dict get $drift drift_mv_per_us]
-} -result 0.8000
-
-test bench-11 {the attack tail is OUTP's last window and drift, and OUTN's last value} -body {
-    # OUTP rises at 0.8 mV/us from 0.88 V while OUTN falls back to 0.49 V
-    set times {}
-    set vo {}
-    set outn {}
-    set end [dict get [sartrim::bench::attack_times] end]
-    for {set t 0.0} {$t <= $end + 1e-15} {set t [expr {$t + $period / 20}]} {
-        set n [expr {0.49 + 0.002 * exp(-$t / 1e-6)}]
-        lappend times $t
-        lappend outn $n
-        lappend vo [expr {0.88 + 800.0 * $t - $n}]
-    }
-    set tail [sartrim::bench::attack_tail [list $times $vo $outn]]
-    set hand [expr {0.88 + 800.0 * ($end - 40 * $period)}]
-    list [expr {abs([dict get $tail outp] - $hand) < 1e-9}] [format %.4f [dict get $tail drift_mv_per_us]] \
-        [format %.4f [dict get $tail outn]]
-} -result {1 0.8000 0.4903}
-
-test bench-12 {the next start follows the diode law from one point, and crosses zero drift from two in either order} -body {
-    # one point: 0.90 V rising at 2 mV/us with a fall of 8 mV/us and nVT of 33 mV
-    set one [sartrim::bench::next_start {{0.90 2.0}} 8.0 0.033]
-    set hand [expr {0.90 + 0.033 * log(1.25)}]
-    # two points on a law with 0.91 V and 40 mV, aimed with a wrong nVT
-    set points {}
-    foreach v {0.88 0.90} {
-        lappend points [list $v [expr {8.0 * (exp((0.91 - $v) / 0.04) - 1.0)}]]
-    }
-    list [expr {abs($one - $hand) < 1e-12}] [format %.6f [sartrim::bench::next_start $points 8.0 0.033]] \
-        [format %.6f [sartrim::bench::next_start [lreverse $points] 8.0 0.033]]
-} -result {1 0.910000 0.910000}
-
-test bench-13 {equal drifts, a drift below the fall or no fall cannot aim a start} -body {
-    list [string match *same\ drift* [error_of {sartrim::bench::next_start {{0.90 1.0} {0.91 1.0}} 8.0 0.033}]] \
-        [string match *below* [error_of {sartrim::bench::next_start {{0.90 -9.0}} 8.0 0.033}]] \
-        [string match *cannot\ aim* [error_of {sartrim::bench::next_start {{0.90 1.0}} 0.0 0.033}]]
-} -result {1 1 1}
 
 # OUTPUT
 

@@ -1,8 +1,8 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 set spec [sartrim::spec::read [file join $root spec rxfe.tcl] $limits]
-set options [sartrim::bench::spice_options]
+set options $sartrim::transient::options
 
-# The hold case with the tt models, with or without the sign-off options.
+# The hold case with the tt models, with or without the detector's transient options.
 proc hold_run {name options} {
     set text [sartrim::read_text [case step/hold_0p1v.spice]]
     set title [lindex [split $text \n] 0]
@@ -27,7 +27,7 @@ test bench_setting-1 {the plain settings stop where D1 crosses 0.1 V forward} -b
     hold_run plain {}
 } -result {failed 1}
 
-test bench_setting-2 {the sign-off options hold through it, and OUTP falls at I1 / C1} -body {
+test bench_setting-2 {the detector's transient options hold through it, and OUTP falls at I1 / C1} -body {
     lassign [hold_run options $options] status outp
     # 43 nA into 6 pF over 1 us from 0.9005 V, less the diode's own current
     list $status [expr {abs($outp - (0.9005 - 43e-9 * 1e-6 / 6e-12)) < 0.0005}]

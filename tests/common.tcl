@@ -34,3 +34,13 @@ proc error_of {script} {
     }
     return "no error"
 }
+
+# A limit of a row of the locked specification.
+proc limit {row key} {
+    foreach spec [dict get [sartrim::toml::read $::limits] spec] {
+        if {[dict get $spec name] eq $row} {
+            return [dict get $spec $key]
+        }
+    }
+    error "no row $row"
+}

@@ -15,12 +15,12 @@ test spec-3 {a missing row is refused} -body {
 } -match glob -result {SARTRIM: *row 'droop' of * is missing from 'rows'}
 
 test spec-4 {a limit just past the locked one is refused} -body {
-    set path [edited $good {^    droop .*$} "    droop {figure burst.droop_pct max 5.001 unit % cell ampdet}"]
+    set path [edited $good {^    droop .*$} "    droop {figure hold.droop_pct max 5.001 unit % cell ampdet}"]
     error_of {sartrim::spec::read $path $limits}
 } -match glob -result {SARTRIM: *row 'droop' has a max that differs from *}
 
 test spec-5 {the same row with the locked limit is taken} -body {
-    set path [edited $good {^    droop .*$} "    droop {figure burst.droop_pct max 5 unit % cell ampdet}"]
+    set path [edited $good {^    droop .*$} "    droop {figure hold.droop_pct max 5 unit % cell ampdet}"]
     dict get [sartrim::spec::read $path $limits] rows droop max
 } -result 5
 

@@ -1,14 +1,13 @@
 namespace eval sartrim::bench {
     variable carrier_hz 400e6
     variable burst_vp 0.5
-    variable max_step 5e-12
-    variable attack_delay 20e-9
-    variable attack_periods 800          ;# 2 us
-    variable lead_periods 8              ;# after the start value, before the drift windows
-    variable window_periods 80           ;# drift window, 200 ns
-    variable settle_runs 3
     variable hold 1e-6
-    variable drift_limit 0.5             ;# mV/us
+    variable hold_step 1e-9              ;# no carrier in the hold
+    variable hold_periods 4              ;# carrier before the hold
+    variable attack_limit 4e-6           ;# the attack run's end when Vo never reaches 90 %
+    variable attack_margin 2e-3          ;# V past 90 %, where the attack run stops
+    variable square_edge 0.02            ;# of a period, each edge of the square burst
+    variable start_spacing 0.25          ;# of nVT, between the two first start values
     variable iu_load_v 0.9
     variable env_names {HEADER NETLIST DIR CORNER PROCESS VDD TEMP RES CAP SEED}
     variable codes_header "process,passives,sample,seed,code,vo_mv"
@@ -207,7 +206,9 @@ proc sartrim::bench::instance {name cell ports nets} {
 # driven by the caller's sources. Both inputs come from ideal sources: with
 # 50 ohm in series, the kit diode's internal node behind its 1 nohm series
 # resistance stalls the time step under every integration setting tried.
-proc sartrim::bench::circuit {environment vdd code bits vcm} {
+# With nb given, a source holds NB there in place of ibias, whose nodes
+# carry no signal during a carrier and cost most of each time step.
+proc sartrim::bench::circuit {environment vdd code bits vcm {nb ""}} {
     variable iu_load_v
     set netlist [sartrim::read_text [dict get $environment netlist]]
     set nets {IN in REF ref NB nb VDD vdd VSS 0 OUTP outp OUTN outn IU iu}
@@ -217,8 +218,12 @@ proc sartrim::bench::circuit {environment vdd code bits vcm} {
     set text ".include \"[dict get $environment header]\"\n"
     append text ".include \"[dict get $environment netlist]\"\n"
     append text "vdd vdd 0 $vdd\n"
-    append text [instance bias ibias [subckt_ports $netlist ibias] $nets]
-    append text "viu iu 0 $iu_load_v\n"
+    if {$nb eq ""} {
+        append text [instance bias ibias [subckt_ports $netlist ibias] $nets]
+        append text "viu iu 0 $iu_load_v\n"
+    } else {
+        append text "vnb nb 0 [format %.9g $nb]\n"
+    }
     append text [instance det ampdet [subckt_ports $netlist ampdet] $nets]
     for {set bit 0} {$bit < $bits} {incr bit} {
         append text "vtd$bit td$bit 0 [expr {($code >> $bit) & 1 ? $vdd : 0}]\n"
@@ -299,52 +304,6 @@ proc sartrim::bench::window_mean {times area period from to} {
     return [expr {([interpolate $times $area $to] - [interpolate $times $area $from]) / ($to - $from)}]
 }
 
-# Drift of the mean over the last window before 'end', against the window
-# before it, in mV/us. Vo is in volts.
-proc sartrim::bench::drift {times area period end periods} {
-    set width [expr {$periods * $period}]
-    set last [window_mean $times $area $period [expr {$end - $width}] $end]
-    set before [window_mean $times $area $period [expr {$end - 2 * $width}] [expr {$end - $width}]]
-    return [dict create mean $last drift_mv_per_us [expr {1e-3 * ($last - $before) / $width}]]
-}
-
-# First time at which the mean over the period just past reaches 90 % of
-# the settled value, counted from the burst start. The window's start is
-# followed with a second index, since both ends only move forward.
-proc sartrim::bench::t90 {times area period start settled} {
-    if {$settled <= 0} {
-        sartrim::fail bench "the settled Vo of [format %.4g $settled] V is not positive"
-    }
-    set target [expr {0.9 * $settled}]
-    set previous {}
-    set back 0
-    set count [llength $times]
-    for {set i 0} {$i < $count} {incr i} {
-        set time [lindex $times $i]
-        if {$time < $start + $period} {
-            continue
-        }
-        set from [expr {$time - $period}]
-        while {[lindex $times $back+1] <= $from} {
-            incr back
-        }
-        set t0 [lindex $times $back]
-        set t1 [lindex $times $back+1]
-        set a0 [lindex $area $back]
-        set areaFrom [expr {$t1 == $t0 ? $a0 : $a0 + ([lindex $area $back+1] - $a0) * ($from - $t0) / ($t1 - $t0)}]
-        set mean [expr {([lindex $area $i] - $areaFrom) / $period}]
-        if {$mean >= $target} {
-            if {$previous eq ""} {
-                return [expr {$time - $start}]
-            }
-            lassign $previous tp mp
-            return [expr {$tp + ($time - $tp) * ($target - $mp) / ($mean - $mp) - $start}]
-        }
-        set previous [list $time $mean]
-    }
-    sartrim::fail bench "Vo never reaches 90 % of its settled value"
-}
-
 # Fall over the hold as a share of the held value, in percent.
 proc sartrim::bench::droop {held after} {
     if {$held <= 0} {
@@ -391,139 +350,105 @@ proc sartrim::bench::trim_deck {environment bits vdd temp vcm} {
     return $deck
 }
 
-# A sine burst of whole periods on IN, from 'start' to 'end'. The second
-# source cancels the first from the burst's end.
-proc sartrim::bench::burst_sources {vcm start end} {
-    variable carrier_hz
-    variable burst_vp
-    set text "vcarrier in carrier SIN(0 $burst_vp $carrier_hz $start)\n"
-    append text "vstop carrier common SIN(0 -$burst_vp $carrier_hz $end)\n"
-    append text "vcm common 0 $vcm\n"
-    return $text
-}
-
-proc sartrim::bench::period {} {
-    return [expr {1.0 / $sartrim::bench::carrier_hz}]
-}
-
-proc sartrim::bench::transient {name stop step} {
-    if {$step eq ""} {
-        set step $sartrim::bench::max_step
-    }
-    set body "set wr_singlescale\nset wr_vecnames\nsave v(outp) v(outn)\n"
-    append body "tran $step $stop 0 $step\n"
-    append body "let vo = v(outp) - v(outn)\nlet outn = v(outn)\nwrdata $name.txt vo outn\n"
-    return [control $body]
-}
-
-# The attack from the zero-input operating point.
-proc sartrim::bench::attack_times {} {
-    variable attack_delay
-    variable attack_periods
-    set end [expr {$attack_delay + $attack_periods * [period]}]
-    return [dict create start $attack_delay end $end stop $end]
-}
-
-proc sartrim::bench::attack_deck {environment code bits vcm {step {}}} {
-    set times [attack_times]
-    set deck "attack of ampdet with ibias, code $code\n"
+# The zero-input operating point with ibias: NB, OUTP and OUTN in volts.
+proc sartrim::bench::point_deck {environment code bits vcm} {
+    set deck "zero-input operating point of ampdet with ibias, code $code\n"
     append deck [circuit $environment [dict get $environment vdd] $code $bits $vcm]
-    append deck [burst_sources $vcm [dict get $times start] [expr {[dict get $times end] + 1.0}]]
-    append deck [transient attack [dict get $times stop] $step]
+    append deck "vin in 0 $vcm\n"
+    append deck [control "op\nlet nb = v(nb)\nlet outp = v(outp)\nlet outn = v(outn)\nprint nb outp outn\n"]
     return $deck
 }
 
-# The burst from a start value of OUTP, the drift windows, then the hold.
-proc sartrim::bench::settle_times {} {
-    variable lead_periods
-    variable window_periods
-    variable hold
-    set end [expr {($lead_periods + 2 * $window_periods) * [period]}]
-    return [dict create start 0 end $end stop [expr {$end + $hold + 5e-9}]]
-}
-
-proc sartrim::bench::settle_deck {environment code bits vcm outp {step {}}} {
-    set times [settle_times]
-    set deck "burst of ampdet with ibias from OUTP = [format %.6f $outp] V, code $code\n"
-    append deck [circuit $environment [dict get $environment vdd] $code $bits $vcm]
-    append deck [burst_sources $vcm 0 [dict get $times end]]
-    append deck ".ic v(outp)=[format %.6f $outp]\n"
-    append deck [transient settle [dict get $times stop] $step]
-    return $deck
-}
-
-# FIGURES
-
-# OUTP from the written Vo and OUTN.
-proc sartrim::bench::outp_of {wave} {
-    lassign $wave time vo outn
-    return [lmap v $vo n $outn {expr {$v + $n}}]
-}
-
-# The end of the attack: OUTP's mean over the last window and its drift,
-# and OUTN. OUTP is taken alone because OUTN still recovers from the step
-# that C1 and C2's coupling gave it.
-proc sartrim::bench::attack_tail {wave} {
-    variable window_periods
-    set time [lindex $wave 0]
-    set area [integral $time [outp_of $wave]]
-    set end [dict get [attack_times] end]
-    set settled [drift $time $area [period] $end $window_periods]
-    return [dict create outp [dict get $settled mean] drift_mv_per_us [dict get $settled drift_mv_per_us] \
-        outn [lindex $wave 2 end]]
-}
-
-# Drift over the last window before the burst's end against the window
-# before it, the settled Vo and OUTP, and the droop over the hold with its
-# rate of fall in mV/us.
-proc sartrim::bench::settle_figures {wave} {
-    variable window_periods
-    variable hold
-    lassign $wave time vo
-    set area [integral $time $vo]
-    set end [dict get [settle_times] end]
-    set settled [drift $time $area [period] $end $window_periods]
-    set outp [window_mean $time [integral $time [outp_of $wave]] [period] [expr {$end - $window_periods * [period]}] $end]
-    set held [window_mean $time $area [period] [expr {$end - [period]}] $end]
-    set after [interpolate $time $vo [expr {$end + $hold}]]
-    return [dict create mean [dict get $settled mean] drift_mv_per_us [dict get $settled drift_mv_per_us] \
-        outp $outp held $held after $after droop_pct [droop $held $after] \
-        fall_mv_per_us [expr {1e-3 * ($held - $after) / $hold}]]
-}
-
-proc sartrim::bench::is_settled {rate} {
-    if {![sartrim::finite $rate]} {
-        sartrim::fail bench "drift '$rate' is not a number"
-    }
-    return [expr {abs($rate) <= $sartrim::bench::drift_limit}]
-}
-
-# Near its settled value OUTP rises at fall * (exp((V - OUTP) / nVT) - 1),
-# where fall is its rate of fall with the carrier off, so ln(1 + drift /
-# fall) is a straight line in OUTP that crosses zero at the settled value.
-# With one (OUTP, drift) point the line's slope is -1 / nVT, with two it
-# is their own.
-proc sartrim::bench::next_start {points fall nvt} {
-    if {$fall <= 0 || $nvt <= 0} {
-        sartrim::fail bench "a fall of $fall mV/us and nVT of $nvt V cannot aim a start value"
-    }
-    set lines {}
-    foreach point $points {
-        lassign $point outp rate
-        if {1.0 + $rate / $fall <= 0} {
-            sartrim::fail bench "a drift of $rate mV/us is below the fall of -$fall mV/us"
+# The burst on IN from t = 0, of peak vp (a .param of the deck): a sine, or
+# the square of Eq. (1) of the peak detector paper, 0 to vp at 50 % duty.
+proc sartrim::bench::input_source {kind vcm frequency} {
+    variable square_edge
+    set period [expr {1.0 / $frequency}]
+    switch -- $kind {
+        sine {
+            return "vin in 0 SIN($vcm {vp} $frequency 0)\n"
         }
-        lappend lines [list $outp [expr {log(1.0 + $rate / $fall)}]]
+        square {
+            set edge [expr {$square_edge * $period}]
+            set width [expr {$period / 2.0 - $edge}]
+            return "vin in 0 PULSE($vcm {$vcm + vp} 0 $edge $edge $width $period)\n"
+        }
+        default {
+            sartrim::fail bench "unknown burst '$kind' (sine or square)"
+        }
     }
-    lassign [lindex $lines end] v1 u1
-    if {[llength $lines] == 1} {
-        return [expr {$v1 + $nvt * $u1}]
+}
+
+proc sartrim::bench::method_options {} {
+    return ".option $sartrim::transient::options\n"
+}
+
+# Runs from start values of OUTP, each {step start}, in one process. Run N
+# writes NAME_N.txt with Vo and OUTN.
+proc sartrim::bench::shooting_deck {environment code bits vcm nb burst runs name} {
+    lassign $burst kind vp frequency
+    set period [expr {1.0 / $frequency}]
+    set stop [expr {($sartrim::transient::lead_periods + $sartrim::transient::window_periods) * $period}]
+    set deck "shooting of ampdet, $kind burst of $vp V at $frequency Hz, code $code\n"
+    append deck [circuit $environment [dict get $environment vdd] $code $bits $vcm $nb]
+    append deck [method_options]
+    append deck ".param vp=$vp\n[input_source $kind $vcm $frequency]"
+    append deck ".param start=[format %.9f [lindex $runs 0 1]]\n.ic v(outp)={start}\n"
+    set body "set wr_singlescale\nset wr_vecnames\nsave v(outp) v(outn)\n"
+    set index 0
+    foreach run $runs {
+        lassign $run step start
+        if {$index} {
+            append body "alterparam start=[format %.9f $start]\nreset\n"
+        }
+        incr index
+        append body "tran [format %.6g $step] [format %.6g [expr {$stop + 2 * $step}]] 0 [format %.6g $step]\n"
+        append body "let vo = v(outp) - v(outn)\nlet outn = v(outn)\nwrdata ${name}_$index.txt vo outn\n"
     }
-    lassign [lindex $lines end-1] v0 u0
-    if {$u1 == $u0} {
-        sartrim::fail bench "two start values gave the same drift; cannot aim the next"
-    }
-    return [expr {$v1 - $u1 * ($v1 - $v0) / ($u1 - $u0)}]
+    append deck [control $body]
+    return $deck
+}
+
+# The carrier from the zero-input state at one step, until Vo is past
+# 'target' or the run reaches its limit. Writes NAME.txt with Vo.
+proc sartrim::bench::attack_deck {environment code bits vcm nb burst step target name} {
+    variable attack_limit
+    variable attack_margin
+    lassign $burst kind vp frequency
+    set deck "attack of ampdet, $kind burst of $vp V at $frequency Hz, code $code\n"
+    append deck [circuit $environment [dict get $environment vdd] $code $bits $vcm $nb]
+    append deck [method_options]
+    append deck ".param vp=$vp\n[input_source $kind $vcm $frequency]"
+    append deck "bvo vo 0 v=v(outp)-v(outn)\n"
+    set body "set wr_singlescale\nset wr_vecnames\nsave v(vo)\n"
+    append body "stop when v(vo) > [format %.6f [expr {$target + $attack_margin}]]\n"
+    append body "tran [format %.6g $step] $attack_limit 0 [format %.6g $step]\nwrdata $name.txt v(vo)\n"
+    append deck [control $body]
+    return $deck
+}
+
+# The hold with ibias: from OUTP at 'start' the carrier runs whole periods
+# at the carrier's step, and from the state at its end the hold runs
+# without it at a coarse step. Writes carrier.txt and hold.txt with Vo.
+proc sartrim::bench::hold_deck {environment code bits vcm burst step start holdStep} {
+    variable hold
+    variable hold_periods
+    lassign $burst kind vp frequency
+    set end [expr {$hold_periods / $frequency}]
+    set deck "hold of ampdet with ibias after a $kind burst of $vp V at $frequency Hz, code $code\n"
+    append deck [circuit $environment [dict get $environment vdd] $code $bits $vcm]
+    append deck [method_options]
+    append deck ".param vp=$vp\n[input_source $kind $vcm $frequency]"
+    append deck ".param outp=[format %.9f $start]\n.ic v(outp)={outp}\n"
+    set body "set wr_singlescale\nset wr_vecnames\nsave v(outp) v(outn)\n"
+    append body "tran [format %.6g $step] [format %.6g [expr {$end + 2 * $step}]] 0 [format %.6g $step]\n"
+    append body "let vo = v(outp) - v(outn)\nwrdata carrier.txt vo\n"
+    append body "meas tran outp_end find v(outp) at=$end\n"
+    append body "alterparam vp=0\nalterparam outp=\$&outp_end\nreset\n"
+    append body "tran $holdStep $hold 0 $holdStep\n"
+    append body "let vo = v(outp) - v(outn)\nwrdata hold.txt vo\n"
+    append deck [control $body]
+    return $deck
 }
 
 # COMMANDS
@@ -606,49 +531,180 @@ proc sartrim::bench::trim {} {
     return [dict create code $code vo_mv $vo]
 }
 
-# Attack from the zero-input state, then the settled value reached from a
-# start value and confirmed by its drift, then the droop after the burst.
-# The first start takes nVT from the kit fit and the fall from I1 and C1
-# as sized; later ones take the fall that the last run measured.
-proc sartrim::bench::burst {{table ""}} {
-    variable settle_runs
-    variable drift_limit
-    set environment [environment]
-    set facts [ampdet_facts $table]
-    set code [held $environment $facts]
-    set bits [dict get $facts bits]
-    set vcm [dict get $facts vcm]
+# A parameter of the run that signoff sets from the row's 'at' list.
+proc sartrim::bench::parameter {name} {
+    set variable SIGNOFF_[string toupper $name]
+    if {![info exists ::env($variable)]} {
+        sartrim::fail bench "$variable is not set: run the bench through signoff, whose row sets it"
+    }
+    set value $::env($variable)
+    if {![sartrim::finite $value] || $value <= 0} {
+        sartrim::fail bench "$variable '$value' is not a positive number"
+    }
+    return $value
+}
+
+proc sartrim::bench::nominal_only {environment bench} {
+    if {[dict get $environment sample] ne "nominal"} {
+        sartrim::fail bench "the $bench bench runs without mismatch, and this run draws sample [dict get $environment sample]"
+    }
+}
+
+proc sartrim::bench::operating_point {environment facts code} {
+    set deck [point_deck $environment $code [dict get $facts bits] [dict get $facts vcm]]
+    set output [run_deck $environment point $deck]
+    return [sartrim::printed $output {nb outp outn} [file join [dict get $environment dir] point.out]]
+}
+
+# The settled state of a burst {kind vp frequency}, found by shooting with
+# NB held at the operating point (with ibias in place where nb is empty).
+# Each round runs every start value at each step; with two steps, h and
+# h/2, the drift and OUTP of each start are extrapolated, and with one
+# they are that step's own. The next start is the zero of the drift. The
+# first two start values are the engine's reading and one a little below
+# it. The settled Vo is the mean over the window of the last round, whose
+# drift must be within the limit.
+proc sartrim::bench::settle {environment facts code point burst name {steps ""}} {
+    variable start_spacing
+    lassign $burst kind vp frequency
+    set period [expr {1.0 / $frequency}]
+    if {$steps eq ""} {
+        set steps [sartrim::transient::steps $period]
+    }
+    set nvt [expected_nvt [dict get $environment corner]]
+    set predicted [sartrim::engine::reading $kind $vp $nvt 1.0]
+    set first [expr {[dict get $point outp] + $predicted}]
+    set starts [list $first [expr {$first - $start_spacing * $nvt}]]
     set dir [dict get $environment dir]
-    set corner [dict get $environment corner]
-
-    run_deck $environment attack [attack_deck $environment $code $bits $vcm]
-    set attack [read_wave [file join $dir attack.txt] 2]
-    set tail [attack_tail $attack]
-    set points [list [list [dict get $tail outp] [dict get $tail drift_mv_per_us]]]
-    set nvt [expected_nvt $corner]
-    set start [next_start $points [expected_fall $corner] $nvt]
-
-    for {set run 1} {1} {incr run} {
-        set name settle$run
-        run_deck $environment $name [settle_deck $environment $code $bits $vcm $start]
-        file rename -force [file join $dir settle.txt] [file join $dir $name.txt]
-        set settle [settle_figures [read_wave [file join $dir $name.txt] 2]]
-        set rate [dict get $settle drift_mv_per_us]
-        if {[is_settled $rate]} {
+    set points {}
+    set coarsePoints {}
+    for {set round 1} {$round <= $sartrim::transient::rounds} {incr round} {
+        set runs {}
+        foreach start $starts {
+            foreach step $steps {
+                lappend runs [list $step $start]
+            }
+        }
+        set label ${name}_$round
+        run_deck $environment $label [shooting_deck $environment $code [dict get $facts bits] [dict get $facts vcm] \
+            [dict get $point nb] $burst $runs $label]
+        set index 0
+        foreach start $starts {
+            set windows {}
+            foreach step $steps {
+                incr index
+                lappend windows [sartrim::transient::window [read_wave [file join $dir ${label}_$index.txt] 2] $period]
+            }
+            set figures [lindex $windows 0]
+            if {[llength $windows] == 2} {
+                set figures [dict map {key value} $figures {
+                    sartrim::transient::extrapolate $value [dict get [lindex $windows 1] $key]
+                }]
+            }
+            lappend points [list [dict get $figures outp] [dict get $figures drift_mv_per_us]]
+            if {$round == 1} {
+                lappend coarsePoints [lindex $windows 0]
+            }
+        }
+        if {[sartrim::transient::settled [dict get $figures drift_mv_per_us] $round $dir]} {
             break
         }
-        if {$run == $settle_runs} {
-            sartrim::fail $dir "Vo still drifts [format %.3f $rate] mV/us after $settle_runs start values (limit $drift_limit)"
-        }
-        lappend points [list [dict get $settle outp] $rate]
-        set start [next_start $points [dict get $settle fall_mv_per_us] $nvt]
+        set starts [list [sartrim::transient::zero_of_drift [sartrim::transient::nearest $points] $nvt]]
     }
 
-    lassign $attack time vo
-    set t90 [t90 $time [integral $time $vo] [period] [dict get [attack_times] start] [dict get $settle mean]]
-    return [dict create t90_ns [expr {1e9 * $t90}] droop_pct [dict get $settle droop_pct] \
-        settled_mv [expr {1e3 * [dict get $settle mean]}] drift_mv_per_us $rate \
-        held_mv [expr {1e3 * [dict get $settle held]}] settle_runs $run code $code]
+    # the first step's own settled Vo, from the first round alone
+    set coarse [lmap window $coarsePoints {list [dict get $window outp] [dict get $window drift_mv_per_us]}]
+    set outn [expr {[dict get [lindex $coarsePoints 0] outp] - [dict get [lindex $coarsePoints 0] vo]}]
+    set coarseVo [expr {[sartrim::transient::zero_of_drift $coarse $nvt] - $outn}]
+    return [dict merge $figures [dict create predicted_vo $predicted coarse_vo $coarseVo rounds $round]]
+}
+
+proc sartrim::bench::settled_figures {settled} {
+    return [dict create vo_mv [expr {1e3 * [dict get $settled vo]}] \
+        coarse_mv [expr {1e3 * [dict get $settled coarse_vo]}] \
+        predicted_mv [expr {1e3 * [dict get $settled predicted_vo]}] \
+        drift_mv_per_us [dict get $settled drift_mv_per_us] rounds [dict get $settled rounds]]
+}
+
+# Settled Vo of a burst of peak SIGNOFF_VP and its err_ratio.
+proc sartrim::bench::transfer {kind frequency {table ""}} {
+    set environment [environment]
+    nominal_only $environment transfer
+    set vp [parameter vp]
+    set facts [ampdet_facts $table]
+    set code [held $environment $facts]
+    set point [operating_point $environment $facts $code]
+    set settled [settle $environment $facts $code $point [list $kind $vp $frequency] settle]
+    set vo [dict get $settled vo]
+    return [dict merge [dict create err_ratio [sartrim::engine::err_ratio $vo $vp]] [settled_figures $settled] \
+        [dict create code $code]]
+}
+
+# t90 of the 500 mV burst: the settled value by shooting, then the carrier
+# from the zero-input state at the step pair until Vo is past 90 % of that
+# value, and t90 on the extrapolated mean over the period just past.
+proc sartrim::bench::burst {{table ""}} {
+    variable burst_vp
+    variable carrier_hz
+    set environment [environment]
+    nominal_only $environment burst
+    set facts [ampdet_facts $table]
+    set code [held $environment $facts]
+    set point [operating_point $environment $facts $code]
+    set burst [list sine $burst_vp $carrier_hz]
+    set settled [settle $environment $facts $code $point $burst settle]
+    set vo [dict get $settled vo]
+    set period [period]
+    set waves {}
+    foreach step [sartrim::transient::steps $period] name {attack_coarse attack_fine} {
+        run_deck $environment $name [attack_deck $environment $code [dict get $facts bits] [dict get $facts vcm] \
+            [dict get $point nb] $burst $step [expr {0.9 * $vo}] $name]
+        lappend waves [read_wave [file join [dict get $environment dir] $name.txt]]
+    }
+    set t90 [sartrim::transient::t90 {*}$waves $period $vo]
+    return [dict merge [dict create t90_ns [expr {1e9 * [dict get $t90 extrapolated]}] \
+        coarse_t90_ns [expr {1e9 * [dict get $t90 coarse]}]] [settled_figures $settled] [dict create code $code]]
+}
+
+# Droop over the hold after the settled 500 mV burst, with ibias in place:
+# the fall of Vo from its mean over the last carrier period to its value a
+# hold later.
+proc sartrim::bench::hold {{table ""} {holdStep ""}} {
+    variable burst_vp
+    variable carrier_hz
+    variable hold
+    variable hold_step
+    variable hold_periods
+    if {$holdStep eq ""} {
+        set holdStep $hold_step
+    }
+    set environment [environment]
+    nominal_only $environment hold
+    set facts [ampdet_facts $table]
+    set code [held $environment $facts]
+    set point [operating_point $environment $facts $code]
+    set burst [list sine $burst_vp $carrier_hz]
+    set settled [settle $environment $facts $code $point $burst settle]
+    set period [period]
+    set step [lindex [sartrim::transient::steps $period] 0]
+    run_deck $environment hold [hold_deck $environment $code [dict get $facts bits] [dict get $facts vcm] $burst \
+        $step [dict get $settled outp] $holdStep]
+    set dir [dict get $environment dir]
+    lassign [read_wave [file join $dir carrier.txt]] time wave
+    set end [expr {$hold_periods * $period}]
+    set held [window_mean $time [integral $time $wave] $period [expr {$end - $period}] $end]
+    lassign [read_wave [file join $dir hold.txt]] time wave
+    if {[lindex $time end] < $hold * (1.0 - 1e-9)} {
+        sartrim::fail $dir "the hold ends at [lindex $time end] s, before $hold s"
+    }
+    set after [lindex $wave end]
+    return [dict create droop_pct [droop $held $after] held_mv [expr {1e3 * $held}] after_mv [expr {1e3 * $after}] \
+        fall_mv_per_us [expr {1e-3 * ($held - $after) / $hold}] settled_mv [expr {1e3 * [dict get $settled vo]}] \
+        code $code]
+}
+
+proc sartrim::bench::period {} {
+    return [expr {1.0 / $sartrim::bench::carrier_hz}]
 }
 
 # nVT of the corner's kit fit, from build/kit.
@@ -658,25 +714,6 @@ proc sartrim::bench::expected_nvt {corner} {
         sartrim::fail $path "no kit fit of corner $corner: run make engine"
     }
     return [sartrim::need $path [sartrim::need $path [sartrim::read_dict $path] diode dict] nvt_v positive]
-}
-
-# I1 over C1 in mV/us: I1 as ibias's sizing simulated it at the corner, C1
-# as sized with the corner's capacitors.
-proc sartrim::bench::expected_fall {corner} {
-    foreach cell {ampdet ibias} {
-        set path [file join $sartrim::root build sizes $cell.tcl]
-        if {![file exists $path]} {
-            sartrim::fail $path "no sizes of $cell: run make views"
-        }
-        set $cell [sartrim::read_dict $path]
-    }
-    set spec [project_spec]
-    if {![dict exists $spec corners $corner] || ![dict exists $ibias predicted corners $corner i1_na]} {
-        sartrim::fail "ibias sizes" "no I1 at corner $corner"
-    }
-    set mim [sartrim::need "ampdet sizes" $ampdet mim dict]
-    set cap [sartrim::engine::mim_cap [dict get $mim units] [dict get $mim side_um] [dict get $spec corners $corner cap]]
-    return [expr {1e3 * [dict get $ibias predicted corners $corner i1_na] * 1e-9 / $cap * 1e-6}]
 }
 
 proc sartrim::bench::format_figures {figures} {
@@ -707,37 +744,4 @@ proc sartrim::bench::spice_options {} {
         sartrim::fail "signoff/rxfe.toml" "no options in \[spice\]"
     }
     return [dict get $config spice options]
-}
-
-# The attack alone at one corner without mismatch, with a given maximum
-# step and simulator options, from the extracted cells, in its own folder:
-# the deck of tests/bench_step.test and tests/cases/speed/attack_step.tcl.
-# Returns the deck's path.
-proc sartrim::bench::attack_study {folder corner step options} {
-    set values [dict get [project_spec] corners $corner]
-    set facts [ampdet_facts]
-    file mkdir $folder
-    set header "[sartrim::engine::model_header $values].temp [dict get $values temp]\n"
-    if {$options ne ""} {
-        append header ".option $options\n"
-    }
-    sartrim::write_text [file join $folder header.spice] $header
-    set environment [dict create header [file join $folder header.spice] netlist [study_cells $folder] \
-        vdd [dict get $values vdd]]
-    set code [held_code [dict get $facts table] [dict get $values process] [dict get $values res] nominal none \
-        [dict get $facts bits]]
-    set deck [file join $folder attack.sp]
-    sartrim::write_text $deck [attack_deck $environment $code [dict get $facts bits] [dict get $facts vcm] $step]
-    return $deck
-}
-
-# Vo over the last 'periods' carrier periods of the attack in the deck's
-# folder, and t90 against it, in mV and ns.
-proc sartrim::bench::attack_figures {deck periods} {
-    lassign [read_wave [file join [file dirname $deck] attack.txt] 2] time vo
-    set area [integral $time $vo]
-    set end [dict get [attack_times] end]
-    set mean [window_mean $time $area [period] [expr {$end - $periods * [period]}] $end]
-    set t90 [t90 $time $area [period] [dict get [attack_times] start] $mean]
-    return [dict create vo_mv [expr {1e3 * $mean}] t90_ns [expr {1e9 * $t90}]]
 }

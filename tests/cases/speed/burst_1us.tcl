@@ -29,8 +29,8 @@ foreach {corner process passives} {tt tt nominal ss_cold ss high ff_hot ff low} 
     set code [dict get $codes [list $process $passives nominal] code]
     set ideal "1 us burst, ideal sources, $corner\n"
     append ideal [sartrim::bench::circuit $environment $vdd $code [dict get $facts bits] [dict get $facts vcm]]
-    append ideal [sartrim::bench::burst_sources [dict get $facts vcm] $start [expr {$stop + 1.0}]]
-    append ideal [sartrim::bench::control "tran $sartrim::bench::max_step $stop 0 $sartrim::bench::max_step\nprint v(outp)\[length(v(outp))-1\]\n"]
+    append ideal "vcarrier in carrier SIN(0 0.5 $sartrim::bench::carrier_hz $start)\nvcm carrier 0 [dict get $facts vcm]\n"
+    append ideal [sartrim::bench::control "tran 5e-12 $stop 0 5e-12\nprint v(outp)\[length(v(outp))-1\]\n"]
     set resistive [string map [list "vref ref 0" "rref refsource ref 50\nvref refsource 0" \
         "vcarrier in carrier" "rin source in 50\nvcarrier source carrier"] $ideal]
     set resistive [string map {"ideal sources" "50 ohm sources"} $resistive]

@@ -1,0 +1,248 @@
+namespace eval sartrim::transient {
+    # The kit diode's junction charge steps at 0.1 V forward, and only an
+    # abstol this large runs through it. It leaves the truncation error of
+    # small capacitor currents unchecked, so these options go into the
+    # detector's own decks and never into [spice].
+    variable options "method=gear maxord=2 abstol=1e-3 reltol=1e-3"
+    variable points_per_period 500       ;# 5 ps at 400 MHz
+    variable order 1                     ;# the order that make transfer-check found
+    variable lead_periods 2
+    variable window_periods 8
+    variable drift_limit 0.5             ;# mV/us, after extrapolation
+    variable drift_aim 0.02              ;# mV/us, where the search stops early
+    variable rounds 3
+}
+
+# STEPS AND EXTRAPOLATION
+
+proc sartrim::transient::steps {period} {
+    variable points_per_period
+    set step [expr {$period / $points_per_period}]
+    return [list $step [expr {$step / 2.0}]]
+}
+
+# The limit of a reading taken at h and at h/2, for an error of the given
+# order in the step.
+proc sartrim::transient::extrapolate {coarse fine {power ""}} {
+    variable order
+    if {$power eq ""} {
+        set power $order
+    }
+    foreach value [list $coarse $fine] {
+        if {![sartrim::finite $value]} {
+            sartrim::fail extrapolation "reading '$value' is not a number"
+        }
+    }
+    set gain [expr {2.0 ** $power}]
+    return [expr {($gain * $fine - $coarse) / ($gain - 1.0)}]
+}
+
+# Order of convergence from readings at h, h/2 and h/4: successive
+# differences shrink by 2^order.
+proc sartrim::transient::order_of {readings} {
+    if {[llength $readings] != 3} {
+        sartrim::fail extrapolation "three readings are needed for an order, not [llength $readings]"
+    }
+    lassign $readings coarse middle fine
+    foreach value $readings {
+        if {![sartrim::finite $value]} {
+            sartrim::fail extrapolation "reading '$value' is not a number"
+        }
+    }
+    set first [expr {$coarse - $middle}]
+    set second [expr {$middle - $fine}]
+    if {$first == 0 || $second == 0 || ($first > 0) != ($second > 0)} {
+        sartrim::fail extrapolation "readings $coarse, $middle and $fine do not converge monotonically"
+    }
+    return [expr {log($first / $second) / log(2.0)}]
+}
+
+# Extrapolations from (h, h/2) and from (h/2, h/4), which must agree
+# within the tolerance.
+proc sartrim::transient::confirmed {readings tolerance} {
+    if {[llength $readings] != 3} {
+        sartrim::fail extrapolation "three readings are needed, not [llength $readings]"
+    }
+    lassign $readings coarse middle fine
+    set first [extrapolate $coarse $middle]
+    set second [extrapolate $middle $fine]
+    if {abs($first - $second) > $tolerance} {
+        sartrim::fail extrapolation "the extrapolations [format %.6g $first] and [format %.6g $second]\
+            differ by more than $tolerance"
+    }
+    return [dict create first $first second $second]
+}
+
+# WHOLE PERIODS
+
+# Means over 'count' whole periods from 'from', each from the running
+# integral of the waveform.
+proc sartrim::transient::period_means {times area period from count} {
+    set means {}
+    for {set k 0} {$k < $count} {incr k} {
+        set start [expr {$from + $k * $period}]
+        lappend means [sartrim::bench::window_mean $times $area $period $start [expr {$start + $period}]]
+    }
+    return $means
+}
+
+# Least-squares slope of values spaced by 'spacing'.
+proc sartrim::transient::slope {values spacing} {
+    set count [llength $values]
+    if {$count < 2} {
+        sartrim::fail drift "a slope needs two values, not $count"
+    }
+    set middle [expr {($count - 1) / 2.0}]
+    set sum 0.0
+    set squares 0.0
+    set index 0
+    foreach value $values {
+        set offset [expr {$index - $middle}]
+        set sum [expr {$sum + $offset * $value}]
+        set squares [expr {$squares + $offset * $offset}]
+        incr index
+    }
+    return [expr {$sum / $squares / $spacing}]
+}
+
+# Mean OUTP and Vo and the drift of OUTP over the window that follows the
+# lead periods, from a wave of time, Vo and OUTN. Vo and OUTP are in V,
+# the drift in mV/us.
+proc sartrim::transient::window {wave period} {
+    variable lead_periods
+    variable window_periods
+    lassign $wave time vo outn
+    set outp [lmap v $vo n $outn {expr {$v + $n}}]
+    set from [expr {$lead_periods * $period}]
+    set outpMeans [period_means $time [sartrim::bench::integral $time $outp] $period $from $window_periods]
+    set voMeans [period_means $time [sartrim::bench::integral $time $vo] $period $from $window_periods]
+    set sum 0.0
+    foreach value $outpMeans {
+        set sum [expr {$sum + $value}]
+    }
+    set outpMean [expr {$sum / $window_periods}]
+    set sum 0.0
+    foreach value $voMeans {
+        set sum [expr {$sum + $value}]
+    }
+    return [dict create outp $outpMean vo [expr {$sum / $window_periods}] \
+        drift_mv_per_us [expr {1e-3 * [slope $outpMeans $period]}]]
+}
+
+# SHOOTING
+
+# OUTP at which the drift crosses zero. Near the settled value the drift
+# follows fall * (exp((V - OUTP) / nVT) - 1), which two (OUTP, drift)
+# points fix; where they do not fit that law the line through them is
+# taken instead.
+proc sartrim::transient::zero_of_drift {points nvt} {
+    if {[llength $points] < 2} {
+        sartrim::fail shooting "the drift's zero needs two points, not [llength $points]"
+    }
+    if {![string is double -strict $nvt] || $nvt <= 0} {
+        sartrim::fail shooting "nVT '$nvt' is not a positive number"
+    }
+    lassign [lindex $points end-1] v1 d1
+    lassign [lindex $points end] v2 d2
+    foreach value [list $v1 $d1 $v2 $d2] {
+        if {![sartrim::finite $value]} {
+            sartrim::fail shooting "point value '$value' is not a number"
+        }
+    }
+    if {$v1 == $v2 || $d1 == $d2} {
+        sartrim::fail shooting "two points at OUTP [format %.6g $v1] V and [format %.6g $v2] V cannot place the zero"
+    }
+    set ratio [expr {exp(($v2 - $v1) / $nvt)}]
+    set fall [expr {($d1 - $ratio * $d2) / ($ratio - 1.0)}]
+    if {$fall > 0 && 1.0 + $d1 / $fall > 0} {
+        return [expr {$v1 + $nvt * log(1.0 + $d1 / $fall)}]
+    }
+    return [expr {$v1 - $d1 * ($v2 - $v1) / ($d2 - $d1)}]
+}
+
+# Whether a round's drift ends the search. The first round only aims; a
+# later one ends it within the aim, and the last one within the limit or
+# with an error.
+proc sartrim::transient::settled {drift round where} {
+    variable drift_aim
+    variable drift_limit
+    variable rounds
+    if {![sartrim::finite $drift]} {
+        sartrim::fail $where "drift '$drift' is not a number"
+    }
+    if {$round > 1 && abs($drift) <= $drift_aim} {
+        return 1
+    }
+    if {$round < $rounds} {
+        return 0
+    }
+    if {abs($drift) > $drift_limit} {
+        sartrim::fail $where "Vo still drifts [format %.3f $drift] mV/us after $round rounds (limit $drift_limit mV/us)"
+    }
+    return 1
+}
+
+# The two points nearest the zero, for the next aim: the last one and the
+# earlier one with the smallest drift.
+proc sartrim::transient::nearest {points} {
+    set last [lindex $points end]
+    set best ""
+    foreach point [lrange $points 0 end-1] {
+        if {$best eq "" || abs([lindex $point 1]) < abs([lindex $best 1])} {
+            set best $point
+        }
+    }
+    return [list $best $last]
+}
+
+# ATTACK
+
+# Means over the period just past at every grid point from one period on,
+# the grid spaced by a tenth of a period and ending where the wave ends.
+proc sartrim::transient::running_means {wave period} {
+    lassign $wave times values
+    set area [sartrim::bench::integral $times $values]
+    set spacing [expr {$period / 10.0}]
+    set grid {}
+    set means {}
+    for {set k 10} {$k * $spacing <= [lindex $times end]} {incr k} {
+        set time [expr {$k * $spacing}]
+        lappend grid $time
+        lappend means [expr {([sartrim::bench::interpolate $times $area $time]
+            - [sartrim::bench::interpolate $times $area [expr {$time - $period}]]) / $period}]
+    }
+    return [list $grid $means]
+}
+
+# First time at which values reach the target, between grid points.
+proc sartrim::transient::crossing {grid values target} {
+    set previous ""
+    foreach time $grid value $values {
+        if {$value >= $target} {
+            if {$previous eq ""} {
+                return $time
+            }
+            lassign $previous before level
+            return [expr {$before + ($time - $before) * ($target - $level) / ($value - $level)}]
+        }
+        set previous [list $time $value]
+    }
+    sartrim::fail attack "Vo never reaches 90 % of its settled value"
+}
+
+# t90 of the running mean of two attack waves from t = 0, at h and at h/2,
+# against the settled value: of the coarse wave alone and of their
+# extrapolation over the time that both cover.
+proc sartrim::transient::t90 {coarseWave fineWave period settled} {
+    if {![sartrim::finite $settled] || $settled <= 0} {
+        sartrim::fail attack "the settled Vo of '$settled' V is not positive"
+    }
+    set target [expr {0.9 * $settled}]
+    lassign [running_means $coarseWave $period] grid coarse
+    lassign [running_means $fineWave $period] fineGrid fine
+    set count [expr {min([llength $grid], [llength $fineGrid])}]
+    set grid [lrange $grid 0 $count-1]
+    set extrapolated [lmap low [lrange $coarse 0 $count-1] high [lrange $fine 0 $count-1] {extrapolate $low $high}]
+    return [dict create coarse [crossing {*}[running_means $coarseWave $period] $target] \
+        extrapolated [crossing $grid $extrapolated $target]]
+}
