@@ -203,30 +203,39 @@ against a hand calculation of the schematic diode's current from the model
 card (35.8 nA, within 10 %).
 
 Note that the branch current of a voltage source that feeds a kit diode is
-useless in the nA range. In a DC sweep ``i(V1)`` read 0 at 0.5 V and 0.48 uA
-at 0.6 V, where the device reported 34.6 nA and about 0.69 uA. We did not
-find the cause, so the check reads the current of the diode device itself
+useless in the nA range. The card puts 981 pOhm um^2 over the area in series
+with the junction, 0.245 nOhm at 4 um^2, and the source's branch is the
+difference of V/R and V'/R across it, two numbers of about 2e9 A at 0.5 V. A
+double holds them to one unit in the last place, so the branch moves in
+whole steps of that unit. At 4 um^2 the steps were 2^-22 A (0.24 uA) below
+0.527 V and 2^-21 A (0.48 uA) above, and in a DC sweep the branch read 0 at
+0.5 V and 0.48 uA at 0.6 V, where the device reported 34.6 nA and 0.69 uA.
+At 593 um^2 (1.65 pOhm) the steps were 31 and 61 uA, and with the resistance
+raised a millionfold by ``altermod`` the branch read what the device did. The
+device's own current is computed from the junction voltage, which a double
+holds to about 1e-16 V, a relative error of 3e-15 on the exponential. So the
+check reads the current of the diode device itself
 (``@d.<instance>.dsky130_fd_pr__diode_pw2nd_05v5[id]``).
+``tests/cases/diodes/branch_and_device.spice`` reads one 4 um^2 diode both
+ways, and ``tests/diode_law.test`` holds the device current to the kit fit's
+law within 5 % at 1 nA, 100 nA and 10 uA (it agreed within 0.02 %) and shows
+the branch reading 0 at the 1 nA point. In a transient the device's current
+also carries the junction's capacitive current.
 
 Benches
 -------
 
-The detector's rows are measured by three command benches of signoff:
-``trim``, ``zero`` and ``burst``. signoff runs ``./sartrim bench NAME`` once
-for each corner (and sample), with the corner's model header and the
-extracted netlists of ampdet and ibias. sartrim writes each ngspice deck
-into the run's folder, runs it on one thread, and prints the figures as
-``name = value``. Any ngspice error, a missing or garbled value, or a
-measure that cannot be taken stops the bench with an error. Every bench
-drives NB from the ibias netlist at the same corner, with IU sinking into
-0.9 V, and holds REF at VCM = 1.0 V.
-
-IN and REF come from ideal sources, not through the 50 Ohm of the transfer
-row. With 50 Ohm in series the kit diode stalls the time step at once (see
-Simulator setting below). The 50 Ohm changes none of these figures
-materially: at zero input 44 nA drop 2 uV on each side, and when settled the
-diode's peak current of about 0.4 uA drops about 20 uV. Only the first
-periods of the attack are slower, by about 9 ns.
+The detector's rows are measured by command benches of signoff: ``trim``,
+``zero``, ``burst``, ``hold``, ``transfer`` and the stretch benches
+``transfer_1g`` and ``transfer_sq``. signoff runs ``./sartrim bench NAME``
+once for each corner (and sample, and amplitude), with the corner's model
+header and the extracted netlists of ampdet and ibias. sartrim writes each
+ngspice deck into the run's folder, runs it on one thread, and prints the
+figures as ``name = value``. Any ngspice error, a missing or garbled value,
+or a measure that cannot be taken stops the bench with an error. The
+operating points drive NB from the ibias netlist at the same corner, with IU
+sinking into 0.9 V, and hold REF at VCM = 1.0 V. IN and REF come from ideal
+sources ("Detector transients and the transfer row", section Sources).
 
 .. list-table::
    :header-rows: 1
@@ -240,9 +249,18 @@ periods of the attack are slower, by about 9 ns.
    * - zero
      - operating point at zero input, at the corner's temperature and supply, with the code held from the trim table
      - zero.vo_mv, the code
+   * - transfer
+     - the settled Vo of a 400 MHz sine of peak SIGNOFF_VP, by shooting
+     - transfer.err_ratio, transfer.vo_mv, the engine's reading, the last drift
    * - burst
-     - a 500 mV, 400 MHz sine burst from the zero-input operating point, then the settled state and the hold (below)
-     - burst.t90_ns, burst.droop_pct, the settled and held Vo, the last drift, the number of settle runs, the code
+     - the settled 500 mV value by shooting, then the attack from the zero-input state
+     - burst.t90_ns, the settled Vo
+   * - hold
+     - from the settled 500 mV value, four carrier periods and 1 us of hold with ibias in place
+     - hold.droop_pct, the held Vo and the fall in the hold
+
+"Detector transients and the transfer row" describes the transient method
+and holds the transient figures.
 
 Trim table
 ~~~~~~~~~~
@@ -316,88 +334,14 @@ on the same models and cells. The zero_input row (40 samples at each
 corner) runs the same bench with each sample's own code and is met too
 ("Trim", section Spread).
 
-Burst
-~~~~~
+Burst and hold
+~~~~~~~~~~~~~~
 
-The plan's burst bench starts a burst from the settled zero-input state,
-takes t90 against the settled Vo, and then ends the burst and takes the
-droop. The settling time constant C1 n VT / I1 is 3 to 5 us, so a single
-burst would need 12 to 15 us to settle to the drift limit, which costs about
-20 minutes a corner at 5 ps. The bench therefore settles in separate runs:
-
-1. Attack. From the zero-input operating point, a burst from 20 ns for 800
-   periods (2 us). Vo, OUTP and OUTN are written.
-2. Start value. Near its settled value OUTP rises at fall x (exp((Vs - OUTP)
-   / n VT) - 1), where fall is its rate of fall with the carrier off. The
-   first start value solves that law from the attack's last 80-period window
-   (OUTP and its drift), with n VT from the kit fit and the fall from I1 of
-   the ibias sizing and C1.
-3. Settle runs. ``.ic`` sets OUTP to the start value, and the burst runs for
-   8 lead periods and two windows of 80 periods, then ends, and the hold
-   runs 1 us. The drift is the difference of the two windows' means over
-   their length. If it is within 0.5 mV/us, the run is the settled state;
-   otherwise the next start comes from the law through the last two (OUTP,
-   drift) points with the fall that the run measured. After three runs the
-   bench fails. It never reports an unsettled value.
-4. Figures. The settled Vo is the mean of the last window. t90 is the first
-   time in the attack at which the mean over the period just past (2.5 ns)
-   reaches 90 % of it, counted from the burst's start. The droop is the fall
-   of Vo over the 1 us of hold as a share of the last period's mean.
-
-OUTP alone sets the start value, because OUTN still carries a step of about
-1 mV from the 23 fF between OUTP and OUTN in the extraction during the
-attack. That step decays with OUTN's own time constant and is not part of
-the settled state, so the settle runs start OUTN at its zero-input value.
-
-``signoff run signoff/rxfe.toml`` on the extracted cells of this change
-with the setting below gave these figures. Each corner settled in its second
-settle run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - burst.t90_ns
-     - burst.droop_pct
-     - settled Vo
-     - last drift
-     - fall in the hold
-   * - tt
-     - 1001.2
-     - 2.133
-     - 411.82 mV
-     - +0.146 mV/us
-     - 8.78 mV/us
-   * - ss_cold
-     - 678.8
-     - 1.248
-     - 421.96 mV
-     - +0.415 mV/us
-     - 5.27 mV/us
-   * - ff_hot
-     - 1104.0
-     - 3.523
-     - 403.14 mV
-     - +0.025 mV/us
-     - 14.20 mV/us
-
-Droop is met at every corner, with 1.48 points of margin at ff_hot. The fall
-in the hold agrees with I1 / C1 from the ibias sizing within 0.8 % at every
-corner (8.80, 5.25 and 14.32 mV/us). Attack is not met: t90 is 7 to 11 times
-the 100 ns limit, as R1 of the design review expects, and the row stays on
-the pending list. The engine's quasi-static t90 of "Equation engine" is of
-the same order.
-
-The figures are those of a 5 ps maximum step, and the kit diode's reading
-has not converged at that step (next section). The settled value then reads
-low, so t90 reads early and the attack row is further from its limit than
-the table shows. Droop depends on the settled value only through the held Vo
-in its denominator, so a few mV of that error move it by about 1 % of its
-value. A run of the whole bench at 2.5 ps at ff_hot
-(``tests/cases/speed/burst_step.tcl ff_hot 2.5e-12``), on the design before
-the bank sizing of "Trim" (8 M1 fingers), gave t90 = 1215.6 ns, droop 3.414 % and a
-settled Vo of 406.46 mV in 933 s, against 1126.3 ns, 3.444 % and 402.81 mV
-at 5 ps on that design. Halving the step moved droop by 0.03 points and t90 by 89 ns.
+Attack and droop come from the burst and hold benches on the method of
+"Detector transients and the transfer row", whose section Attack and droop
+gives their figures. Droop is met at every corner and attack is not, as R1
+of the design review expects. An earlier burst bench took both rows from one
+run at a 5 ps step, which read the settled value 8 to 10 mV low and t90 early.
 
 Simulator setting
 ~~~~~~~~~~~~~~~~~
@@ -442,58 +386,12 @@ run at tt, where D1's forward voltage crosses 0.1 V. There the card's
 junction charge steps by 0.09 fC, because its sidewall term turns linear,
 and the current of the source that feeds the diode jumps with the last bit
 of its node voltage. ``tests/cases/step/hold_0p1v.spice`` shows the stop on
-one diode with ideal parts. ``abstol=1e-4 reltol=1e-4`` runs through it, and
-it is the setting in [spice] options of ``signoff/rxfe.toml``.
-``tests/bench_setting.test`` runs the case both ways.
+one diode with ideal parts. The detector's transient options, ``method=gear maxord=2
+abstol=1e-3 reltol=1e-3``, run through it, and ``tests/bench_setting.test``
+runs the case both ways.
 
-The setting does not stand by the rule of R6, which asks for agreement with
-a fine-step trapezoidal reference within 0.1 mV on Vo and 1 ns on t90.
-``tests/bench_step.test`` runs the first 1.2 us of the tt attack with the
-setting at 5 ps and with plain settings at 2.5 ps, and fails by 1.15 mV and
-5.8 ns (373.24 against 374.38 mV, 316.1 against 321.9 ns, its run on this
-change). The same 1.2 us run with other settings
-(``tests/cases/speed/attack_step.tcl``), on the design before the bank
-sizing of "Trim" (8 M1 fingers), gave:
-
-.. list-table::
-   :header-rows: 1
-
-   * - options
-     - maximum step
-     - Vo, last 80 periods
-     - t90 against it
-   * - plain
-     - 5 ps
-     - 373.23 mV
-     - 318.7 ns
-   * - plain
-     - 2.5 ps
-     - 373.88 mV
-     - 323.2 ns
-   * - plain
-     - 1.25 ps
-     - 374.17 mV
-     - 325.4 ns
-   * - reltol=1e-4
-     - 5 ps
-     - 373.74 mV
-     - 323.1 ns
-   * - abstol=1e-4 reltol=1e-4 (the setting)
-     - 5 ps
-     - 372.72 mV
-     - 317.2 ns
-   * - abstol=1e-4 reltol=1e-4
-     - 2.5 ps
-     - 373.64 mV
-     - 322.4 ns
-
-The plain runs close in on about 374.4 mV and 327 ns, by less each halving,
-so even 2.5 ps is 0.5 mV from the end value. The tighter reltol alone comes
-within 0.14 mV and 0.1 ns of the 2.5 ps run at 5 ps, but it stops in the hold
-case, as do abstol from 1e-9 to 1e-5 with it and reltol=1e-5 with
-abstol=1e-4. Only the setting runs the hold, and its larger abstol costs
-about 1 mV of Vo at 5 ps. The kit diode's reading also converges slowly with
-the step in the settled state. ``tclsh tests/cases/step/settle_steps.tcl``
+The kit diode's reading also converges slowly with the step in the settled
+state. ``tclsh tests/cases/step/settle_steps.tcl``
 settles one diode under the 500 mV sine for 12 us:
 
 .. list-table::
@@ -517,10 +415,8 @@ settles one diode under the 500 mV sine for 12 us:
      - 913.78 mV
 
 The card's tiny series resistance is what makes the reading depend on the
-step. Every
-halving doubles the bench's cost, so the bench keeps 5 ps, and the test is a
-listed miss. This leaves R5 open, and the transfer bench, whose limit is a
-few mV, must deal with it.
+step. The detector's transient benches therefore run two steps and
+extrapolate ("Detector transients and the transfer row").
 
 Sign-off
 --------
@@ -532,8 +428,9 @@ deck and Magic's full rules), "49 devices and 10 ports match", "814.2 fF and
 keeps capacitance only, because Magic's resistance extraction can fail on
 diodes. Of the specification rows, zero_input_nominal, zero_input (40
 samples) and droop are met at the three corners and are off
-``signoff/pending``. Attack is measured and not met, and the transfer row
-has no bench yet, so those stay on the list with their reasons. The faults
+``signoff/pending``. Attack and transfer_error are measured and not met, so
+they stay on the list with their figures ("Detector transients and the
+transfer row"). The faults
 m2_short_finger and d2_open trip zero_input_nominal ("Trim", section
 Faults). The stretch row of the ampdet area is met at 10,977 um^2 against
 20,000 um^2.

@@ -13,9 +13,10 @@ layout (step 1 of the plan's "Order of work"), the equation engine with its
 kit fit (step 2), and ibias with the detector's zero-input and burst benches
 and the nominal trim (part of step 3, brought forward from step 6 for
 ibias), and the Monte Carlo trim with the zero_input row and the faults
-m2_short_finger and d2_open (step 4). The transfer bench and the slicer do
-not exist yet, so some tests in the tables below are still to come, and each names the
-step that brings it. The engine found three more cases, and a review of the
+m2_short_finger and d2_open (step 4). The transfer, burst and hold benches
+now run on the transient method of "Detector transients and the transfer
+row". The slicer does not exist yet, so some tests in the tables below are
+still to come, and each names the step that brings it. The engine found three more cases, and a review of the
 benches found more, both listed after the second set.
 
 First sizes of ampdet
@@ -64,7 +65,7 @@ First set (R1 to R6)
      - Near its final value Vo settles with tau = C1 n VT / I1, and t90 is about 0.33 tau. Droop over 1 us is I1 x 1 us / (C1 Vo). The product of the two is 25 to 30 ns at 500 mV for any C1, I1 and diode, while the two limits together allow 100 ns x 5 % = 5 ns.
      - Blocks a binding row (attack).
      - The engine prints the bound. D1, I1 and C1 are chosen by a transient search over the attack and droop benches at the three corners. Droop is met with margin because c1_quarter needs a passing droop row, and the first sizes put it at 4 % at ff_hot. If no point meets attack at every corner, attack becomes a study row with three attempts and its best figure.
-     - Partly. ``sartrim engine`` prints t90 times droop as 26.2 ns at tt, 12.3 ns at ss_cold and 42.9 ns at ff_hot against 5 ns. Its large-signal t90 is held against an ideal-diode deck (10.51 against 10.27 us, held to 10 %, ``tests/engine_cases.test``) and a step-by-step integration (engine-13, 1 %). Droop is held against the same deck (1.1417 % both) and against the schematic (2.332 against 2.337 %), and tau against the schematic (3.798 against 3.748 us, ``tests/engine_schematic.test``). The burst bench now measures both rows on the extracted ampdet with ibias (5 ps step, see "ampdet, the amplitude detector", section Benches): t90 is 1001, 679 and 1104 ns and droop 2.13, 1.25 and 3.52 % at tt, ss_cold and ff_hot, so droop is met and attack is not. Still to come: the D1, I1 and C1 search over the two benches, including the 40 um^2 diode. Note that M1's finger count now comes from the held residual budget ("Trim", section Bank sizing) before C1 is sized, so a change of that budget would move M1's output conductance and C1 with it. It now gives 10 fingers (T1 below), C1 grew from 5.725 to 5.737 pF, and droop at ff_hot moved from 3.44 to 3.52 %.
+     - Partly. ``sartrim engine`` prints t90 times droop as 26.2 ns at tt, 12.3 ns at ss_cold and 42.9 ns at ff_hot against 5 ns. Its large-signal t90 is held against an ideal-diode deck (10.51 against 10.27 us, held to 10 %, ``tests/engine_cases.test``) and a step-by-step integration (engine-13, 1 %). Droop is held against the same deck (1.1417 % both) and against the schematic (2.332 against 2.337 %), and tau against the schematic (3.798 against 3.748 us, ``tests/engine_schematic.test``). The burst and hold benches now measure both rows on the extracted ampdet with ibias ("Detector transients and the transfer row", section Attack and droop): t90 is 1321, 1082 and 1287 ns and droop 2.08, 1.21 and 3.46 % at tt, ss_cold and ff_hot, so droop is met and attack is not. Still to come: the D1, I1 and C1 search over the two benches, including the 40 um^2 diode. Note that M1's finger count now comes from the held residual budget ("Trim", section Bank sizing) before C1 is sized, so a change of that budget would move M1's output conductance and C1 with it. It now gives 10 fingers (T1 below), C1 grew from 5.725 to 5.737 pF, and droop at ff_hot moved from 3.44 to 3.52 %.
    * - R2, absolute threshold
      - At zero input OUTP sits at 0.35, 0.49 and 0.63 V at -40, 27 and 85 C, and VCM adds 50 mV either way. A fixed threshold on OUTP sets Q without a signal at 85 C, or misses a 500 mV burst at -40 C.
      - The receiver fails at the corners.
@@ -84,12 +85,12 @@ First set (R1 to R6)
      - One detector deck gave Vo of 399, 418 and 422 mV and t90 of 85, 148 and 166 ns at steps of 50, 10 and 2.5 ps, so a coarse step passes attack falsely. Fine steps from a cold start cost about 40 minutes per corner.
      - A false pass, or a CI timeout.
      - A step rule (at most 5 ps at 400 MHz, 2 ps at 1 GHz to begin with) confirmed by halving the step (Vo within 2 mV). Every burst starts from .ic at the engine's prediction, the six amplitudes are separate runs of the row, and the stretch transfer rows run at tt only.
-     - **Open.** The 5 ps rule does not hold for the kit diode. ``tests/bench_step.test`` runs the first 1.2 us of the tt attack at 5 ps and at 2.5 ps: Vo moves by 1.15 mV and t90 by 5.8 ns (listed miss bench_step-2). On one kit diode the settled OUTP read 904.18, 909.97 and 912.60 mV at 5, 2.5 and 1.25 ps, while a plain diode with the card's Is, n and junction capacitance moved by under 1 mV without series resistance and by 2.9 and 1.4 mV with the card's 0.245 nOhm (``tests/cases/step/settle_steps.tcl``). The burst bench keeps 5 ps because a finer step does not fit CI, and its figures read t90 early (see B2 below). Our case 2 deck showed the same with a 593 um^2 D1 (234.7, 267.4 and 288.8 mV at 5, 2.5 and 1.25 ps), while case 1 (4 um^2, 50 mV) moved by 0.01 mV. The trim search, zero_input and zero_input_nominal are operating points with no time step, so the held codes and the zero-input figures do not depend on this finding.
+     - Done by another rule. No single step holds for the kit diode, so the benches run h and h/2 and extrapolate at first order, and ``make transfer-check`` shows the order and the agreement with the finer pair (N2 below). ``tests/bench_step.test`` holds the bench's settled 500 mV value at tt to the finer pair's within 0.5 mV (422.56 against 422.55 mV). The earlier record: on one kit diode the settled OUTP read 904.18, 909.97 and 912.60 mV at 5, 2.5 and 1.25 ps, while a plain diode with the card's Is, n and junction capacitance moved by under 1 mV without series resistance and by 2.9 and 1.4 mV with the card's 0.245 nOhm (``tests/cases/step/settle_steps.tcl``). Our case 2 deck showed the same with a 593 um^2 D1 (234.7, 267.4 and 288.8 mV at 5, 2.5 and 1.25 ps), while case 1 (4 um^2, 50 mV) moved by 0.01 mV. The trim search, zero_input and zero_input_nominal are operating points with no time step, so the held codes and the zero-input figures do not depend on this finding.
    * - R6, CI time
      - 720 mismatch processes cost 35 minutes of model loads on two cores. The kit's pw2nd_05v5 collapses the time step under the default trapezoidal settings (0.15 us of a 50 mV burst took 5.7 M points and 141 s).
      - Blocks the project.
      - The remedy is a simulator setting in [spice], never a model edit, accepted only against a fine-step trapezoidal reference (0.1 mV on Vo, 1 ns on t90). ``method=gear maxord=2 trtol=20`` and ``reltol=1e-2`` are candidates. The other cuts are shooting for the transfer bench, both trims of a sample in one process, the zero_input_nominal row for the faults, one burst bench for attack and droop, and stretch transfer rows at tt only.
-     - Partly. ``.ci/run`` prints the time of each stage. 1 us of the 500 mV burst on the extracted ampdet with ibias, default settings, one thread, took 108.8, 114.3 and 111.4 s at tt, ss_cold and ff_hot (``tests/cases/speed/burst_1us.tcl``). With 50 Ohm in series every run stopped within 1e-14 s, and so did both candidates and a dozen other options on a one-diode deck, so the benches drive IN and REF from ideal sources (B8 below). With ideal sources the default settings still stopped where D1 crosses 0.1 V forward (B1 below). ``abstol=1e-4 reltol=1e-4`` in [spice] runs through (``tests/bench_setting.test``), but it does not stand against the fine-step reference as this finding requires, because the 5 ps step does not (R5). The burst bench takes 2 us of attack and two settle runs of 1.4 us at each corner, about 8 minutes a corner on one thread.
+     - Partly. ``.ci/run`` prints the time of each stage. 1 us of the 500 mV burst on the extracted ampdet with ibias, default settings, one thread, took 108.8, 114.3 and 111.4 s at tt, ss_cold and ff_hot (``tests/cases/speed/burst_1us.tcl``). With 50 Ohm in series every run stopped within 1e-14 s, and so did both candidates and a dozen other options on a one-diode deck, so the benches drive IN and REF from ideal sources (B8 below). With ideal sources the default settings still stopped where D1 crosses 0.1 V forward (B1 below). The detector's own decks now set ``method=gear maxord=2 abstol=1e-3 reltol=1e-3``, which runs through (``tests/bench_setting.test``), and the fine-step reference is replaced by the extrapolation and the plain transient of N2. The detector's transient benches took 674 CPU-seconds in the sign-off of this change (N4).
 
 Second set
 ----------
@@ -117,7 +118,7 @@ needs ibias, so they were not simulated.
      - The transfer row defines Vo as a mean, but t90 has no such definition. With a large D1, feedthrough through its junction capacitance puts a large 400 MHz ripple on OUTP (83 mV peak in the case as filed), so raw Vo touches 90 % of the settled value long before its mean does.
      - A false pass of a binding row (attack).
      - The burst bench takes t90 and the settled value on Vo averaged over one carrier period (2.5 ns). The 61 ns figure of R1 (40 um^2 at -40 C) is repeated that way before it is used to choose D1.
-     - ``tests/cases/review/case2_attack_mean.sp`` (tt, gear, three steps). Raw Vo reaches 90 % at 5.5 to 23 ns, the mean at 137 to 548 ns, so the raw figure passes the 100 ns limit at every step while the mean fails it at 2.5 and 1.25 ps. The figures move with the step (R5). Done for the rule: the burst bench takes t90 and the settled value on the mean over the period just past (bench-3 holds a ramp with ripple to a hand figure half a period after the raw crossing).
+     - ``tests/cases/review/case2_attack_mean.sp`` (tt, gear, three steps). Raw Vo reaches 90 % at 5.5 to 23 ns, the mean at 137 to 548 ns, so the raw figure passes the 100 ns limit at every step while the mean fails it at 2.5 and 1.25 ps. The figures move with the step (R5). Done for the rule: the burst bench takes t90 and the settled value on the mean over the period just past (transfer-15 and transfer-16 hold built waves with ripple to hand figures half a period after the wave's own crossing). Under the present transient method the deck did not converge; N5 below gives the mended deck.
    * - Case 3, threshold common mode
      - At 85 C, VDD = 1.71 V, a detector common mode of 0.68 V and a threshold common mode of 0.30 V, the threshold pair has about three times the gm of the detector pair, so Vth = 50 mV acts like about 145 mV. At Vth = 8 mV the 16 mV reading of a 50 mV burst would then never be detected.
      - A wrong decision in a binding row (detect).
@@ -195,22 +196,22 @@ otherwise. Each row below gives what was changed after it.
      - One kit diode settled at 904.18, 909.97, 912.60 and 914.18 mV at 5, 2.5, 1.25 and 0.625 ps (``tests/cases/step/settle_steps.tcl`` for the first three, a review run for the last), so one halving from 5 ps moves the reading 5.8 mV against a 2 mV rule, and the settled Vo reads several mV low. t90 moves by 40 to 60 ns per mV of settled value.
      - A check passes falsely (t90 reads early; the transfer row shares the rule).
      - None within CI's time: each halving doubles the burst bench's 8 minutes a corner, and the reading still moves 1.6 mV at 0.625 ps. The attack row fails by a factor of 7 or more at every step, and droop moves by about 1 % of its value per 4 mV (ampdet, section Benches). The transfer bench must take this on, since its limit is a few mV.
-     - ``tests/bench_step.test`` (listed miss bench_step-2: 1.15 mV and 5.8 ns between 5 and 2.5 ps). The whole bench at 2.5 ps at ff_hot (``tests/cases/speed/burst_step.tcl``).
+     - Superseded by N2: the benches extrapolate from h and h/2, and ``tests/bench_step.test`` holds the result to the finer pair. The earlier listed miss bench_step-2 (1.15 mV and 5.8 ns between 5 and 2.5 ps under the old setting) is answered by that test.
    * - B3, the aim does not converge
      - At 5 ps with default options a start of 402.1 mV drifted 2.82 mV/us and one of 406.5 mV 2.88 mV/us, so the secant's third start would have been near 206 mV.
      - A check cannot run.
      - The aim now solves the diode law on OUTP alone, with the fall rate measured in the hold (ln(1 + drift / fall) is straight in OUTP). With the [spice] setting the drift follows the start (tt: -2.07 mV/us from 0.9067 V, +0.16 mV/us from 0.8991 V), and every corner settled in its second run.
-     - bench-12 and bench-13 (the law from one and two points, both orders, and the refusals). The burst runs at three corners.
+     - The shooting now extrapolates each start's drift in the step and solves the same law through two points (transfer-10 to transfer-13 in ``tests/transfer.test``, both orders and the refusals). Every sign-off run settled in two or three rounds.
    * - B4, residual drift
      - A drift of 0.5 mV/us leaves the settled value 1.7 to 2.8 mV below its end value, which moves t90 by up to about 100 ns.
      - Minor now.
      - None. The drift limit is the plan's, and the bench reports the settled mean it measured rather than an extrapolation. The attack row fails by far more.
-     - bench-9 holds the limit just past 0.5 mV/us in both senses.
+     - The shooting now stops within 0.02 mV/us, about 0.06 mV of OUTP, and fails past 0.5 mV/us after three rounds (transfer-14, just past each bound in both senses).
    * - B5, attack window
      - With the step converged, the settled value rises and t90 could pass the end of the 2 us attack run (about 405 mV settled at ff_hot would already need 416.5 mV).
      - A check cannot run.
      - None yet. At 5 ps t90 is 1104 ns at the slowest corner. A t90 beyond the run stops the bench with a clear error rather than a figure.
-     - bench-5.
+     - The attack run now ends where Vo passes 90 % of the settled value, or at 4 us with the same error (transfer-17).
    * - B6, I1 below its target
      - MB's 10 um fingers carry more than five of M1's 2 um fingers, so the first ibias gave I1 of 43.8, 29.7 and 62.5 nA instead of 50 nA at tt.
      - Minor (droop read low).
@@ -224,8 +225,8 @@ otherwise. Each row below gives what was changed after it.
    * - B8, ideal sources
      - With 50 Ohm the first periods of the attack are slower (period means of 87 against 138 mV after one period, 254 against 262 mV after 16), about 9 ns. The settled value moves about 20 uV, and droop and zero input not at all. The 50 Ohm run then stopped at 64.9 ns.
      - Minor while t90 is far from 100 ns.
-     - None yet. The offset is recorded here and in ampdet, section Benches. The transfer bench needs 50 Ohm and must find how to run it.
-     - Review run. Not in the suite.
+     - None needed. The transfer bench keeps ideal sources too, because 50 Ohm against the 16 fF of IN is a 0.8 ps time constant that attenuates 400 MHz by 2e-6 (N1).
+     - Review run and the estimate in "Detector transients and the transfer row", section Sources. Not in the suite.
    * - B9, R4 still open
      - The table path is fixed and the trim covers the sign-off corners without mismatch only, so ``make mc`` and the crossings would stop with "no trim code".
      - A check cannot run (outside CI).
@@ -237,7 +238,7 @@ otherwise. Each row below gives what was changed after it.
      - ``make`` runs the trim before sign-off and CI rebuilds the table, so a stale table fails the rebuilt check. The pending list was updated.
      - signoff's rebuilt check of ``trim/rxfe_codes.csv``.
    * - B11, CI time
-     - The burst bench costs about 3.3 minutes of attack and up to three settle runs of 1 to 2.3 minutes a corner at 5 ps, and about four times that at 1.25 ps.
+     - The first burst bench cost about 3.3 minutes of attack and up to three settle runs of 1 to 2.3 minutes a corner at 5 ps, and about four times that at 1.25 ps. The present benches cost 674 CPU-seconds in all (N4).
      - Blocks the project if the step is cut.
      - The CI time on two CPUs is measured with each stage's share and given in the issue's closing note.
      - ``.ci/run``.
@@ -297,6 +298,59 @@ gave 8 M1 fingers, unless a row says otherwise.
      - A check passes falsely or fails at random.
      - ``sartrim::ngspice_start`` keeps an equal .spiceinit and renames a new one into place whole. The whole study was rerun afterwards, and every sample matched its table row.
      - ``tests/cases/trim/held_drift.tcl`` over 40 samples, trim-6.
+
+Findings of the transient method
+--------------------------------
+
+The rows below come from the runs that built the transfer, burst and hold
+benches: ``make transfer-check``, the sign-off of that change and the rerun
+of case 2. No separate review of that change was held. The method itself is
+described in "Detector transients and the transfer row".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 10 28 28
+
+   * - finding
+     - case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - N1, 50 Ohm source
+     - Every setting tried stops within the first nanoseconds with 50 Ohm in series with IN (``tests/cases/speed/burst_1us.tcl`` and the one-diode runs of "ampdet, the amplitude detector", section Simulator setting).
+     - A check cannot run (transfer).
+     - The benches drive IN and REF from ideal sources. IN carries about 16 fF, so 50 Ohm adds 0.8 ps against a 2.5 ns period, 2e-6 of attenuation at 400 MHz and 20 uV of drop at the settled diode's peak current.
+     - The estimate in "Detector transients and the transfer row", section Sources, and ``tests/cases/speed/burst_1us.tcl``.
+   * - N2, the [spice] setting reads low
+     - The first burst bench, with abstol=1e-4 reltol=1e-4 at 5 ps, read the settled 500 mV value at tt as 411.82 mV, 10.7 mV below the 422.56 mV that gear extrapolates to from 5 and 2.5 ps, and so t90 early. Gear alone at 5 ps reads 414.55 mV. Every setting tried converges at first order only.
+     - A check passes falsely (attack).
+     - The detector's decks set gear, abstol=1e-3 and reltol=1e-3 after the header, run h and h/2 and extrapolate at first order. The orders found are 1.01 at 50 mV and 0.82 to 0.95 at 500 mV. Attack now reads 1321, 1082 and 1287 ns instead of 1001, 679 and 1104 ns.
+     - ``make transfer-check`` (orders, extrapolation pairs, plain transient), transfer-9 (the bench's order against the orders found) and ``tests/bench_step.test``.
+   * - N3, relaxed tolerance in [spice]
+     - An abstol of 1e-3 in [spice] would reach every simulation and leave the truncation error of the slicer's small currents unchecked.
+     - A check passes falsely (slicer rows to come).
+     - The options go into the detector's own decks only. [spice] keeps abstol=1e-4 reltol=1e-4 for the zero and trim operating points.
+     - The shooting deck with and without the header's options gave equal waveforms (a run of this change). ``signoff/rxfe.toml``.
+   * - N4, CI budget
+     - Two steps double the cost of every carrier period, and the first burst bench already took about 15 CPU-minutes a corner.
+     - Blocks the project.
+     - Shooting over ten periods a run, NB held during the carrier (Vo moved by under 0.003 mV), the attack stopped at 90 %, a 1 ns step in the hold and a bench of its own for droop. The detector's transients took 674 CPU-seconds in the sign-off.
+     - The CI time by stage and by bench in the closing note, and ``make transfer-check`` for the NB lever.
+   * - N5, case 2 under the method
+     - The 593 um^2 deck read 215.07, 240.08 and 263.77 mV at 5, 2.5 and 1.25 ps, moving by about n VT ln 2 each halving. abstol=1e-3 leaves the large diode's current unconverged, and its 1.65 pOhm series resistance is below the resolution of its node.
+     - A false figure in a study deck. The 4 um^2 benches converge (N2).
+     - The case deck holds the Newton strict and raises both diodes' series resistance a millionfold by ``altermod``. It then converges at first order to 332.662 mV at 8 us, still rising by 1.34 mV/us. A D1 of that size in the benches would need the same study first.
+     - ``tests/cases/review/case2_attack_mean.sp`` (332.6734, 332.6677 and 332.6649 mV, ratio 2.04). No tcltest covers it.
+   * - N6, extrapolation at ss_cold
+     - At ss_cold and 500 mV the extrapolations from (h, h/2) and (h/2, h/4) differ by 0.58 mV, past the 0.5 mV of the check (order 0.82).
+     - Minor (err_ratio 2.47 there).
+     - None. The bench keeps first order, and the transfer figure carries about 0.5 mV of step error at that point. A finer pair would double the burst bench's cost.
+     - ``make transfer-check``, listed as a miss of the check.
+   * - N7, plain transient at h/4
+     - The bench's 422.56 mV at tt is 2.22 mV above the plain transient from rest at 1.25 ps (420.35 mV), past the 1 mV of the check. The plain run carries its own first-order error of about 2 mV, and shooting at 1.25 ps reads 0.05 mV from it.
+     - None for the benches.
+     - None. A second simulation without the series resistance and with a strict Newton read 422.48 mV at 5 and 2.5 ps, 0.08 mV from the bench.
+     - ``make transfer-check`` (listed as a miss of the check) and ``tests/cases/transfer/second_reading.tcl``.
 
 Simulations
 -----------

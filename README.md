@@ -28,10 +28,16 @@ committed ones after a design change. Some tests
 simulate the extracted netlists, so `make test` builds the views and
 extracts them first where they are missing.
 
-The detector's benches (`zero`, `burst` and `trim`) are command benches of
-signoff: signoff runs `./sartrim bench NAME` at each corner and sample, and sartrim
+The detector's benches (`trim`, `zero`, `burst`, `hold`, `transfer`,
+`transfer_1g` and `transfer_sq`) are command benches of signoff: signoff runs
+`./sartrim bench NAME` at each corner, sample and amplitude, and sartrim
 writes the ngspice decks with the corner's models and the extracted cells,
-runs them on one thread and prints the figures as `name = value`.
+runs them on one thread and prints the figures as `name = value`. The
+transient benches find the settled state by shooting and extrapolate from
+two time steps (doc/transfer.rst). `make transfer-check` (outside CI, about
+50 minutes on eight cores) shows the method's order at each corner, its
+extrapolation against a finer pair and a plain transient, and the levers
+that the benches use, into `build/transfer_check/`.
 
 ## Sign-off
 
@@ -63,7 +69,7 @@ with an empty `HOME`.
 | path | contents |
 |---|---|
 | `sartrim` | command-line entry (tclsh) |
-| `lib/sartrim/` | readers, equation engine and kit fit, sizing, xschem writer, Magic driver, measurements |
+| `lib/sartrim/` | readers, equation engine and kit fit, sizing, xschem writer, Magic driver, benches, transient method and its check, measurements |
 | `spec/rxfe.tcl` | specification table, held against `signoff/rxfe.limits.toml` |
 | `topology/` | one dict per cell |
 | `layout/` | Magic Tcl drawing procedures |
