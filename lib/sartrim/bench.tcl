@@ -318,12 +318,13 @@ proc sartrim::bench::control {body} {
     return ".control\nset num_threads=1\n$body.endc\n.end\n"
 }
 
-# Vo at zero input with the held code, at the corner's temperature and supply.
+# Vo at zero input with the held code, at the corner's temperature and
+# supply, and the operating point of NB, OUTP and OUTN.
 proc sartrim::bench::zero_deck {environment code bits vcm} {
     set deck "zero-input output of ampdet with ibias, code $code\n"
     append deck [circuit $environment [dict get $environment vdd] $code $bits $vcm]
     append deck "vin in 0 $vcm\n"
-    append deck [control "op\nlet vo = v(outp) - v(outn)\nprint vo\n"]
+    append deck [control "op\nlet vo = v(outp) - v(outn)\nlet nb = v(nb)\nlet outp = v(outp)\nlet outn = v(outn)\nprint vo nb outp outn\n"]
     return $deck
 }
 
@@ -347,15 +348,6 @@ proc sartrim::bench::trim_deck {environment bits vdd temp vcm} {
         append body "op\nlet vo$code = v(outp) - v(outn)\nprint vo$code\n"
     }
     append deck [control $body]
-    return $deck
-}
-
-# The zero-input operating point with ibias: NB, OUTP and OUTN in volts.
-proc sartrim::bench::point_deck {environment code bits vcm} {
-    set deck "zero-input operating point of ampdet with ibias, code $code\n"
-    append deck [circuit $environment [dict get $environment vdd] $code $bits $vcm]
-    append deck "vin in 0 $vcm\n"
-    append deck [control "op\nlet nb = v(nb)\nlet outp = v(outp)\nlet outn = v(outn)\nprint nb outp outn\n"]
     return $deck
 }
 
@@ -550,8 +542,18 @@ proc sartrim::bench::nominal_only {environment bench} {
     }
 }
 
+# The run's environment, facts and held code, and the zero-input operating
+# point, for a transient bench that runs without mismatch.
+proc sartrim::bench::setup {bench table} {
+    set environment [environment]
+    nominal_only $environment $bench
+    set facts [ampdet_facts $table]
+    set code [held $environment $facts]
+    return [list $environment $facts $code [operating_point $environment $facts $code]]
+}
+
 proc sartrim::bench::operating_point {environment facts code} {
-    set deck [point_deck $environment $code [dict get $facts bits] [dict get $facts vcm]]
+    set deck [zero_deck $environment $code [dict get $facts bits] [dict get $facts vcm]]
     set output [run_deck $environment point $deck]
     return [sartrim::printed $output {nb outp outn} [file join [dict get $environment dir] point.out]]
 }
@@ -628,12 +630,8 @@ proc sartrim::bench::settled_figures {settled} {
 
 # Settled Vo of a burst of peak SIGNOFF_VP and its err_ratio.
 proc sartrim::bench::transfer {kind frequency {table ""}} {
-    set environment [environment]
-    nominal_only $environment transfer
     set vp [parameter vp]
-    set facts [ampdet_facts $table]
-    set code [held $environment $facts]
-    set point [operating_point $environment $facts $code]
+    lassign [setup transfer $table] environment facts code point
     set settled [settle $environment $facts $code $point [list $kind $vp $frequency] settle]
     set vo [dict get $settled vo]
     return [dict merge [dict create err_ratio [sartrim::engine::err_ratio $vo $vp]] [settled_figures $settled] \
@@ -646,11 +644,7 @@ proc sartrim::bench::transfer {kind frequency {table ""}} {
 proc sartrim::bench::burst {{table ""}} {
     variable burst_vp
     variable carrier_hz
-    set environment [environment]
-    nominal_only $environment burst
-    set facts [ampdet_facts $table]
-    set code [held $environment $facts]
-    set point [operating_point $environment $facts $code]
+    lassign [setup burst $table] environment facts code point
     set burst [list sine $burst_vp $carrier_hz]
     set settled [settle $environment $facts $code $point $burst settle]
     set vo [dict get $settled vo]
@@ -678,11 +672,7 @@ proc sartrim::bench::hold {{table ""} {holdStep ""}} {
     if {$holdStep eq ""} {
         set holdStep $hold_step
     }
-    set environment [environment]
-    nominal_only $environment hold
-    set facts [ampdet_facts $table]
-    set code [held $environment $facts]
-    set point [operating_point $environment $facts $code]
+    lassign [setup hold $table] environment facts code point
     set burst [list sine $burst_vp $carrier_hz]
     set settled [settle $environment $facts $code $point $burst settle]
     set period [period]

@@ -116,16 +116,8 @@ proc sartrim::transient::window {wave period} {
     set from [expr {$lead_periods * $period}]
     set outpMeans [period_means $time [sartrim::bench::integral $time $outp] $period $from $window_periods]
     set voMeans [period_means $time [sartrim::bench::integral $time $vo] $period $from $window_periods]
-    set sum 0.0
-    foreach value $outpMeans {
-        set sum [expr {$sum + $value}]
-    }
-    set outpMean [expr {$sum / $window_periods}]
-    set sum 0.0
-    foreach value $voMeans {
-        set sum [expr {$sum + $value}]
-    }
-    return [dict create outp $outpMean vo [expr {$sum / $window_periods}] \
+    return [dict create outp [expr {[tcl::mathop::+ {*}$outpMeans] / $window_periods}] \
+        vo [expr {[tcl::mathop::+ {*}$voMeans] / $window_periods}] \
         drift_mv_per_us [expr {1e-3 * [slope $outpMeans $period]}]]
 }
 
