@@ -50,7 +50,7 @@ mc:
 # Order of the detector's transient method at every corner, its
 # extrapolation against a finer pair and a plain transient from rest, and
 # the levers of the benches, into build/transfer_check; not part of all or
-# CI (about two hours, most of it the plain transient).
+# CI (about 50 minutes on eight cores, most of it the plain transient).
 transfer-check:
 	@$(foreach cell,$(CELLS),[ -f build/extracted/$(cell).spice ] &&) true || $(MAKE) views extract
 	@[ -f build/kit/tt/fit.tcl ] || $(MAKE) engine
