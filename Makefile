@@ -5,9 +5,9 @@ SARTRIM := ./sartrim
 CONFIG  := signoff/rxfe.toml
 N       ?= 300
 
-.PHONY: all sizes engine schematic layout views extract diodes trim update-trim mc transfer-check signoff test update-views clean
+.PHONY: all sizes engine schematic layout views rings extract diodes trim update-trim mc transfer-check signoff test update-views clean
 
-all: views engine diodes trim signoff
+all: views rings engine diodes trim signoff
 
 sizes:
 	$(foreach cell,$(CELLS),$(SARTRIM) sizes $(SPEC) $(cell) &&) true
@@ -24,6 +24,10 @@ layout: schematic
 	$(foreach cell,$(CELLS),$(SARTRIM) layout $(cell) &&) true
 
 views: schematic layout
+
+# Guard rings of each cell with pw2nd diodes, after make views.
+rings:
+	$(foreach cell,$(DIODE_CELLS),$(SARTRIM) rings $(cell) &&) true
 
 # After make views.
 extract:

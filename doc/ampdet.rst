@@ -132,8 +132,8 @@ which is committed as ``lef/ampdet.lef``. The cell is 151.0 x 72.6 um
 - D1 and D2 sit side by side, each in its own isolated p-well with a p-tap
   ring that is its anode, inside a deep n-well with an n-well ring and n-taps
   on VDD. A p+ ring on VSS encloses both wells, with a bar between them. The
-  two rings form the guard ring that the layout check of a later step looks
-  for. IN and REF leave through the bottom edge.
+  two rings form the guard ring that ``./sartrim rings ampdet`` checks ("Guard
+  rings of the pw2nd diodes"). IN and REF leave through the bottom edge.
 - Every port is labelled on metal in the top cell and made a Magic port, so
   that the LEF carries ten pins.
 
@@ -432,5 +432,7 @@ samples) and droop are met at the three corners and are off
 they stay on the list with their figures ("Detector transients and the
 transfer row"). The faults
 m2_short_finger and d2_open trip zero_input_nominal ("Trim", section
-Faults). The stretch row of the ampdet area is met at 10,977 um^2 against
+Faults), c1_quarter trips droop ("Detector transients and the transfer row",
+section Attack and droop), and guard_ring is caught by the guard-ring check
+("Guard rings of the pw2nd diodes", section Fault). The stretch row of the ampdet area is met at 10,977 um^2 against
 20,000 um^2.

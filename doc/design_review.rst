@@ -220,8 +220,8 @@ otherwise. Each row below gives what was changed after it.
    * - B7, c1_quarter
      - With droop at 2.1 % at tt and 3.4 % at ff_hot, a quarter of C1 gives roughly 8 and 14 %.
      - None needed.
-     - The fault trips droop at every corner when it is planted. Its hold passes 0.1 V, which the setting of B1 carries.
-     - The c1_quarter fault of step 6.
+     - The fault trips droop at tt and ff_hot. At ss_cold it reads 4.58 %, inside 5 %, and one failing corner is enough for signoff. Its hold passes 0.1 V, which the setting of B1 carries.
+     - The c1_quarter fault in signoff's faults check ("Detector transients and the transfer row", section Attack and droop).
    * - B8, ideal sources
      - With 50 Ohm the first periods of the attack are slower (period means of 87 against 138 mV after one period, 254 against 262 mV after 16), about 9 ns. The settled value moves about 20 uV, and droop and zero input not at all. The 50 Ohm run then stopped at 64.9 ns.
      - Minor while t90 is far from 100 ns.

@@ -253,6 +253,39 @@ of the design review expects, and stays on the pending list. The earlier
 burst bench read 1001, 679 and 1104 ns, because its 5 ps step put the settled
 value 8 to 10 mV low.
 
+The c1_quarter fault (``tests/faults/c1_quarter.patch``) draws C1's four MIM
+units at half their side, a quarter of their area, in the layout only, so
+the schematic, C2 and the trim table stay as they were. signoff rebuilds the
+GDS, extracts it and reruns the hold bench. In the ``signoff run
+signoff/rxfe.toml --only faults`` of this change it read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - hold.droop_pct, whole C1
+     - with c1_quarter
+     - against 5 %
+   * - tt
+     - 2.079
+     - 7.886
+     - fails by 2.886
+   * - ss_cold
+     - 1.211
+     - 4.578
+     - passes by 0.422
+   * - ff_hot
+     - 3.463
+     - 13.151
+     - fails by 8.151
+
+The fault is caught, at tt and ff_hot. Droop grows by 3.79 to 3.80 at each
+corner. By hand, C1 falls from 5.737 pF (4 x (26.63 + 0.15)^2 um^2 at
+2 fF/um^2, with the kit's growth of each side) to 1.450 pF at a side of
+13.315 um, a ratio of 3.96, and the same ratio of droop
+needs about 0.09 pF of other capacitance on OUTP (D1, M1's drains and the
+wiring), which the extraction's 814 fF of wiring allows.
+
 Study, attempt 1
 ----------------
 

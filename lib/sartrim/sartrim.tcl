@@ -106,7 +106,7 @@ proc sartrim::need {where data key {test {}}} {
     return $value
 }
 
-foreach part {toml spec topology engine bias sizing xschem layout diodes transient bench trim mc check} {
+foreach part {toml spec topology engine bias sizing xschem layout rings diodes transient bench trim mc check} {
     source [file join $sartrim::libdir $part.tcl]
 }
 unset part

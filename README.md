@@ -18,7 +18,9 @@ figures (`make engine`, also written to `build/engine/ampdet.txt`) and ends with
 `signoff run signoff/rxfe.toml`, then prints `signoff/pending`, the list of
 figures and parts not met or not built yet. Other targets: `make views`
 (schematic and layout only), `make diodes` (extracted diodes against the
-schematic, after `make views`), `make trim` (the TD code of each corner
+schematic, after `make views`), `make rings` (the guard rings of every cell
+with pw2nd diodes on the built GDS, `./sartrim rings CELL`, doc/rings.rst),
+`make trim` (the TD code of each corner
 at 27 C, without mismatch and for each of the 40 Monte Carlo samples that
 sign-off draws, written to `build/trim/rxfe_codes.csv`), `make mc N=300`
 (the same trim and the zero-input run for N samples, into `build/mc/`, with
@@ -58,6 +60,9 @@ never change here.
   chip machine image and are not served by a package registry that this
   project reaches, so `.ci/run` checks for them and stops with the missing
   tool's name.
+- A Python with KLayout's `klayout` module for the guard-ring check, taken
+  from `$PYTHON_EXE` or else `python3`. `.ci/run` installs the module from
+  PyPI where that Python lacks it.
 - OpenVAF and CACE are not used yet. They belong to the hand-over views
   (Verilog-A models and datasheets), which are still on the pending list.
 
@@ -69,7 +74,7 @@ with an empty `HOME`.
 | path | contents |
 |---|---|
 | `sartrim` | command-line entry (tclsh) |
-| `lib/sartrim/` | readers, equation engine and kit fit, sizing, xschem writer, Magic driver, benches, transient method and its check, measurements |
+| `lib/sartrim/` | readers, equation engine and kit fit, sizing, xschem writer, Magic driver, guard-ring check (KLayout Python), benches, transient method and its check, measurements |
 | `spec/rxfe.tcl` | specification table, held against `signoff/rxfe.limits.toml` |
 | `topology/` | one dict per cell |
 | `layout/` | Magic Tcl drawing procedures |
