@@ -280,11 +280,11 @@ signoff/rxfe.toml --only faults`` of this change it read:
      - fails by 8.151
 
 The fault is caught, at tt and ff_hot. Droop grows by 3.79 to 3.80 at each
-corner. By hand, C1 falls from 5.737 pF (4 x (26.63 + 0.15)^2 um^2 at
-2 fF/um^2, with the kit's growth of each side) to 1.450 pF at a side of
-13.315 um, a ratio of 3.96, and the same ratio of droop
-needs about 0.09 pF of other capacitance on OUTP (D1, M1's drains and the
-wiring), which the extraction's 814 fF of wiring allows.
+corner. From the drawn side, C1 falls from 5.737 pF (4 x (26.63 + 0.15)^2 um^2
+at 2 fF/um^2, with the kit's growth of each side) to 1.450 pF at a side of
+13.315 um, a ratio of 3.96, and the same ratio of droop needs about 0.09 pF of
+other capacitance on OUTP (D1, M1's drains and the wiring), which the
+extraction's 814 fF of wiring allows.
 
 Study, attempt 1
 ----------------

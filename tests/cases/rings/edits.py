@@ -111,20 +111,21 @@ def float_d1_ntap(probe):
     probe.erase("via2", d1_riser())
 
 
+def floating_with_text(name, layer):
+    probe = Probe(name)
+    float_d1_ntap(probe)
+    probe.label(layer, "VDD", D1_LEFT + 0.3, 8.45)
+    return probe
+
+
 @case("FAIL: D1 n-tap ring floats, its only tie is a VDD text on its li")
 def local_label():
-    probe = Probe("local_label")
-    float_d1_ntap(probe)
-    probe.label("li_label", "VDD", D1_LEFT + 0.3, 8.45)
-    return probe
+    return floating_with_text("local_label", "li_label")
 
 
 @case("FAIL: D1 n-tap ring floats, the VDD text sits on its metal1")
 def local_label_met1():
-    probe = Probe("local_label_met1")
-    float_d1_ntap(probe)
-    probe.label("met1_label", "VDD", D1_LEFT + 0.3, 8.45)
-    return probe
+    return floating_with_text("local_label_met1", "met1_label")
 
 
 @case("FAIL: VDD and VSS rails shorted by a metal2 jumper")
@@ -217,21 +218,21 @@ def substrate_left_side_out(probe, x):
 
 @case("FAIL: a PMOS on an n-well merged into D1's guard n-well shares D1's substrate ring")
 def merged_pmos_well():
-    probe = Probe("merged_pmos_well")
-    substrate_left_side_out(probe, -6.0)
+    probe = transistor_left_of_d1("merged_pmos_well", "psdm")
     probe.paint("nwell", box(-4.5, 2.05, 2.45, 14.85))
-    probe.paint("diff", box(-3.5, 7.0, -1.5, 9.0))
-    probe.paint("psdm", box(-3.7, 6.8, -1.3, 9.2))
-    probe.paint("poly", box(-2.65, 6.8, -2.35, 9.2))
     return probe
 
 
 @case("FAIL: an NMOS beside D1's n-well inside the same substrate ring (control for merged_pmos_well)")
 def separate_nmos():
-    probe = Probe("separate_nmos")
+    return transistor_left_of_d1("separate_nmos", "nsdm")
+
+
+def transistor_left_of_d1(name, implant):
+    probe = Probe(name)
     substrate_left_side_out(probe, -6.0)
     probe.paint("diff", box(-3.5, 7.0, -1.5, 9.0))
-    probe.paint("nsdm", box(-3.7, 6.8, -1.3, 9.2))
+    probe.paint(implant, box(-3.7, 6.8, -1.3, 9.2))
     probe.paint("poly", box(-2.65, 6.8, -2.35, 9.2))
     return probe
 
@@ -254,35 +255,32 @@ def bottom_gap(probe, names, length=0.3):
     return area
 
 
+def ring_defect(name, erased, painted):
+    probe = Probe(name)
+    area = bottom_gap(probe, erased)
+    for layer in painted:
+        probe.paint(layer, area)
+    return probe
+
+
 @case("FAIL: D1 n-tap ring's tap cut 0.3 um and bridged with poly")
 def poly_bridge():
-    probe = Probe("poly_bridge")
-    area = bottom_gap(probe, ("tap",))
-    probe.paint("poly", area)
-    return probe
+    return ring_defect("poly_bridge", ("tap",), ("poly",))
 
 
 @case("FAIL: D1 n-tap ring's tap cut 0.3 um and bridged with n-diffusion")
 def diff_bridge():
-    probe = Probe("diff_bridge")
-    area = bottom_gap(probe, ("tap",))
-    probe.paint("diff", area)
-    return probe
+    return ring_defect("diff_bridge", ("tap",), ("diff",))
 
 
 @case("FAIL: nsdm missing over 0.3 um of D1's n-tap ring")
 def nsdm_stretch():
-    probe = Probe("nsdm_stretch")
-    bottom_gap(probe, ("nsdm",))
-    return probe
+    return ring_defect("nsdm_stretch", ("nsdm",), ())
 
 
 @case("FAIL: psdm in place of nsdm over 0.3 um of D1's n-tap ring")
 def psdm_stretch():
-    probe = Probe("psdm_stretch")
-    area = bottom_gap(probe, ("nsdm",))
-    probe.paint("psdm", area)
-    return probe
+    return ring_defect("psdm_stretch", ("nsdm",), ("psdm",))
 
 
 @case("FAIL: D1 has no diode marker")
@@ -327,51 +325,49 @@ def copy_into(probe, cell, texts):
                     top.shapes(index).erase(shape)
 
 
+# The pair moved into a subcell that the top places
+def wrapped(name, texts, *placement):
+    probe = Probe(name)
+    inner = probe.layout.create_cell("pair_cell")
+    copy_into(probe, inner, texts=texts)
+    probe.top.insert(db.CellInstArray(inner.cell_index(), *placement))
+    return probe
+
+
 @case("pass: the pair with its texts as a subcell, rotated 90 and mirrored in the top")
 def wrap_rotated():
-    probe = Probe("wrap_rotated")
-    inner = probe.layout.create_cell("pair_cell")
-    copy_into(probe, inner, texts=True)
-    probe.top.insert(db.CellInstArray(inner.cell_index(), db.Trans(db.Trans.M45, db.Vector(5000, -3000))))
-    return probe
+    return wrapped("wrap_rotated", True, db.Trans(db.Trans.M45, db.Vector(5000, -3000)))
 
 
 @case("FAIL: two copies of the pair arrayed, four diodes where two are listed")
 def wrap_array():
-    probe = Probe("wrap_array")
-    inner = probe.layout.create_cell("pair_cell")
-    copy_into(probe, inner, texts=True)
-    probe.top.insert(db.CellInstArray(inner.cell_index(), db.Trans(), db.Vector(50000, 0), db.Vector(0, 0), 2, 1))
-    return probe
+    return wrapped("wrap_array", True, db.Trans(), db.Vector(50000, 0), db.Vector(0, 0), 2, 1)
 
 
 @case("pass: the pair's shapes in a subcell, the port texts in the top")
 def texts_on_top():
-    probe = Probe("texts_on_top")
-    inner = probe.layout.create_cell("pair_cell")
-    copy_into(probe, inner, texts=False)
-    probe.top.insert(db.CellInstArray(inner.cell_index(), db.Trans()))
-    return probe
+    return wrapped("texts_on_top", False, db.Trans())
+
+
+def ring_as_subcell(probe):
+    ring = probe.layout.create_cell("ntap_ring")
+    probe.move_to_cell(ring_region(ntap_centre_line(D1_LEFT), 0.7), RING_LAYERS, ring)
+    probe.top.insert(db.CellInstArray(ring.cell_index(), db.Trans()))
+    return ring
 
 
 @case("pass: D1's n-tap ring drawn as a subcell, tied by the top's riser")
 def ring_subcell():
     probe = Probe("ring_subcell")
-    ring = probe.layout.create_cell("ntap_ring")
-    area = ring_region(ntap_centre_line(D1_LEFT), 0.7)
-    probe.move_to_cell(area, RING_LAYERS, ring)
-    probe.top.insert(db.CellInstArray(ring.cell_index(), db.Trans()))
+    ring_as_subcell(probe)
     return probe
 
 
 @case("FAIL: D1's n-tap ring subcell has a VDD pin text but the top ties it to VSS")
 def ring_subcell_pin():
     probe = Probe("ring_subcell_pin")
-    ring = probe.layout.create_cell("ntap_ring")
-    area = ring_region(ntap_centre_line(D1_LEFT), 0.7)
-    probe.move_to_cell(area, RING_LAYERS, ring)
+    ring = ring_as_subcell(probe)
     probe.label("met1_label", "VDD", D1_LEFT + 0.3, 8.45, cell=ring)
-    probe.top.insert(db.CellInstArray(ring.cell_index(), db.Trans()))
     x = D1_CENTRE + 2.0
     probe.erase("via2", box(x - 0.2, RAILS["VDD"] - 0.2, x + 0.2, RAILS["VDD"] + 0.2))
     probe.paint("met3", box(x - 0.3, RAILS["VDD"], x + 0.3, RAILS["VSS"] + 0.3))
@@ -414,11 +410,7 @@ def half_mirrored():
 
 @case("pass: the pair placed rotated by 45 degrees")
 def wrap_45():
-    probe = Probe("wrap_45")
-    inner = probe.layout.create_cell("pair_cell")
-    copy_into(probe, inner, texts=True)
-    probe.top.insert(db.CellInstArray(inner.cell_index(), db.ICplxTrans(1.0, 45.0, False, 0, 0)))
-    return probe
+    return wrapped("wrap_45", True, db.ICplxTrans(1.0, 45.0, False, 0, 0))
 
 
 @case("pass: the closed pair written with a 0.01 nm database unit")
