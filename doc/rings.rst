@@ -169,7 +169,9 @@ with IN and REF taps, a missing marker, a VDD-VSS short and implant or
 bridge defects in the ring fail.
 
 The reach of 2.600 um on the closed case equals the figure worked from the
-plan's dimensions above (rings-3). A missing, garbled or cut-off GDS, a GDS
+plan's dimensions above (rings-3). The contact reach of the two contact
+cases lies between half the uncontacted stretch and that plus one 0.34 um
+contact pitch, as it must (rings-33). A missing, garbled or cut-off GDS, a GDS
 without the cell, the made-up kit nokit, a garbled diode entry, a topology
 without a pw2nd diode and one with two power ports are refused with a
 message (rings-16 to rings-23).

@@ -117,6 +117,17 @@ test rings-12 {contacts within 1.943 um of every point pass, 2.043 um fails} -bo
         $past [figure $pastText {D1 .*stretch ([0-9.]+) um from its tied contacts}]
 } -result {0 1.943 1 2.043}
 
+# The stretch's middle lies half its length from its ends, and the next
+# contact either side stands within one 0.34 um pitch of each end.
+test rings-33 {the contact reach lies between half the uncontacted stretch and that plus a pitch} -body {
+    set rows {}
+    foreach {name length pattern} {contacts_inside 3.6 {within ([0-9.]+) um} contacts_past 4.0 {stretch ([0-9.]+) um}} {
+        set reach [figure [lindex [planted $name] 1] "D1 .*n-tap (?:ring has a |contacts )$pattern"]
+        lappend rows [expr {$reach > $length / 2 && $reach < $length / 2 + 0.34}]
+    }
+    set rows
+} -result {1 1}
+
 test rings-27 {the first enclosure is judged, not a good block ring round a bad own ring} -body {
     verdict [planted own_wrong_block_right] D1
 } -result {1 {D1 IN to OUTP: FAIL, the p-tap ring is tied to VDD, not VSS}}
