@@ -74,7 +74,8 @@ test rings-3 {the substrate ring's reach is the strap's half space less the n-we
 # PLANTED FAULTS ON D1
 
 test rings-4 {a 0.2 um gap in the n-tap diffusion opens the ring though its metal is whole} -body {
-    list [verdict [planted gap_ntap] D1] [lindex [verdict [planted gap_ntap] D2] 1 0]
+    set result [planted gap_ntap]
+    list [verdict $result D1] [lindex [verdict $result D2] 1 0]
 } -result {{1 {D1 IN to OUTP: FAIL, the n-tap ring on the n-well is open}} D2}
 
 test rings-5 {a 0.2 um gap in the substrate ring leaves no closed p-tap ring round D1} -body {
@@ -86,7 +87,8 @@ test rings-6 {a tap ring without contacts or metal is neither contacted nor tied
 } -result {1 {D1 IN to OUTP: FAIL, the n-tap ring has no contacts under local interconnect; the n-tap ring is tied to no port, not VDD}}
 
 test rings-7 {n-tap rings that rise to VSS are tied to the wrong net} -body {
-    list [verdict [planted wrong_net] D1] [verdict [planted wrong_net] D2]
+    set result [planted wrong_net]
+    list [verdict $result D1] [verdict $result D2]
 } -result {{1 {D1 IN to OUTP: FAIL, the n-tap ring is tied to VSS, not VDD}} {1 {D2 REF to OUTN: FAIL, the n-tap ring is tied to VSS, not VDD}}}
 
 test rings-8 {a missing n-tap ring} -body {
@@ -98,7 +100,8 @@ test rings-9 {a block's supply and substrate rings don't stand in for the diodes
 } -match glob -result {D1 IN to OUTP: FAIL, the closed n-tap ring is on another n-well than the one that bounds the deep n-well; the p-tap ring around the n-well also encloses other devices (at *); the p-tap ring's opening reaches * um from the n-well, past 3.00 um}
 
 test rings-10 {an n-tap ring on an n-well of its own round the pair} -body {
-    list [verdict [planted another_well] D1] [lindex [verdict [planted another_well] D2] 0]
+    set result [planted another_well]
+    list [verdict $result D1] [lindex [verdict $result D2] 0]
 } -result {{1 {D1 IN to OUTP: FAIL, the closed n-tap ring is on another n-well than the one that bounds the deep n-well}} 1}
 
 # LIMITS

@@ -135,6 +135,19 @@ class Drawing:
             ports[metal] = index
         return ports
 
+    # Tap, device and well regions that every diode's check reads
+    def derived(self):
+        if "ntap" not in self._flat:
+            dnwell = self.flat("dnwell")
+            nwell = self.flat("nwell")
+            ptap = (self.flat("tap") & self.flat("psdm")).merged()
+            self._flat["ntap"] = (self.flat("tap") & self.flat("nsdm") & nwell).merged()
+            self._flat["ptap"] = ptap
+            self._flat["substrate_ptap"] = (ptap - nwell - dnwell).merged()
+            self._flat["devices"] = (self.flat("diff") + (self.flat("tap") - ptap) + self.flat("poly")
+                                     + nwell + dnwell).merged()
+        return [self._flat[name] for name in ("ntap", "ptap", "substrate_ptap", "devices")]
+
     def flat(self, name):
         if name not in self._flat:
             spec = self.kit["layers"][name]
@@ -166,8 +179,8 @@ def opening(polygon, target):
 
 
 # Least growth of reference, in database units, that covers region, or
-# None past the limit. Growth keeps square corners, so distances are
-# taken along the axes.
+# None past the limit. Growth moves each edge out along its normal and
+# keeps square corners.
 def farthest(region, reference, limit):
     if not (region - reference.sized(limit)).is_empty():
         return None
@@ -231,10 +244,7 @@ def find_diodes(drawing):
 def check_diode(drawing, diode, power, ground):
     dnwell = drawing.flat("dnwell")
     nwell = drawing.flat("nwell")
-    ntap = (drawing.flat("tap") & drawing.flat("nsdm") & nwell).merged()
-    ptap = (drawing.flat("tap") & drawing.flat("psdm")).merged()
-    substrate_ptap = (ptap - nwell - dnwell).merged()
-    devices = (drawing.flat("diff") + (drawing.flat("tap") - ptap) + drawing.flat("poly") + nwell + dnwell).merged()
+    ntap, ptap, substrate_ptap, devices = drawing.derived()
 
     if not (diode.region & nwell).is_empty():
         diode.faults.append("the diode lies in an n-well, not in a p-well")

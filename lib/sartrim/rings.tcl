@@ -2,7 +2,7 @@ namespace eval sartrim::rings {
     variable model sky130_fd_pr__diode_pw2nd_05v5
 }
 
-# The Python that has KLayout's module, as the kit's own scripts find it
+# The Python that has KLayout's module
 proc sartrim::rings::python {} {
     if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
         set python $::env(PYTHON_EXE)
@@ -43,7 +43,7 @@ proc sartrim::rings::expected {topology} {
 }
 
 # Runs the check on one GDS. Returns the exit status (0 pass, 1 a ring
-# fault, 2 an input the check can't read) and its output.
+# fault, 2 an input the check can't read, 3 a crash) and its output.
 proc sartrim::rings::check {gds expected {points ""}} {
     set command [list [python] [file join $sartrim::libdir rings.py] $gds \
         --cell [dict get $expected cell] --kit [dict get $expected kit] \
