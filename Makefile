@@ -1,7 +1,10 @@
 SPEC    ?= spec/rxfe.tcl
-CELLS   := ampdet ibias
-DIODE_CELLS := ampdet
 SARTRIM := ./sartrim
+CELLS   := $(shell $(SARTRIM) cells)
+DIODE_CELLS := $(shell $(SARTRIM) cells diodes)
+ifeq ($(CELLS),)
+$(error ./sartrim cells listed no cell)
+endif
 CONFIG  := signoff/rxfe.toml
 N       ?= 300
 
@@ -12,9 +15,9 @@ all: views rings engine diodes trim signoff
 sizes:
 	$(foreach cell,$(CELLS),$(SARTRIM) sizes $(SPEC) $(cell) &&) true
 
-# Predicted figures of each cell, after the kit fit.
+# Predicted figures of each cell that the engine covers, after the kit fit.
 engine:
-	$(SARTRIM) engine $(SPEC) ampdet
+	$(SARTRIM) engine $(SPEC)
 
 schematic: sizes
 	$(foreach cell,$(CELLS),$(SARTRIM) schematic $(cell) &&) true

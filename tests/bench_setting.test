@@ -7,7 +7,7 @@ proc hold_run {name options} {
     set text [sartrim::read_text [case step/hold_0p1v.spice]]
     set title [lindex [split $text \n] 0]
     set body [join [lrange [split $text \n] 1 end] \n]
-    set deck "$title\n[sartrim::engine::model_header [dict get $::spec corners tt]].temp 27\n"
+    set deck "$title\n[sartrim::harness::model_header [dict get $::spec corners tt]].temp 27\n"
     if {$options ne ""} {
         append deck ".option $options\n"
     }

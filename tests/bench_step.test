@@ -4,12 +4,12 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # pair (h, h/2) with the extrapolation that the benches use, against the
 # same shooting at the finer pair (h/2, h/4).
 set root [temporaryDirectory]
-set burst [list sine $sartrim::bench::burst_vp $sartrim::bench::carrier_hz]
-lassign [sartrim::transient::steps [sartrim::bench::period]] coarse fine
+set burst [list sine $sartrim::ampdet::burst_vp $sartrim::ampdet::carrier_hz]
+lassign [sartrim::transient::steps [sartrim::ampdet::period]] coarse fine
 set status [catch {
     lassign [sartrim::check::setup [file join $root tt] tt] environment facts code point
-    set bench [sartrim::bench::settle $environment $facts $code $point $burst bench]
-    set finer [sartrim::bench::settle $environment $facts $code $point $burst finer [list $fine [expr {$fine / 2.0}]]]
+    set bench [sartrim::ampdet::settle $environment $facts $code $point $burst bench]
+    set finer [sartrim::ampdet::settle $environment $facts $code $point $burst finer [list $fine [expr {$fine / 2.0}]]]
 } message]
 
 test bench_step-1 {both shootings settle without an ngspice error} -body {

@@ -31,7 +31,7 @@ proc run_case {name law {source ""}} {
         set source [case diodes/branch_and_device.spice]
     }
     set lines [split [sartrim::read_text $source] \n]
-    set deck "[lindex $lines 0]\n[sartrim::engine::model_header {process tt res nominal cap nominal}].options temp=27\n"
+    set deck "[lindex $lines 0]\n[sartrim::harness::model_header {process tt res nominal cap nominal}].options temp=27\n"
     foreach {point current} $::points {
         append deck ".csparam ${point}_v=[law_voltage $law $current]\n"
     }

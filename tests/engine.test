@@ -1,8 +1,8 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 set spec [sartrim::spec::read [file join $root spec rxfe.tcl] $limits]
 set topology [sartrim::topology::read [file join $root topology ampdet.tcl]]
-set fits [sartrim::engine::kit_fits $spec $topology]
-set sizes [sartrim::sizing::ampdet $topology $spec $fits]
+set fits [sartrim::ampdet::kit_fits $spec $topology]
+set sizes [sartrim::ampdet::sizes $topology $spec $fits]
 set roomNvt [expr {[dict get $fits tt diode n] * [sartrim::engine::thermal_voltage 27.0]}]
 
 proc near {value expected tolerance} {
@@ -213,7 +213,7 @@ test engine-24 {a missing or garbled Vo in the code search fails} -body {
 } -match glob -result {{SARTRIM: engine: least_abs needs key and value pairs} {SARTRIM: engine: least_abs needs key and value pairs} {SARTRIM: engine: 'nan?' for '1' is not a number}}
 
 test engine-25 {code 0 gives n VT ln(base / M1 fingers) and the codes count fingers} -body {
-    set held [sartrim::engine::held_output $sizes [dict get $fits tt] 50e-9 0 room]
+    set held [sartrim::ampdet::held_output $sizes [dict get $fits tt] 50e-9 0 room]
     set mirror [dict get $sizes mirror]
     list [near $held [expr {$roomNvt * log(double([dict get $mirror base_fingers]) / [dict get $mirror m1_fingers])}] 1e-12] \
         [sartrim::engine::code_fingers {1 2 4} 5] [sartrim::engine::code_fingers {1 2 4} 7]
@@ -233,8 +233,8 @@ test engine-27 {held coefficients are T/T0 and its complement when the slope fac
     set fit [dict get $fits ff_hot]
     dict set fit mirror_room [dict get $fit mirror_corner]
     dict set fit temp_c 27.0
-    set same [sartrim::engine::held_coefficients $fit 77.5e-9 8]
-    set hot [sartrim::engine::held_coefficients [dict get $fits ff_hot] 77.5e-9 8]
+    set same [sartrim::ampdet::held_coefficients $fit 77.5e-9 8]
+    set hot [sartrim::ampdet::held_coefficients [dict get $fits ff_hot] 77.5e-9 8]
     list [format %.3f [lindex $same 0]] [format %.3f [lindex $same 1]] [format %.2f [lindex $hot 0]] \
         [expr {abs([lindex $hot 1] + 0.19) < 0.03}]
 } -result {1.000 0.000 1.19 1}
@@ -269,22 +269,77 @@ test engine-34 {a finger current outside the sweeps fails} -body {
 
 test engine-35 {M1 sinks about 6 % more with OUTP 0.4 V above its zero-input level} -body {
     set fit [dict get $fits tt]
-    set lifted [sartrim::engine::sink_current $fit 50e-9 8 1.0 0.4]
-    set zero [sartrim::engine::sink_current $fit 50e-9 8 1.0 0.0]
+    set lifted [sartrim::ampdet::sink_current $fit 50e-9 8 1.0 0.4]
+    set zero [sartrim::ampdet::sink_current $fit 50e-9 8 1.0 0.0]
     list [expr {$lifted / $zero > 1.03 && $lifted / $zero < 1.09}] [expr {abs($zero / 50e-9 - 1.0) < 0.02}]
 } -result {1 1}
 
 test engine-36 {a bias spread without a corner of the specification is refused} -body {
     dict set topology design bias_spread {tt 1.0 ff_hot 1.55}
-    error_of {sartrim::sizing::ampdet $topology $spec $fits}
+    error_of {sartrim::ampdet::sizes $topology $spec $fits}
 } -cleanup {
     set topology [sartrim::topology::read [file join $root topology ampdet.tcl]]
 } -match glob -result {SARTRIM: *design bias_spread: missing key 'ss_cold'}
 
 # PREDICTIONS
 
+# STEP MISMATCH
+
+# The 0 to 1 step switches one unit finger, and the 3 to 4 step three off
+# and four on; by hand each counts only the switched fingers.
+test engine-37 {the step sigmas of the bank follow the switched fingers' Pelgrom sigma} -body {
+    set tt [dict get $fits tt]
+    set current 50e-9
+    set sigmas [sartrim::ampdet::step_sigmas $sizes $tt $current]
+    set spreads [sartrim::ampdet::mismatch $sizes $tt $current 0]
+    set mirror [dict get $sizes mirror]
+    set at [sartrim::engine::mirror_at [dict get $tt mirror_room] [expr {$current / [dict get $mirror m1_fingers]}] 27.0]
+    set share [dict get $at unit_share]
+    set scale [expr {[dict get $tt diode n] / [dict get $at n] * [dict get $spreads sigma_vt_narrow_mv]}]
+    set base [dict get $mirror base_fingers]
+    set one [expr {$scale * $share / ($base + $share)}]
+    set seven [expr {$scale * $share * sqrt(3.0 / ($base + 3 * $share) ** 2 + 4.0 / ($base + 4 * $share) ** 2)}]
+    puts [format "step sigmas %s mV; by hand 0 to 1 %.4f, 3 to 4 %.4f mV" [lmap s $sigmas {format %.4f $s}] $one $seven]
+    list [llength $sigmas] [near [lindex $sigmas 0] $one [expr {0.03 * $one}]] [near [lindex $sigmas 3] $seven [expr {0.03 * $seven}]] \
+        [expr {[lindex [lsort -real $sigmas] end] == [lindex $sigmas 3]}]
+} -result {7 1 1 1}
+
+test engine-38 {the held residual bound adds a times k step sigmas over 2 to the budget at every corner} -body {
+    set i1 [expr {[dict get $topology design i1_na] * 1e-9}]
+    set spread [dict get $topology design bias_spread]
+    set bank [sartrim::ampdet::bank_budget $sizes $fits $spec $spread $i1 40]
+    set result {}
+    dict for {name corner} [dict get $spec corners] {
+        lassign [dict get $bank coefficients $name] a b
+        set added [expr {abs($a) * [dict get $bank bound] * [dict get $bank step_sigmas_mv $name] / 2.0}]
+        lappend result [near [expr {[dict get $bank bounds $name] - [dict get $bank budgets $name]}] $added 1e-9]
+    }
+    lappend result [expr {[dict get $bank bound_mv] == [lindex [lsort -real [dict values [dict get $bank bounds]]] end]}]
+} -result {1 1 1 1}
+
+# The sample's held value past the budget and inside the bound. Its own
+# drift split (a e + b m + rest) must give the held value, and the bound
+# covers a e + b m, which leaves the nominal die's drift (rest) out.
+test engine-39 {sample 42420074 holds past the budget at ff_hot and inside the bound} -body {
+    set case [sartrim::read_dict [case budget/sample_42420074.tcl]]
+    set i1 [expr {[dict get $topology design i1_na] * 1e-9}]
+    set bank [sartrim::ampdet::bank_budget $sizes $fits $spec [dict get $topology design bias_spread] $i1 40]
+    set corner [dict get $case corner]
+    set held [dict get $case held_mv]
+    set split [expr {[dict get $case a] * [dict get $case e_mv] + [dict get $case b] * [dict get $case m_mv] + [dict get $case rest_mv]}]
+    set code [dict get $case code]
+    set room [lindex [dict get $case sample_room_mv] $code]
+    set cornerValue [lindex [dict get $case sample_corner_mv] $code]
+    set stepHalf [expr {([dict get $bank steps_mv $corner] + [dict get $bank bound] * [dict get $bank step_sigmas_mv $corner]) / 2.0}]
+    puts [format "held %.3f mV, budget %.3f mV, bound %.3f mV, |e| %.3f mV against %.3f mV" $held \
+        [dict get $bank budgets $corner] [dict get $bank bounds $corner] [expr {abs([dict get $case e_mv])}] $stepHalf]
+    list [near $split $held 0.01] [near $room [dict get $case e_mv] 0.001] [near $cornerValue $held 0.001] \
+        [expr {abs($held) > [dict get $bank budgets $corner]}] [expr {abs($held) <= [dict get $bank bounds $corner]}] \
+        [expr {abs([dict get $case e_mv]) <= $stepHalf}]
+} -result {1 1 1 1 1 1}
+
 test engine-32 {the prediction flags Table 1, prints VT ln 2 and every corner's rows} -body {
-    set rows [sartrim::engine::predict $spec $topology $sizes $fits]
+    set rows [sartrim::ampdet::predict $spec $topology $sizes $fits]
     set text [sartrim::engine::format_rows $rows]
     list [figure $rows "300 K" vt_ln2] [figure $rows "300 K" table1_i1_over_i2] \
         [regexp {FLAG: 64/0.8 and 112/0.8 give 0.571} $text] \
@@ -293,11 +348,11 @@ test engine-32 {the prediction flags Table 1, prints VT ln 2 and every corner's 
 } -result {17.92 0.571 1 3 1}
 
 test engine-33 {the mirror spread agrees with a Monte Carlo of 100 ampdet copies} -body {
-    set code [sartrim::engine::nominal_code $sizes [dict get $fits tt] 50e-9]
-    set predicted [dict get [sartrim::engine::mismatch $sizes [dict get $fits tt] 50e-9 $code] sigma_mirror_mv]
+    set code [sartrim::ampdet::nominal_code $sizes [dict get $fits tt] 50e-9]
+    set predicted [dict get [sartrim::ampdet::mismatch $sizes [dict get $fits tt] 50e-9 $code] sigma_mirror_mv]
     set folder [file join [temporaryDirectory] montecarlo]
     file mkdir $folder
-    set instances [sartrim::sizing::ampdet_instances $sizes $topology]
+    set instances [sartrim::ampdet::instances $sizes $topology]
     set schematic [file join $folder ampdet.sch]
     sartrim::write_text $schematic [sartrim::xschem::schematic $topology $instances test]
     set netlist [sartrim::xschem::netlist $schematic $folder]

@@ -1,8 +1,8 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 set spec [sartrim::spec::read [file join $root spec rxfe.tcl] $limits]
 set topology [sartrim::topology::read [file join $root topology ampdet.tcl]]
-set sizes [sartrim::sizing::ampdet $topology $spec]
-set fit [dict get [sartrim::engine::kit_fits $spec $topology] tt]
+set sizes [sartrim::ampdet::sizes $topology $spec]
+set fit [dict get [sartrim::ampdet::kit_fits $spec $topology] tt]
 set nvt [dict get $fit diode nvt_v]
 set vcm [lindex [dict get $spec range vcm_v] 0]
 set m1Fingers [dict get $sizes mirror m1_fingers]
@@ -40,7 +40,7 @@ proc run_benches {} {
     set folder [temporaryDirectory]
     set schematic [file join $folder ampdet.sch]
     sartrim::write_text $schematic [sartrim::xschem::schematic $::topology \
-        [sartrim::sizing::ampdet_instances $::sizes $::topology] engine_schematic]
+        [sartrim::ampdet::instances $::sizes $::topology] engine_schematic]
     set netlistPath [sartrim::xschem::netlist $schematic $folder]
     set netlist [sartrim::read_text $netlistPath]
 
@@ -115,8 +115,8 @@ test engine_schematic-1 {zero-input output at codes 000 and 111, and OUTP's leve
     set predicted [sartrim::engine::zero_output $nvt $ratio]
     set simulated [dict get $figures vo_000_v]
     # code 111 adds the 1 um fingers at their fitted share of a 2 um finger
-    set full [sartrim::engine::held_output $sizes $fit $i1 7 room]
-    set outp [sartrim::engine::zero_outp $fit [sartrim::engine::sink_current $fit $i1 $m1Fingers $vcm 0.0] $vcm]
+    set full [sartrim::ampdet::held_output $sizes $fit $i1 7 room]
+    set outp [sartrim::ampdet::zero_outp $fit [sartrim::ampdet::sink_current $fit $i1 $m1Fingers $vcm 0.0] $vcm]
     puts [format "zero output, code 000: predicted %.3f mV, simulated %.3f mV; code 111: predicted %.3f mV, simulated %.3f mV; OUTP predicted %.4f V, simulated %.4f V" \
         [expr {1e3 * $predicted}] [expr {1e3 * $simulated}] [expr {1e3 * $full}] \
         [expr {1e3 * [dict get $figures vo_111_v]}] $outp [dict get $figures outp_000_v]]
@@ -131,7 +131,7 @@ test engine_schematic-2 {droop of a held output over 1 us} -body {
     set hold [dict get $figures droop_hold_s]
     set current [dict get $figures droop_i_m1_a]
     set simulated [expr {100.0 * [dict get $figures droop_fall_v] / $vo}]
-    set sink [sartrim::engine::sink_current $fit $i1 $m1Fingers $vcm $vo]
+    set sink [sartrim::ampdet::sink_current $fit $i1 $m1Fingers $vcm $vo]
     set predicted [sartrim::engine::droop_pct $sink $c1 $vo $hold]
     set formula [sartrim::engine::droop_pct $current $c1 $vo $hold]
     puts [format "droop from %.1f mV over %.2f us: predicted %.3f %% at %.2f nA, %.3f %% at M1's %.2f nA, simulated %.3f %%; C1 %.4f pF sized, %.4f pF in the model" \
@@ -144,7 +144,7 @@ test engine_schematic-2 {droop of a held output over 1 us} -body {
 
 test engine_schematic-3 {tau from a 1 mV step on IN} -body {
     set figures [benches]
-    set predicted [sartrim::engine::tau $c1 [sartrim::engine::sink_current $fit $i1 $m1Fingers $vcm 0.0] $nvt]
+    set predicted [sartrim::engine::tau $c1 [sartrim::ampdet::sink_current $fit $i1 $m1Fingers $vcm 0.0] $nvt]
     set simulated [dict get $figures tau_s]
     puts [format "tau: predicted %.3f us at %.1f nA, %.3f us at M1's %.2f nA, simulated %.3f us for a %.3f mV change" \
         [expr {1e6 * $predicted}] [expr {1e9 * $i1}] \

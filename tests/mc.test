@@ -1,6 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set row [dict get [sartrim::bench::project_spec] rows zero_input]
+set row [dict get [sartrim::harness::project_spec] rows zero_input]
 set low [dict get $row min]
 set high [dict get $row max]
 
@@ -79,7 +79,7 @@ test mc-6 {Vo before trim is read at the code of the nominal row, after trim fro
     run_folder $out trim tt_sample_1 [dict create trim.out [trim_output 2.0] header.spice [header 1]]
     run_folder $out trim tt_sample_2 [dict create trim.out [trim_output 4.5] header.spice [header 2]]
     set table [file join $out codes.csv]
-    sartrim::write_text $table "process,passives,sample,seed,code,vo_mv\ntt,nominal,nominal,none,5,0.300\ntt,nominal,1,1,2,0.000\ntt,nominal,2,2,4,-0.500\n"
+    sartrim::write_text $table "cell,process,passives,sample,seed,code,vo_mv\nampdet,tt,nominal,nominal,none,5,0.300\nampdet,tt,nominal,1,1,2,0.000\nampdet,tt,nominal,2,2,4,-0.500\n"
     set room [dict get [sartrim::mc::room_values $out $table tt 2 3] tt]
     list [dict get $room code] [lmap {sample value} [dict get $room before] {format %.3f $value}] \
         [dict get $room after] [dict get $room seeds]

@@ -1,8 +1,8 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 set spec [sartrim::spec::read [file join $root spec rxfe.tcl] $limits]
 set topology [sartrim::topology::read [file join $root topology ampdet.tcl]]
-set sizes [sartrim::sizing::ampdet $topology $spec]
-set instances [sartrim::sizing::ampdet_instances $sizes $topology]
+set sizes [sartrim::ampdet::sizes $topology $spec]
+set instances [sartrim::ampdet::instances $sizes $topology]
 
 test schematic-1 {the schematic rebuilt from the sizes equals the committed one} -body {
     set built [sartrim::xschem::schematic $topology $instances "sartrim schematic ampdet"]

@@ -176,10 +176,10 @@ proc with_vp {value script} {
 }
 
 test transfer-18 {SIGNOFF_VP is read, and a missing, garbled or negative one fails} -body {
-    list [with_vp 0.079 {sartrim::bench::parameter vp}] \
-        [with_vp unset {error_of {sartrim::bench::parameter vp}}] \
-        [with_vp x {error_of {sartrim::bench::parameter vp}}] \
-        [with_vp -0.05 {error_of {sartrim::bench::parameter vp}}]
+    list [with_vp 0.079 {sartrim::harness::parameter vp}] \
+        [with_vp unset {error_of {sartrim::harness::parameter vp}}] \
+        [with_vp x {error_of {sartrim::harness::parameter vp}}] \
+        [with_vp -0.05 {error_of {sartrim::harness::parameter vp}}]
 } -result {0.079 {SARTRIM: bench: SIGNOFF_VP is not set: run the bench through signoff, whose row sets it} {SARTRIM: bench: SIGNOFF_VP 'x' is not a positive number} {SARTRIM: bench: SIGNOFF_VP '-0.05' is not a positive number}}
 
 test transfer-19 {a missing, empty or garbled shooting output fails} -body {
@@ -187,9 +187,9 @@ test transfer-19 {a missing, empty or garbled shooting output fails} -body {
     sartrim::write_text $garbled "time vo outn\n0 0.4 0.49\n1e-12 nan 0.49\n"
     set short [file join [temporaryDirectory] short.txt]
     sartrim::write_text $short "time vo outn\n0 0.4 0.49\n1e-12 0.4 0.49\n"
-    list [string match *cannot* [error_of {sartrim::bench::read_wave [file join [temporaryDirectory] none.txt] 2}]] \
-        [string match SARTRIM* [error_of {sartrim::transient::window [sartrim::bench::read_wave $garbled 2] $period}]] \
-        [string match SARTRIM* [error_of {sartrim::transient::window [sartrim::bench::read_wave $short 2] $period}]]
+    list [string match *cannot* [error_of {sartrim::harness::read_wave [file join [temporaryDirectory] none.txt] 2}]] \
+        [string match SARTRIM* [error_of {sartrim::transient::window [sartrim::harness::read_wave $garbled 2] $period}]] \
+        [string match SARTRIM* [error_of {sartrim::transient::window [sartrim::harness::read_wave $short 2] $period}]]
 } -result {1 1 1}
 
 test transfer-20 {an operating point with a value missing or garbled fails} -body {
@@ -198,8 +198,8 @@ test transfer-20 {an operating point with a value missing or garbled fails} -bod
 } -result {{SARTRIM: point.out: ngspice printed 0 values of outn, expected 1} {SARTRIM: point.out: outp is 'nan', not a number}}
 
 test transfer-21 {the burst source: a sine of peak vp, or the square of Eq. (1) from VCM to VCM + vp} -body {
-    list [sartrim::bench::input_source sine 1.0 400e6] [sartrim::bench::input_source square 1.0 400e6] \
-        [error_of {sartrim::bench::input_source triangle 1.0 400e6}]
+    list [sartrim::ampdet::input_source sine 1.0 400e6] [sartrim::ampdet::input_source square 1.0 400e6] \
+        [error_of {sartrim::ampdet::input_source triangle 1.0 400e6}]
 } -result {{vin in 0 SIN(1.0 {vp} 400e6 0)
 } {vin in 0 PULSE(1.0 {1.0 + vp} 0 5e-11 5e-11 1.2e-9 2.5e-9)
 } {SARTRIM: bench: unknown burst 'triangle' (sine or square)}}

@@ -2,16 +2,19 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # TABLE BUILD
 
-set header $sartrim::bench::codes_header
+set header $sartrim::trim::codes_header
 set corners {tt ss_cold ff_hot}
 
 # The rows of a two-sample table, in the order given.
 proc rows_of {keys} {
     set rows {}
     foreach key $keys {
-        lassign $key process passives sample
+        lassign $key process passives sample cell
+        if {$cell eq ""} {
+            set cell ampdet
+        }
         set seed [expr {$sample eq "nominal" ? "none" : $sample}]
-        lappend rows [sartrim::bench::code_row $process $passives $sample $seed 5 0.1]
+        lappend rows [sartrim::trim::code_row $cell $process $passives $sample $seed 5 0.1]
     }
     return $rows
 }
@@ -24,20 +27,20 @@ foreach key {{tt nominal} {ss high} {ff low}} {
 }
 
 test trim-1 {the table lists corners in the specification's order, nominal first, samples by number} -body {
-    set text [sartrim::trim::table_text [rows_of [lreverse $full]] $corners 2 test]
-    lmap line [lrange [split [string trimright $text \n] \n] 2 end] {join [lrange [split $line ,] 0 3] ,}
+    set text [sartrim::trim::table_text [rows_of [lreverse $full]] ampdet $corners 2 test]
+    lmap line [lrange [split [string trimright $text \n] \n] 2 end] {join [lrange [split $line ,] 1 4] ,}
 } -result {tt,nominal,nominal,none tt,nominal,1,1 tt,nominal,2,2 ss,high,nominal,none ss,high,1,1 ss,high,2,2 ff,low,nominal,none ff,low,1,1 ff,low,2,2}
 
 test trim-2 {a missing, duplicated, unasked or garbled row stops the table} -body {
     set missing [rows_of [lrange $full 0 end-1]]
     set twice [rows_of [list {*}$full [lindex $full 4]]]
     set unasked [rows_of [list {*}$full {tt nominal 3}]]
-    set garbled [list {*}[rows_of [lrange $full 1 end]] tt,nominal,nominal,none,five,0.1]
-    list [error_of {sartrim::trim::table_text $missing $corners 2 test}] \
-        [error_of {sartrim::trim::table_text $twice $corners 2 test}] \
-        [error_of {sartrim::trim::table_text $unasked $corners 2 test}] \
-        [string match *garbled* [error_of {sartrim::trim::table_text $garbled $corners 2 test}]]
-} -result {{SARTRIM: trim rows: no row for corner ff_hot, sample 2} {SARTRIM: trim rows: two runs wrote a row for ss, high, 1} {SARTRIM: trim rows: corner tt has 3 samples, not 2} 1}
+    set garbled [list {*}[rows_of [lrange $full 1 end]] ampdet,tt,nominal,nominal,none,five,0.1]
+    list [error_of {sartrim::trim::table_text $missing ampdet $corners 2 test}] \
+        [error_of {sartrim::trim::table_text $twice ampdet $corners 2 test}] \
+        [error_of {sartrim::trim::table_text $unasked ampdet $corners 2 test}] \
+        [string match *garbled* [error_of {sartrim::trim::table_text $garbled ampdet $corners 2 test}]]
+} -result {{SARTRIM: trim rows: no row of ampdet for corner ff_hot, sample 2} {SARTRIM: trim rows: two runs wrote a row for ampdet, ss, high, 1} {SARTRIM: trim rows: ampdet at corner tt has 3 samples, not 2} 1}
 
 test trim-9 {the samples of another draw are taken as they come, the same at every corner} -body {
     set keys {}
@@ -46,11 +49,24 @@ test trim-9 {the samples of another draw are taken as they come, the same at eve
             lappend keys [list {*}$key $sample]
         }
     }
-    set text [sartrim::trim::table_text [rows_of $keys] $corners 2 test]
+    set text [sartrim::trim::table_text [rows_of $keys] ampdet $corners 2 test]
     set other [rows_of [lreplace $keys end end {ff low 30003}]]
-    list [lmap line [lrange [split [string trimright $text \n] \n] 2 4] {lindex [split $line ,] 2}] \
-        [error_of {sartrim::trim::table_text $other $corners 2 test}]
-} -result {{nominal 30001 30002} {SARTRIM: trim rows: no row for corner ff_hot, sample 30001}}
+    list [lmap line [lrange [split [string trimright $text \n] \n] 2 4] {lindex [split $line ,] 3}] \
+        [error_of {sartrim::trim::table_text $other ampdet $corners 2 test}]
+} -result {{nominal 30001 30002} {SARTRIM: trim rows: no row of ampdet for corner ff_hot, sample 30001}}
+
+test trim-10 {two cells' rows come cell by cell in the order given, and each cell needs every row} -body {
+    set both $full
+    foreach key $full {
+        lappend both [list {*}$key slicer]
+    }
+    set text [sartrim::trim::table_text [rows_of [lreverse $both]] {slicer ampdet} $corners 2 test]
+    set lines [lrange [split [string trimright $text \n] \n] 2 end]
+    list [llength $lines] [lsort -unique [lmap line [lrange $lines 0 8] {lindex [split $line ,] 0}]] \
+        [lsort -unique [lmap line [lrange $lines 9 end] {lindex [split $line ,] 0}]] \
+        [error_of {sartrim::trim::table_text [rows_of [lrange $both 0 end-1]] {ampdet slicer} $corners 2 test}] \
+        [error_of {sartrim::trim::table_text [rows_of $both] ampdet $corners 2 test}]
+} -match glob -result {18 slicer ampdet {SARTRIM: trim rows: no row of slicer for corner ff_hot, sample 2} {SARTRIM: trim rows: rows that no cell, corner or sample asked for: slicer tt nominal nominal; *}}
 
 test trim-3 {a sample count of one, a negative or a garbled one is refused before any run} -body {
     set counts [lmap count {1 -2 x} {error_of {sartrim::trim::collect signoff/rxfe.toml [file join [temporaryDirectory] t.csv] [file join [temporaryDirectory] runs] $count}}]
@@ -60,18 +76,18 @@ test trim-3 {a sample count of one, a negative or a garbled one is refused befor
 test trim-4 {a run folder gives its one trim row, and a folder with two rows fails} -body {
     set folder [file join [temporaryDirectory] gathered]
     file mkdir [file join $folder a b] [file join $folder c]
-    sartrim::write_text [file join $folder a b trim_row.csv] "tt,nominal,1,1,5,0.1\n"
-    sartrim::write_text [file join $folder c trim_row.csv] "tt,nominal,2,2,4,-0.1\n"
+    sartrim::write_text [file join $folder a b trim_row.csv] "ampdet,tt,nominal,1,1,5,0.1\n"
+    sartrim::write_text [file join $folder c trim_row.csv] "ampdet,tt,nominal,2,2,4,-0.1\n"
     set found [lsort [sartrim::trim::gather $folder]]
-    sartrim::write_text [file join $folder c trim_row.csv] "tt,nominal,2,2,4,-0.1\ntt,nominal,3,3,4,-0.1\n"
+    sartrim::write_text [file join $folder c trim_row.csv] "ampdet,tt,nominal,2,2,4,-0.1\nampdet,tt,nominal,3,3,4,-0.1\n"
     list $found [string match *expected\ one\ row [error_of {sartrim::trim::gather $folder}]]
-} -result {{tt,nominal,1,1,5,0.1 tt,nominal,2,2,4,-0.1} 1}
+} -result {{ampdet,tt,nominal,1,1,5,0.1 ampdet,tt,nominal,2,2,4,-0.1} 1}
 
 # SIMULATION
 # On the extracted cells in build/ and the committed table.
 
 set table [file join $root trim rxfe_codes.csv]
-set codes [sartrim::bench::read_codes $table]
+set codes [sartrim::trim::read_codes $table]
 
 # The zero bench run by signoff draws each sample as the trim search did: at
 # tt, 27 C and 1.8 V its Vo with the held code is the search's least |Vo|.
@@ -86,12 +102,12 @@ test trim-5 {the zero bench's Vo at tt equals the trim search's least |Vo| for t
     }
     set found {}
     foreach log [lsort [glob [file join $out spec zero * command.log]]] {
-        set seed [sartrim::bench::header_seed [file join [file dirname $log] header.spice]]
+        set seed [sartrim::harness::header_seed [file join [file dirname $log] header.spice]]
         if {$seed eq "none"} {
             continue
         }
         set vo [dict get [sartrim::printed [sartrim::read_text $log] vo_mv $log] vo_mv]
-        set row [dict get $codes [list tt nominal $seed]]
+        set row [dict get $codes [list ampdet tt nominal $seed]]
         puts [format "sample %s: zero bench %.4f mV, trim search %.3f mV" $seed $vo [dict get $row vo_mv]]
         lappend found $seed [expr {abs($vo - [dict get $row vo_mv]) <= 0.05}]
     }
@@ -102,7 +118,7 @@ test trim-5 {the zero bench's Vo at tt equals the trim search's least |Vo| for t
 # -0.79 mV, tests/cases/trim/held_drift.tcl), so a swapped sign of b moves
 # the prediction by 2 |b m|, 0.30 to 0.38 mV, against 0.05 mV allowed.
 test trim-6 {the held drift of sample 30 follows a e + b m at ss_cold and ff_hot, and not a e - b m} -body {
-    set figures [sartrim::trim::drift_study [file join [temporaryDirectory] drift] {ss_cold 30 ff_hot 30} $table]
+    set figures [sartrim::ampdet::drift_study [file join [temporaryDirectory] drift] {ss_cold 30 ff_hot 30} $table]
     set result {}
     dict for {key f} $figures {
         puts [format "%s: e %.3f, m %.3f, held %.4f, a e + b m %.4f, a e - b m %.4f mV" $key [dict get $f e_mv] \
@@ -127,7 +143,7 @@ test trim-8 {the code step of the nominal twin scales from 27 C to ss_cold and f
 } -result {ss_cold 1 ff_hot 1}
 
 test trim-7 {a held drift of a sample that the table lacks stops with its key} -body {
-    error_of {sartrim::trim::drift_decks [file join [temporaryDirectory] none] ss_cold 41 $table}
-} -match glob -result {SARTRIM: *no trim code for process ss, passives high, sample 41: run make trim,*}
+    error_of {sartrim::ampdet::drift_decks [file join [temporaryDirectory] none] ss_cold 41 $table}
+} -match glob -result {SARTRIM: *no trim code of ampdet for process ss, passives high, sample 41: run make trim,*}
 
 cleanupTests

@@ -13,25 +13,23 @@ namespace eval sartrim::check {
     variable rounds 5
 }
 
-# A run folder of the check with what signoff would set for a corner
-# without mismatch: the model header with the [spice] options, and the
-# extracted cells.
+# Run folder as signoff sets it, without mismatch
 proc sartrim::check::environment {folder corner} {
-    set values [dict get [sartrim::bench::project_spec] corners $corner]
+    set values [dict get [sartrim::harness::project_spec] corners $corner]
     file mkdir $folder
     set header [file join $folder header.spice]
-    sartrim::write_text $header "[sartrim::engine::model_header $values].option seed=1\
-        [sartrim::bench::spice_options]\n.temp [dict get $values temp]\n.param vdd=[dict get $values vdd]\n"
-    return [dict create header $header netlist [sartrim::bench::study_cells $folder] dir $folder corner $corner \
+    sartrim::write_text $header [sartrim::harness::model_header $values -options "seed=1 [sartrim::harness::spice_options]" \
+        -temp [dict get $values temp] -vdd [dict get $values vdd]]
+    return [dict create header $header netlist [sartrim::harness::extracted_cells $folder] dir $folder corner $corner \
         process [dict get $values process] vdd [dict get $values vdd] temp [dict get $values temp] \
-        passives [sartrim::bench::passives [dict get $values res] [dict get $values cap]] sample nominal drawn none]
+        res [dict get $values res] cap [dict get $values cap] passives [sartrim::harness::passives [dict get $values res] [dict get $values cap]] sample nominal drawn none]
 }
 
 proc sartrim::check::setup {folder corner} {
     set environment [environment $folder $corner]
-    set facts [sartrim::bench::ampdet_facts]
-    set code [sartrim::bench::held $environment $facts]
-    set point [sartrim::bench::operating_point $environment $facts $code]
+    set facts [sartrim::ampdet::facts]
+    set code [sartrim::ampdet::held $environment $facts]
+    set point [sartrim::ampdet::operating_point $environment $facts $code]
     return [list $environment $facts $code $point]
 }
 
@@ -41,26 +39,25 @@ proc sartrim::check::verdict {pass} {
 
 # ORDER AND EXTRAPOLATION
 
-# The settled Vo at h, h/2 and h/4, each by its own shooting, at one
-# corner and amplitude.
+# Settled Vo at h, h/2 and h/4
 proc sartrim::check::order_case {root corner vp} {
     set folder [file join $root order_${corner}_$vp]
     lassign [setup $folder $corner] environment facts code point
-    set period [sartrim::bench::period]
+    set period [sartrim::ampdet::period]
     lassign [sartrim::transient::steps $period] coarse fine
     set steps [list $coarse $fine [expr {$fine / 2.0}]]
-    set burst [list sine $vp $sartrim::bench::carrier_hz]
+    set burst [list sine $vp $sartrim::ampdet::carrier_hz]
     set readings {}
     set drifts {}
     foreach step $steps name {h h2 h4} {
-        set settled [sartrim::bench::settle $environment $facts $code $point $burst $name [list $step]]
+        set settled [sartrim::ampdet::settle $environment $facts $code $point $burst $name [list $step]]
         lappend readings [dict get $settled vo]
         lappend drifts [dict get $settled drift_mv_per_us]
     }
     set order [sartrim::transient::order_of $readings]
     set first [sartrim::transient::extrapolate {*}[lrange $readings 0 1]]
     set second [sartrim::transient::extrapolate {*}[lrange $readings 1 2]]
-    set bench [sartrim::bench::settle $environment $facts $code $point $burst bench]
+    set bench [sartrim::ampdet::settle $environment $facts $code $point $burst bench]
     return [dict create corner $corner vp $vp steps $steps readings $readings drifts $drifts order $order \
         first $first second $second bench [dict get $bench vo] \
         pass [expr {1e3 * abs($first - $second) <= $sartrim::check::extrapolation_mv}]]
@@ -68,21 +65,17 @@ proc sartrim::check::order_case {root corner vp} {
 
 # REFERENCE
 
-# The 500 mV burst at tt from the zero-input state for the whole span at
-# h/4, NB held as in the benches, with window means of Vo before each end.
+# Plain transient, 500 mV at tt from rest, h/4
 proc sartrim::check::reference_deck {root} {
     variable reference_span
     variable reference_window
     variable reference_ends
     set folder [file join $root reference]
     lassign [setup $folder tt] environment facts code point
-    set step [expr {[lindex [sartrim::transient::steps [sartrim::bench::period]] 1] / 2.0}]
+    set step [expr {[lindex [sartrim::transient::steps [sartrim::ampdet::period]] 1] / 2.0}]
     set deck "plain transient of the 500 mV burst from rest at tt, step $step s, code $code\n"
-    append deck [sartrim::bench::circuit $environment [dict get $environment vdd] $code [dict get $facts bits] \
-        [dict get $facts vcm] [dict get $point nb]]
-    append deck [sartrim::bench::method_options]
-    append deck ".param vp=$sartrim::bench::burst_vp\n"
-    append deck [sartrim::bench::input_source sine [dict get $facts vcm] $sartrim::bench::carrier_hz]
+    append deck [sartrim::ampdet::burst_circuit $environment $code [dict get $facts bits] [dict get $facts vcm] \
+        [dict get $point nb] [list sine $sartrim::ampdet::burst_vp $sartrim::ampdet::carrier_hz]]
     set body "save v(outp) v(outn)\ntran [format %.6g $step] [format %.6g [expr {$reference_span + $step}]] 0\
         [format %.6g $step]\n"
     set index 0
@@ -93,14 +86,13 @@ proc sartrim::check::reference_deck {root} {
                 to=[format %.6g $end]\nprint ${node}$index\n"
         }
     }
-    append deck [sartrim::bench::control $body]
+    append deck [sartrim::harness::control $body]
     set path [file join $folder reference.sp]
     sartrim::write_text $path $deck
     return $path
 }
 
-# The settled value from three window means at equal spacing, by Aitken's
-# rule on the exponential tail that remains.
+# Aitken's limit of three equally spaced means
 proc sartrim::check::tail_limit {values} {
     lassign $values first second third
     set denominator [expr {$first + $third - 2.0 * $second}]
@@ -123,19 +115,19 @@ proc sartrim::check::reference_figures {deck output} {
 
 # ATTACK, HOLD AND NB
 
-# The attack waves at h, h/2 and h/4 at tt, against the bench's settled value.
+# Attack at h, h/2 and h/4 at tt
 proc sartrim::check::attack_case {root} {
     set folder [file join $root attack]
     lassign [setup $folder tt] environment facts code point
-    set burst [list sine $sartrim::bench::burst_vp $sartrim::bench::carrier_hz]
-    set settled [dict get [sartrim::bench::settle $environment $facts $code $point $burst settle] vo]
-    set period [sartrim::bench::period]
+    set burst [list sine $sartrim::ampdet::burst_vp $sartrim::ampdet::carrier_hz]
+    set settled [dict get [sartrim::ampdet::settle $environment $facts $code $point $burst settle] vo]
+    set period [sartrim::ampdet::period]
     lassign [sartrim::transient::steps $period] coarse fine
     set waves {}
     foreach step [list $coarse $fine [expr {$fine / 2.0}]] name {attack_h attack_h2 attack_h4} {
-        sartrim::bench::run_deck $environment $name [sartrim::bench::attack_deck $environment $code \
+        sartrim::harness::run_deck $environment $name [sartrim::ampdet::attack_deck $environment $code \
             [dict get $facts bits] [dict get $facts vcm] [dict get $point nb] $burst $step [expr {0.9 * $settled}] $name]
-        lappend waves [sartrim::bench::read_wave [file join $folder $name.txt]]
+        lappend waves [sartrim::harness::read_wave [file join $folder $name.txt]]
     }
     set bench [sartrim::transient::t90 [lindex $waves 0] [lindex $waves 1] $period $settled]
     set finer [sartrim::transient::t90 [lindex $waves 1] [lindex $waves 2] $period $settled]
@@ -146,11 +138,11 @@ proc sartrim::check::attack_case {root} {
         pass [expr {abs([dict get $bench extrapolated] / $reference - 1.0) <= $sartrim::check::t90_share}]]
 }
 
-# The hold bench at its coarse step and at the carrier's step, at tt.
+# Hold at the coarse and carrier steps
 proc sartrim::check::hold_case {root} {
     set result {}
-    foreach name {coarse fine} holdStep [list $sartrim::bench::hold_step \
-            [lindex [sartrim::transient::steps [sartrim::bench::period]] 0]] {
+    foreach name {coarse fine} holdStep [list $sartrim::ampdet::hold_step \
+            [lindex [sartrim::transient::steps [sartrim::ampdet::period]] 0]] {
         set environment [environment [file join $root hold_$name] tt]
         dict for {key value} {CORNER tt PROCESS tt RES nominal CAP nominal SEED ""} {
             set ::env(SIGNOFF_$key) $value
@@ -160,31 +152,30 @@ proc sartrim::check::hold_case {root} {
         set ::env(SIGNOFF_DIR) [dict get $environment dir]
         set ::env(SIGNOFF_VDD) [dict get $environment vdd]
         set ::env(SIGNOFF_TEMP) [dict get $environment temp]
-        dict set result $name [sartrim::bench::hold "" $holdStep]
+        dict set result $name [sartrim::ampdet::hold "" $holdStep]
     }
     set coarse [dict get $result coarse droop_pct]
     set fine [dict get $result fine droop_pct]
     return [dict create coarse $coarse fine $fine pass [expr {abs($coarse / $fine - 1.0) <= $sartrim::check::droop_share}]]
 }
 
-# The same shooting runs with NB held and with ibias in place, at h: the
-# difference of the window's Vo and of the settled value that the drift
-# difference stands for.
+# NB held against ibias at h. The settled shift adds the drift difference,
+# taken back to Vo through the drift's slope, to the window's difference.
 proc sartrim::check::lever_case {root corner} {
     set folder [file join $root lever_$corner]
     lassign [setup $folder $corner] environment facts code point
-    set burst [list sine $sartrim::bench::burst_vp $sartrim::bench::carrier_hz]
-    set period [sartrim::bench::period]
+    set burst [list sine $sartrim::ampdet::burst_vp $sartrim::ampdet::carrier_hz]
+    set period [sartrim::ampdet::period]
     set step [lindex [sartrim::transient::steps $period] 0]
-    set nvt [sartrim::bench::expected_nvt $corner]
-    set start [expr {[dict get $point outp] + [sartrim::engine::reading sine $sartrim::bench::burst_vp $nvt 1.0]}]
+    set nvt [sartrim::ampdet::expected_nvt $environment]
+    set start [expr {[dict get $point outp] + [sartrim::engine::reading sine $sartrim::ampdet::burst_vp $nvt 1.0]}]
     set runs [list [list $step $start] [list $step [expr {$start - 0.01}]]]
     set windows {}
     foreach name {held ibias} nb [list [dict get $point nb] ""] {
-        sartrim::bench::run_deck $environment $name [sartrim::bench::shooting_deck $environment $code \
+        sartrim::harness::run_deck $environment $name [sartrim::ampdet::shooting_deck $environment $code \
             [dict get $facts bits] [dict get $facts vcm] $nb $burst $runs $name]
         dict set windows $name [lmap index {1 2} {
-            sartrim::transient::window [sartrim::bench::read_wave [file join $folder ${name}_$index.txt] 2] $period
+            sartrim::transient::window [sartrim::harness::read_wave [file join $folder ${name}_$index.txt] 2] $period
         }]
     }
     lassign [dict get $windows held] upper lower

@@ -3,8 +3,7 @@ namespace eval sartrim::diodes {
     variable bias_v 0.5
 }
 
-# Diode instances of a flat netlist: name, anode, cathode, model and the
-# parameter text, with continuation lines joined.
+# Diode instances of a flat netlist
 proc sartrim::diodes::parse {text model} {
     regsub -all {\n\+} $text { } text
     set found {}
@@ -23,9 +22,8 @@ proc sartrim::diodes::parse {text model} {
     return $found
 }
 
-# Pairs each schematic diode with the extracted diode on the same anode and
-# cathode nets, and compares their forward currents at bias_v in ngspice.
-proc sartrim::diodes::compare {schematicPath extractedPath model workdir} {
+# Forward currents, schematic against extraction
+proc sartrim::diodes::compare {schematicPath extractedPath model folder} {
     variable bias_v
     variable limit_pct
     set schematic [parse [sartrim::read_text $schematicPath] $model]
@@ -53,7 +51,7 @@ proc sartrim::diodes::compare {schematicPath extractedPath model workdir} {
 
     # one deck, every diode alone on its own source
     set deck "diode forward current, schematic against extraction\n"
-    append deck [sartrim::engine::model_header {process tt res nominal cap nominal}]
+    append deck [sartrim::harness::model_header {process tt res nominal cap nominal}]
     append deck ".options temp=27\n"
     set probes {}
     set index 0
@@ -62,7 +60,7 @@ proc sartrim::diodes::compare {schematicPath extractedPath model workdir} {
             set name x${side}$index
             append deck "V${side}$index a${side}$index 0 $bias_v\n"
             append deck "$name a${side}$index 0 $model [join [dict get $instance params]]\n"
-            # the source's branch current loses the nA range to the kit's rs, so read the device
+            # read the device, since the source's branch current loses the nA range to the kit's rs
             lappend probes "@d.$name.d$model\[id\]"
         }
         incr index
@@ -72,11 +70,12 @@ proc sartrim::diodes::compare {schematicPath extractedPath model workdir} {
         append deck "print $probe\n"
     }
     append deck ".endc\n.end\n"
-    file mkdir $workdir
-    set deckPath [file join $workdir diodes.sp]
+    file mkdir $folder
+    set deckPath [file join $folder diodes.sp]
     sartrim::write_text $deckPath $deck
     set output [sartrim::ngspice $deckPath]
 
+    # currents by probe
     set printed [dict create]
     foreach line [split $output \n] {
         if {[regexp {^\s*(@\S+)\s+=\s+(\S+)\s*$} $line -> key value]} {

@@ -68,8 +68,7 @@ proc sartrim::mc::held_figures {pairs low high where} {
     return $figures
 }
 
-# Count in each bin of a given width, by bin number: bin n holds the values
-# from n width up to, and not including, (n + 1) width.
+# Counts by bin n, from n width up to but not including (n + 1) width
 proc sartrim::mc::histogram {values width} {
     if {![sartrim::finite $width] || $width <= 0} {
         sartrim::fail histogram "bin width '$width' is not a positive number"
@@ -128,7 +127,7 @@ proc sartrim::mc::run_folders {folder corners count} {
 # Seed of a sample run
 proc sartrim::mc::sample_seed {path} {
     set header [file join $path header.spice]
-    set seed [sartrim::bench::header_seed $header]
+    set seed [sartrim::harness::header_seed $header]
     if {$seed eq "none"} {
         sartrim::fail $header "a sample run with mismatch off"
     }
@@ -159,25 +158,25 @@ proc sartrim::mc::zero_values {folder corners count} {
     return $result
 }
 
-# Vo in mV at one code of a trim deck's output
+# Untrimmed Vo in mV
 proc sartrim::mc::untrimmed_mv {path code bits} {
     if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $bits)} {
         sartrim::fail $path "code $code does not fit the $bits-bit bank"
     }
-    return [dict get [sartrim::bench::code_outputs [sartrim::read_text $path] $bits $path] $code]
+    return [dict get [sartrim::ampdet::code_outputs [sartrim::read_text $path] $bits $path] $code]
 }
 
-# Vo at 27 C by corner, before trim at the nominal row's code and after
+# Vo at 27 C, before and after trim
 proc sartrim::mc::room_values {folder table corners count bits} {
-    set spec [sartrim::bench::project_spec]
-    set rows [sartrim::bench::read_codes $table]
+    set spec [sartrim::harness::project_spec]
+    set rows [sartrim::trim::read_codes $table]
     set runs [run_folders [file join $folder spec trim] $corners $count]
     set result {}
     foreach corner $corners {
         set values [sartrim::need "specification corners" [dict get $spec corners] $corner dict]
         set process [dict get $values process]
-        set passives [sartrim::bench::passives [dict get $values res] [dict get $values cap]]
-        set key [list $process $passives nominal]
+        set passives [sartrim::harness::passives [dict get $values res] [dict get $values cap]]
+        set key [list ampdet $process $passives nominal]
         if {![dict exists $rows $key]} {
             sartrim::fail $table "no nominal row for process $process, passives $passives"
         }
@@ -186,7 +185,7 @@ proc sartrim::mc::room_values {folder table corners count bits} {
         set after {}
         set seeds {}
         for {set sample 1} {$sample <= $count} {incr sample} {
-            set key [list $process $passives $sample]
+            set key [list ampdet $process $passives $sample]
             if {![dict exists $rows $key]} {
                 sartrim::fail $table "no row for process $process, passives $passives, sample $sample"
             }
@@ -212,9 +211,8 @@ proc sartrim::mc::start_stage {} {
     set reported {}
 }
 
-# Finished runs not printed yet. A file still being written reads as
-# unfinished and is left for a later poll; the full checks come after
-# signoff has ended.
+# A file still being written is left for a later poll, and the full
+# checks come once signoff has ended.
 proc sartrim::mc::new_runs {folder bench file} {
     variable reported
     set found {}
@@ -319,6 +317,7 @@ proc sartrim::mc::histogram_svg {series low high width} {
     set top 30
     set pitch 170
 
+    # bins and axis
     set bins {}
     set lowest [expr {int(floor($low / $width))}]
     set highest [expr {int(floor($high / $width))}]
@@ -343,6 +342,7 @@ proc sartrim::mc::histogram_svg {series low high width} {
         }
     }
 
+    # panels
     set totalWidth [expr {$left + $plotWidth + 20}]
     set totalHeight [expr {$top + $pitch * [dict size $bins]}]
     set svg "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"$totalWidth\" height=\"$totalHeight\"\
@@ -392,11 +392,11 @@ proc sartrim::mc::run {config count folder} {
         sartrim::fail mc "a sample count must be 2 or more (signoff draws at least two), not '$count'"
     }
     lassign [sartrim::trim::sample_row] corners
-    set spec [sartrim::bench::project_spec]
+    set spec [sartrim::harness::project_spec]
     set row [sartrim::need "specification rows" [dict get $spec rows] zero_input dict]
     set low [sartrim::need "row zero_input" $row min double]
     set high [sartrim::need "row zero_input" $row max double]
-    set bits [dict get [sartrim::bench::ampdet_facts] bits]
+    set bits [dict get [sartrim::ampdet::facts] bits]
     set total [expr {[llength $corners] * ($count + 1)}]
     set folder [file normalize $folder]
     set paths [dict create table [file join $folder rxfe_codes.csv] trim [file join $folder trim] \

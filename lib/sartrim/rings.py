@@ -3,7 +3,7 @@ import sys
 
 import klayout.db as db
 
-# GDS layer and datatype of each drawn layer; texts and pins by metal
+# GDS layers of each kit
 KITS = {
     "sky130A": {
         "layers": {
@@ -48,8 +48,7 @@ def read_layout(path, cell):
 
 # STACKS
 
-# Conduction from the taps and diffusion to the top metal. A via3 on the
-# MIM's top plate lands on capm, not on the metal3 plate below it.
+# A via3 on the MIM's top plate lands on capm, not on the metal3 plate below it.
 def metal_stack(l2n, r):
     via3_mim = r["via3"] & r["capm"]
     via3_plain = r["via3"] - r["capm"]
@@ -99,7 +98,7 @@ class Netlist:
         net = self.l2n.probe_net(region, db.Point(point[0], point[1]))
         return (net.expanded_name() if net is not None and net.name else ""), point
 
-    # Shapes on one layer of every net of that name
+    # Shapes of a named net
     def shapes(self, name, layer):
         region = db.Region()
         if self.circuit is not None:
@@ -135,7 +134,7 @@ class Drawing:
             ports[metal] = index
         return ports
 
-    # Tap, device and well regions that every diode's check reads
+    # Tap, device and well regions, built once
     def derived(self):
         if "ntap" not in self._flat:
             dnwell = self.flat("dnwell")
@@ -220,7 +219,7 @@ class Diode:
         self.name = ""
 
 
-# Fingers in one deep n-well on one cathode net are one diode.
+# One diode per deep n-well and cathode net
 def find_diodes(drawing):
     marker = drawing.flat("diode")
     ndiff = drawing.flat("diff") & drawing.flat("nsdm")
@@ -286,7 +285,7 @@ def check_diode(drawing, diode, power, ground):
     if not strangers.is_empty():
         diode.faults.append(f"the n-well that bounds the deep n-well holds another device (at {where(drawing, strangers)})")
 
-    # N-tap ring, and every n-tap of that n-well on the supply
+    # N-tap ring and supply ties
     on_well = [p for p in ntap.each() if (db.Region(p) - bounding_region).is_empty()]
     rings = [p for p in ntap.each() if opening(p, pwell) is not None]
     own_rings = sorted((p for p in rings if p in on_well),

@@ -2,7 +2,7 @@ namespace eval sartrim::rings {
     variable model sky130_fd_pr__diode_pw2nd_05v5
 }
 
-# The Python that has KLayout's module
+# Python with KLayout's module
 proc sartrim::rings::python {} {
     if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
         set python $::env(PYTHON_EXE)
@@ -15,7 +15,7 @@ proc sartrim::rings::python {} {
     return $python
 }
 
-# Diodes, supply and ground of a cell from its topology
+# Diodes, supply and ground from the topology
 proc sartrim::rings::expected {topology} {
     variable model
     set cell [dict get $topology cell]
@@ -42,8 +42,7 @@ proc sartrim::rings::expected {topology} {
         power [dict get $supplies power] ground [dict get $supplies ground]]
 }
 
-# Runs the check on one GDS. Returns the exit status (0 pass, 1 a ring
-# fault, 2 an input the check can't read, 3 a crash) and its output.
+# Status and output: 0 pass, 1 ring fault, 2 unreadable input, 3 crash
 proc sartrim::rings::check {gds expected {points ""}} {
     set command [list [python] [file join $sartrim::libdir rings.py] $gds \
         --cell [dict get $expected cell] --kit [dict get $expected kit] \

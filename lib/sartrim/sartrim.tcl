@@ -6,8 +6,7 @@ namespace eval sartrim {
     variable root [file dirname [file dirname $libdir]]
 }
 
-# Every error of sartrim carries the file and what is wrong with it, and
-# the error code SARTRIM so that callers and tests can tell it apart.
+# The error code SARTRIM lets callers and tests tell sartrim's errors apart.
 proc sartrim::fail {where message} {
     return -code error -errorcode {SARTRIM} "$where: $message"
 }
@@ -31,8 +30,7 @@ proc sartrim::write_text {path text} {
     close $channel
 }
 
-# A specification or topology file is a Tcl dict literal. It is read as
-# data, never evaluated, so a command inside it stays text.
+# Read as data, never evaluated, so that a command in the file stays text.
 proc sartrim::read_dict {path} {
     set text [read_text $path]
     set lines {}
@@ -52,13 +50,13 @@ proc sartrim::read_dict {path} {
     return $body
 }
 
-# A number that arithmetic can use. Tcl takes 'nan' and 'inf' as doubles,
-# and ngspice prints them when a simulation goes wrong.
+# nan and inf are refused: Tcl takes them as doubles, and ngspice prints
+# them when a simulation goes wrong.
 proc sartrim::finite {value} {
     return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
 }
 
-# Values that ngspice printed as 'name = value', each exactly once.
+# Printed values, exactly one each
 proc sartrim::printed {output names where} {
     set result {}
     foreach name $names {
@@ -106,19 +104,20 @@ proc sartrim::need {where data key {test {}}} {
     return $value
 }
 
-foreach part {toml spec topology engine bias sizing xschem layout rings diodes transient bench trim mc check} {
+foreach part {toml spec topology engine harness cells xschem layout rings diodes transient trim mc check} {
     source [file join $sartrim::libdir $part.tcl]
+}
+foreach part [lsort [glob -nocomplain -directory [file join $sartrim::libdir cells] *.tcl]] {
+    source $part
 }
 unset part
 
-# Runs ngspice on one thread in batch mode in the deck's folder, and fails
-# on any error line or a non-zero exit.
+# ngspice in batch, one thread
 proc sartrim::ngspice {deck} {
     return [ngspice_finish $deck [ngspice_start $deck]]
 }
 
-# Starts the run of sartrim::ngspice and returns its channel, so that
-# several decks can run at once, each on its own thread.
+# Run start, for decks in parallel
 proc sartrim::ngspice_start {deck} {
     if {[auto_execok ngspice] eq ""} {
         fail ngspice "not found on PATH"
@@ -126,10 +125,10 @@ proc sartrim::ngspice_start {deck} {
     set folder [file dirname [file normalize $deck]]
     set spinit [file join $::env(PDK_ROOT) $::env(PDK) libs.tech combined spinit]
 
-    # Decks that share a folder may start together. A copy over a
-    # .spiceinit that another run is reading lets that run start without the
-    # kit's settings (its mismatch draw then differed), so an equal file is
-    # kept and a new one is renamed into place whole.
+    # An equal .spiceinit is kept and a new one is renamed into place whole.
+    # Decks in one folder start together, and a run that reads the file
+    # mid-copy starts without the kit's settings (its mismatch draw then
+    # differed).
     set target [file join $folder .spiceinit]
     if {![file exists $target] || [read_text $target] ne [read_text $spinit]} {
         set partial $target.[pid]
@@ -139,8 +138,7 @@ proc sartrim::ngspice_start {deck} {
     return [open |[list env --chdir=$folder OMP_NUM_THREADS=1 ngspice -b [file tail $deck] 2>@1] r]
 }
 
-# Waits for a run that sartrim::ngspice_start began, writes its output
-# beside the deck and fails as sartrim::ngspice does.
+# Run end, output beside the deck
 proc sartrim::ngspice_finish {deck channel} {
     set output [read $channel]
     set status [catch {close $channel}]

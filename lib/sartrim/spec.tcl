@@ -3,8 +3,7 @@ namespace eval sartrim::spec {
     variable passives {nominal low high}
 }
 
-# Reads the specification table and holds it against the limits file that
-# signoff judges by, so that the two can never drift apart.
+# Held against signoff's limits file so that the two never drift apart.
 proc sartrim::spec::read {path {limits ""}} {
     set spec [sartrim::read_dict $path]
     foreach key {name kit supply range corners rows} {

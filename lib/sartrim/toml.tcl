@@ -1,10 +1,8 @@
 namespace eval sartrim::toml {}
 
-# Reads the subset of TOML that a signoff configuration uses: top-level keys,
-# arrays of tables ([[spec]]), plain tables ([spice]), strings, numbers,
-# booleans, and arrays or inline tables on one line. Arrays and inline tables
-# come back as Tcl lists or dicts of their plain values, and a plain table as
-# a dict under its name.
+# Only the TOML that signoff's configuration uses: top-level keys, [[spec]]
+# arrays of tables, [spice] plain tables, strings, numbers, booleans, and
+# arrays or inline tables on one line.
 proc sartrim::toml::read {path} {
     set result [dict create]
     set current {}
@@ -104,7 +102,7 @@ proc sartrim::toml::value {raw} {
     error "unsupported value '$raw'"
 }
 
-# Splits on commas that are outside brackets, braces and quotes.
+# Split on top-level commas
 proc sartrim::toml::split_top {text} {
     set items {}
     set depth 0

@@ -37,9 +37,9 @@ proc sartrim::topology::read {path} {
     }
     set ports [dict get $topology ports]
     dict for {port body} $ports {
-        set dir [sartrim::need "$path port $port" $body dir]
-        if {$dir ni {in out inout}} {
-            sartrim::fail "$path port $port" "direction must be in, out or inout, not '$dir'"
+        set direction [sartrim::need "$path port $port" $body dir]
+        if {$direction ni {in out inout}} {
+            sartrim::fail "$path port $port" "direction must be in, out or inout, not '$direction'"
         }
         if {[dict exists $body width]} {
             sartrim::need "$path port $port" $body width integer
@@ -81,8 +81,7 @@ proc sartrim::topology::check_models {where kind device} {
     }
 }
 
-# Terminals name ports or the cell's own inner nets. A bus port is named
-# whole (TD) where a device takes the code.
+# A bus port is named whole (TD) where a device takes the code.
 proc sartrim::topology::check_nets {where kind device ports} {
     set terminals {
         diode {anode cathode} mim {top bottom} resistor {top bottom body} nfet {d g s b} pfet {d g s b}

@@ -1,8 +1,8 @@
 namespace eval sartrim::transient {
-    # The kit diode's junction charge steps at 0.1 V forward, and only an
-    # abstol this large runs through it. It leaves the truncation error of
-    # small capacitor currents unchecked, so these options go into the
-    # detector's own decks and never into [spice].
+    # Kept to the detector's own decks, never [spice]: the kit diode's
+    # junction charge steps at 0.1 V forward and only an abstol this large
+    # runs through it, which leaves the truncation error of small capacitor
+    # currents unchecked.
     variable options "method=gear maxord=2 abstol=1e-3 reltol=1e-3"
     variable points_per_period 500       ;# 5 ps at 400 MHz
     variable order 1                     ;# the order that make transfer-check found
@@ -21,8 +21,7 @@ proc sartrim::transient::steps {period} {
     return [list $step [expr {$step / 2.0}]]
 }
 
-# The limit of a reading taken at h and at h/2, for an error of the given
-# order in the step.
+# Limit from readings at h and h/2
 proc sartrim::transient::extrapolate {coarse fine {power ""}} {
     variable order
     if {$power eq ""} {
@@ -37,8 +36,7 @@ proc sartrim::transient::extrapolate {coarse fine {power ""}} {
     return [expr {($gain * $fine - $coarse) / ($gain - 1.0)}]
 }
 
-# Order of convergence from readings at h, h/2 and h/4: successive
-# differences shrink by 2^order.
+# Order from h, h/2 and h/4
 proc sartrim::transient::order_of {readings} {
     if {[llength $readings] != 3} {
         sartrim::fail extrapolation "three readings are needed for an order, not [llength $readings]"
@@ -57,8 +55,7 @@ proc sartrim::transient::order_of {readings} {
     return [expr {log($first / $second) / log(2.0)}]
 }
 
-# Extrapolations from (h, h/2) and from (h/2, h/4), which must agree
-# within the tolerance.
+# (h, h/2) and (h/2, h/4) extrapolations in agreement
 proc sartrim::transient::confirmed {readings tolerance} {
     if {[llength $readings] != 3} {
         sartrim::fail extrapolation "three readings are needed, not [llength $readings]"
@@ -75,18 +72,17 @@ proc sartrim::transient::confirmed {readings tolerance} {
 
 # WHOLE PERIODS
 
-# Means over 'count' whole periods from 'from', each from the running
-# integral of the waveform.
+# Means of count periods from 'from'
 proc sartrim::transient::period_means {times area period from count} {
     set means {}
     for {set k 0} {$k < $count} {incr k} {
         set start [expr {$from + $k * $period}]
-        lappend means [sartrim::bench::window_mean $times $area $period $start [expr {$start + $period}]]
+        lappend means [sartrim::harness::window_mean $times $area $period $start [expr {$start + $period}]]
     }
     return $means
 }
 
-# Least-squares slope of values spaced by 'spacing'.
+# Least-squares slope
 proc sartrim::transient::slope {values spacing} {
     set count [llength $values]
     if {$count < 2} {
@@ -105,17 +101,15 @@ proc sartrim::transient::slope {values spacing} {
     return [expr {$sum / $squares / $spacing}]
 }
 
-# Mean OUTP and Vo and the drift of OUTP over the window that follows the
-# lead periods, from a wave of time, Vo and OUTN. Vo and OUTP are in V,
-# the drift in mV/us.
+# Window after the lead periods: OUTP and Vo in V, OUTP's drift in mV/us
 proc sartrim::transient::window {wave period} {
     variable lead_periods
     variable window_periods
     lassign $wave time vo outn
     set outp [lmap v $vo n $outn {expr {$v + $n}}]
     set from [expr {$lead_periods * $period}]
-    set outpMeans [period_means $time [sartrim::bench::integral $time $outp] $period $from $window_periods]
-    set voMeans [period_means $time [sartrim::bench::integral $time $vo] $period $from $window_periods]
+    set outpMeans [period_means $time [sartrim::harness::integral $time $outp] $period $from $window_periods]
+    set voMeans [period_means $time [sartrim::harness::integral $time $vo] $period $from $window_periods]
     return [dict create outp [expr {[tcl::mathop::+ {*}$outpMeans] / $window_periods}] \
         vo [expr {[tcl::mathop::+ {*}$voMeans] / $window_periods}] \
         drift_mv_per_us [expr {1e-3 * [slope $outpMeans $period]}]]
@@ -123,10 +117,9 @@ proc sartrim::transient::window {wave period} {
 
 # SHOOTING
 
-# OUTP at which the drift crosses zero. Near the settled value the drift
-# follows fall * (exp((V - OUTP) / nVT) - 1), which two (OUTP, drift)
-# points fix; where they do not fit that law the line through them is
-# taken instead.
+# Near the settled value the drift follows fall * (exp((V - OUTP) / nVT) - 1),
+# which two (OUTP, drift) points fix. Where they do not fit that law, the
+# line through them is taken instead.
 proc sartrim::transient::zero_of_drift {points nvt} {
     if {[llength $points] < 2} {
         sartrim::fail shooting "the drift's zero needs two points, not [llength $points]"
@@ -152,9 +145,8 @@ proc sartrim::transient::zero_of_drift {points nvt} {
     return [expr {$v1 - $d1 * ($v2 - $v1) / ($d2 - $d1)}]
 }
 
-# Whether a round's drift ends the search. The first round only aims; a
-# later one ends it within the aim, and the last one within the limit or
-# with an error.
+# The first round only aims. A later one ends the search within the aim,
+# and the last one within the limit or with an error.
 proc sartrim::transient::settled {drift round where} {
     variable drift_aim
     variable drift_limit
@@ -174,8 +166,7 @@ proc sartrim::transient::settled {drift round where} {
     return 1
 }
 
-# The two points nearest the zero, for the next aim: the last one and the
-# earlier one with the smallest drift.
+# Last point and the earlier one of least drift
 proc sartrim::transient::nearest {points} {
     set last [lindex $points end]
     set best ""
@@ -189,24 +180,23 @@ proc sartrim::transient::nearest {points} {
 
 # ATTACK
 
-# Means over the period just past at every grid point from one period on,
-# the grid spaced by a tenth of a period and ending where the wave ends.
+# Period means on a tenth-period grid
 proc sartrim::transient::running_means {wave period} {
     lassign $wave times values
-    set area [sartrim::bench::integral $times $values]
+    set area [sartrim::harness::integral $times $values]
     set spacing [expr {$period / 10.0}]
     set grid {}
     set means {}
     for {set k 10} {$k * $spacing <= [lindex $times end]} {incr k} {
         set time [expr {$k * $spacing}]
         lappend grid $time
-        lappend means [expr {([sartrim::bench::interpolate $times $area $time]
-            - [sartrim::bench::interpolate $times $area [expr {$time - $period}]]) / $period}]
+        lappend means [expr {([sartrim::harness::interpolate $times $area $time]
+            - [sartrim::harness::interpolate $times $area [expr {$time - $period}]]) / $period}]
     }
     return [list $grid $means]
 }
 
-# First time at which values reach the target, between grid points.
+# First crossing of the target
 proc sartrim::transient::crossing {grid values target} {
     set previous ""
     foreach time $grid value $values {
@@ -222,9 +212,7 @@ proc sartrim::transient::crossing {grid values target} {
     sartrim::fail attack "Vo never reaches 90 % of its settled value"
 }
 
-# t90 of the running mean of two attack waves from t = 0, at h and at h/2,
-# against the settled value: of the coarse wave alone and of their
-# extrapolation over the time that both cover.
+# Coarse and extrapolated t90
 proc sartrim::transient::t90 {coarseWave fineWave period settled} {
     if {![sartrim::finite $settled] || $settled <= 0} {
         sartrim::fail attack "the settled Vo of '$settled' V is not positive"

@@ -1,25 +1,93 @@
-namespace eval sartrim::trim {}
+namespace eval sartrim::trim {
+    variable codes_header "cell,process,passives,sample,seed,code,vo_mv"
+    variable codes_default [file join trim rxfe_codes.csv]
+}
 
-# The trim table: the trim bench's row of every sign-off corner without
-# mismatch and of each of its mismatch samples, all found at 27 C and the
-# nominal supply. The samples are the ones that signoff draws for the
-# zero_input row, so the row's runs meet the codes found under their own
-# draw.
+# TABLE
 
-# The corners and the sample count of the zero_input row.
+proc sartrim::trim::read_codes {path} {
+    return [read_codes_text [sartrim::read_text $path] $path]
+}
+
+proc sartrim::trim::read_codes_text {text path} {
+    variable codes_header
+    set rows {}
+    set number 0
+    set seen 0
+    foreach line [split [string trimright $text \n] \n] {
+        incr number
+        if {[string match "#*" $line]} {
+            continue
+        }
+        if {!$seen} {
+            if {$line ne $codes_header} {
+                sartrim::fail "$path line $number" "the first row must be '$codes_header'"
+            }
+            set seen 1
+            continue
+        }
+        set fields [split $line ,]
+        if {[llength $fields] != 7} {
+            sartrim::fail "$path line $number" "expected 7 fields, not [llength $fields]"
+        }
+        lassign $fields cell process passives sample seed code vo
+        if {![regexp {^[a-z][a-z0-9_]*$} $cell] || ![regexp {^[a-z]{2}$} $process] || $passives ni {nominal high low}
+                || ($sample ne "nominal" && ![regexp {^[1-9][0-9]*$} $sample])
+                || ($seed ne "none" && ![regexp {^[1-9][0-9]*$} $seed])
+                || ($sample eq "nominal") != ($seed eq "none")
+                || ![regexp {^[0-9]+$} $code]
+                || ![sartrim::finite $vo]} {
+            sartrim::fail "$path line $number" "garbled row '$line'"
+        }
+        set key [list $cell $process $passives $sample]
+        if {[dict exists $rows $key]} {
+            sartrim::fail "$path line $number" "a second row for $cell, $process, $passives, $sample"
+        }
+        dict set rows $key [dict create seed $seed code [scan $code %d] vo_mv $vo]
+    }
+    if {!$seen} {
+        sartrim::fail $path "no header row"
+    }
+    return $rows
+}
+
+# Held code, found under the run's draw
+proc sartrim::trim::held_code {path cell process passives sample seed bits} {
+    set rows [read_codes $path]
+    set key [list $cell $process $passives $sample]
+    if {![dict exists $rows $key]} {
+        sartrim::fail $path "no trim code of $cell for process $process, passives $passives, sample $sample: run make trim,\
+            or for another draw './sartrim trim CONFIG --seed N --table TABLE' and -D codes=TABLE"
+    }
+    set row [dict get $rows $key]
+    if {[dict get $row seed] ne $seed} {
+        sartrim::fail $path "the code of $cell for process $process, passives $passives, sample $sample was found under\
+            seed [dict get $row seed], and this run draws seed $seed: run make trim with the same draw"
+    }
+    set code [dict get $row code]
+    if {$code >= (1 << $bits)} {
+        sartrim::fail $path "code $code does not fit the $bits-bit bank"
+    }
+    return $code
+}
+
+proc sartrim::trim::code_row {cell process passives sample seed code voMv} {
+    return "$cell,$process,$passives,$sample,$seed,$code,[format %.3f $voMv]"
+}
+
+# SEARCH THROUGH SIGNOFF
+
+# Corners and samples of zero_input
 proc sartrim::trim::sample_row {} {
-    set spec [sartrim::bench::project_spec]
+    set spec [sartrim::harness::project_spec]
     set row [sartrim::need "specification rows" [dict get $spec rows] zero_input dict]
     set samples [sartrim::need "row zero_input" $row samples integer]
     return [list [dict keys [dict get $spec corners]] $samples]
 }
 
-# Runs signoff from the project's root, where its commands start, and
-# returns what it printed. A failed run stops with the end of its output.
-# A progress command, when given, is called every few seconds while signoff
-# runs and once after it ends.
+# Signoff from the project's root, where its commands start
 proc sartrim::trim::signoff {words {progress ""}} {
-    set poll_ms 3000
+    set pollMs 3000
     if {[auto_execok signoff] eq ""} {
         sartrim::fail signoff "not found on PATH"
     }
@@ -31,12 +99,12 @@ proc sartrim::trim::signoff {words {progress ""}} {
         sartrim::fail "signoff [join $words]" "failed to start: $channel"
     }
 
-    # A progress command that fails is reported after signoff has ended:
+    # A failed progress command is reported once signoff ends, because
     # stopping signoff alone would leave its simulations running.
     fconfigure $channel -blocking 0
     set output ""
     set failure ""
-    set next [expr {[clock milliseconds] + $poll_ms}]
+    set next [expr {[clock milliseconds] + $pollMs}]
     while {1} {
         append output [read $channel]
         if {[eof $channel]} {
@@ -46,7 +114,7 @@ proc sartrim::trim::signoff {words {progress ""}} {
             if {[catch {{*}$progress} message options]} {
                 set failure [list $message $options]
             }
-            set next [expr {[clock milliseconds] + $poll_ms}]
+            set next [expr {[clock milliseconds] + $pollMs}]
         }
         after 200
     }
@@ -65,7 +133,7 @@ proc sartrim::trim::signoff {words {progress ""}} {
     return $output
 }
 
-# Every row that the trim bench wrote under a run folder.
+# Trim rows under a run folder
 proc sartrim::trim::gather {folder} {
     set rows {}
     set pending [list $folder]
@@ -86,15 +154,13 @@ proc sartrim::trim::gather {folder} {
     return $rows
 }
 
-# The table text from the rows found, in the specification's corner order
-# with the nominal row first and the samples by number. Each corner must
-# have its nominal row and samples 1 to count, and nothing else.
-proc sartrim::trim::table_text {rows corners count generator} {
-    set header $sartrim::bench::codes_header
+# Table text, nominal row first, then samples by number
+proc sartrim::trim::table_text {rows cells corners count generator} {
+    variable codes_header
     set path "trim rows"
     set byKey {}
     foreach row $rows {
-        set table [sartrim::bench::read_codes_text "$header\n$row\n" $path]
+        set table [read_codes_text "$codes_header\n$row\n" $path]
         dict for {key value} $table {
             if {[dict exists $byKey $key]} {
                 sartrim::fail $path "two runs wrote a row for [join $key {, }]"
@@ -102,44 +168,43 @@ proc sartrim::trim::table_text {rows corners count generator} {
             dict set byKey $key $row
         }
     }
-    set text "# Generated by sartrim ($generator). Do not edit: run make trim.\n$header\n"
-    set spec [sartrim::bench::project_spec]
+    set text "# Generated by sartrim ($generator). Do not edit: run make trim.\n$codes_header\n"
+    set spec [sartrim::harness::project_spec]
     set samples {}
-    foreach corner $corners {
-        set values [dict get $spec corners $corner]
-        set process [dict get $values process]
-        set passives [sartrim::bench::passives [dict get $values res] [dict get $values cap]]
+    foreach cell $cells {
+        foreach corner $corners {
+            set values [dict get $spec corners $corner]
+            set process [dict get $values process]
+            set passives [sartrim::harness::passives [dict get $values res] [dict get $values cap]]
 
-        # the first corner's samples are the draw's; every corner has them
-        if {$samples eq ""} {
-            set drawn [lsort -integer [lmap key [dict keys $byKey] {
-                if {[lrange $key 0 1] ne [list $process $passives] || [lindex $key 2] eq "nominal"} continue
-                lindex $key 2
-            }]]
-            if {[llength $drawn] != $count} {
-                sartrim::fail $path "corner $corner has [llength $drawn] samples, not $count"
+            # samples of the first corner
+            if {$samples eq ""} {
+                set drawn [lsort -integer [lmap key [dict keys $byKey] {
+                    if {[lrange $key 0 2] ne [list $cell $process $passives] || [lindex $key 3] eq "nominal"} continue
+                    lindex $key 3
+                }]]
+                if {[llength $drawn] != $count} {
+                    sartrim::fail $path "$cell at corner $corner has [llength $drawn] samples, not $count"
+                }
+                set samples [list nominal {*}$drawn]
             }
-            set samples [list nominal {*}$drawn]
-        }
-        foreach sample $samples {
-            set key [list $process $passives $sample]
-            if {![dict exists $byKey $key]} {
-                sartrim::fail $path "no row for corner $corner, sample $sample"
+            foreach sample $samples {
+                set key [list $cell $process $passives $sample]
+                if {![dict exists $byKey $key]} {
+                    sartrim::fail $path "no row of $cell for corner $corner, sample $sample"
+                }
+                append text "[dict get $byKey $key]\n"
+                dict unset byKey $key
             }
-            append text "[dict get $byKey $key]\n"
-            dict unset byKey $key
         }
     }
     if {[dict size $byKey]} {
-        sartrim::fail $path "rows that no corner or sample asked for: [join [dict keys $byKey] {; }]"
+        sartrim::fail $path "rows that no cell, corner or sample asked for: [join [dict keys $byKey] {; }]"
     }
     return $text
 }
 
-# Runs the trim bench through signoff at every corner of the zero_input row,
-# without mismatch and for samples 1 to count (the row's own count unless
-# given), with run folders under 'runs', and writes the table. A progress
-# command is called as signoff's is, with the run's folder appended.
+# Trim benches at every zero_input corner
 proc sartrim::trim::collect {config output runs {count ""} {progress ""} {seed 0}} {
     lassign [sample_row] corners samples
     if {$count eq ""} {
@@ -154,155 +219,23 @@ proc sartrim::trim::collect {config output runs {count ""} {progress ""} {seed 0
     set draw [expr {$seed ? [list --seed $seed] : {}}]
     file delete -force $runs
     set nominal [file join $runs nominal]
-    signoff [list sim $config trim --samples 0 --corner [join $corners ,] --out $nominal] \
-        [expr {$progress eq "" ? "" : [list {*}$progress $nominal]}]
-    set rows [gather $nominal]
-    if {$count > 0} {
-        set drawn [file join $runs samples]
-        signoff [list sim $config trim --samples $count --corner [join $corners ,] {*}$draw --out $drawn] \
-            [expr {$progress eq "" ? "" : [list {*}$progress $drawn]}]
-        lappend rows {*}[gather $drawn]
+    set drawn [file join $runs samples]
+    set cells {}
+    set rows {}
+    foreach {cell bench} [sartrim::cells::trim_benches] {
+        lappend cells $cell
+        signoff [list sim $config $bench --samples 0 --corner [join $corners ,] --out $nominal] \
+            [expr {$progress eq "" ? "" : [list {*}$progress $nominal]}]
+        lappend rows {*}[gather [file join $nominal spec $bench]]
+        if {$count > 0} {
+            signoff [list sim $config $bench --samples $count --corner [join $corners ,] {*}$draw --out $drawn] \
+                [expr {$progress eq "" ? "" : [list {*}$progress $drawn]}]
+            lappend rows {*}[gather [file join $drawn spec $bench]]
+        }
     }
     set generator "sartrim trim $config[expr {$count eq $samples ? "" : " --samples $count"}][expr {$seed ? " --seed $seed" : ""}]"
-    set text [table_text $rows $corners $count $generator]
+    set text [table_text $rows $cells $corners $count $generator]
     sartrim::write_text $output $text
-    sartrim::bench::read_codes $output
+    read_codes $output
     return $output
-}
-
-# HELD DRIFT
-
-# Two decks, one for a sample and one for its nominal twin, each an
-# ngspice process that steps from 27 C and the nominal supply to a
-# corner's temperature and supply by alter. The sample reads the code that
-# the table holds for it, and the twin reads that code and its neighbour.
-# The sample's header is the corner's model cards with mismatch on under
-# the sample's seed, as signoff writes it for the zero_input row; the draw
-# is confirmed against the table by the 27 C value. Returns the deck paths
-# by twin.
-proc sartrim::trim::drift_decks {folder corner sample table} {
-    set spec [sartrim::bench::project_spec]
-    set values [sartrim::need "specification corners" [dict get $spec corners] $corner dict]
-    set facts [sartrim::bench::ampdet_facts $table]
-    set bits [dict get $facts bits]
-    set passives [sartrim::bench::passives [dict get $values res] [dict get $values cap]]
-    set code [sartrim::bench::held_code [dict get $facts table] [dict get $values process] $passives $sample $sample $bits]
-    set options [sartrim::bench::spice_options]
-    file mkdir $folder
-    set cells [sartrim::bench::study_cells $folder]
-    set models [sartrim::engine::model_header $values]
-    set drawn [regsub {^\.param MC_MM_SWITCH=0\n} $models ".param MC_MM_SWITCH=1\n"]
-    if {$drawn eq $models} {
-        sartrim::fail "model header" "no MC_MM_SWITCH line to turn mismatch on"
-    }
-    sartrim::write_text [file join $folder sample.spice] "$drawn.option seed=$sample $options\n"
-    sartrim::write_text [file join $folder nominal.spice] "$models.option $options\n"
-
-    set next [expr {$code + 1 < (1 << $bits) ? $code + 1 : $code - 1}]
-    set room [list $sartrim::engine::room_c [dict get $facts vdd]]
-    set hot [list [dict get $values temp] [dict get $values vdd]]
-    set points [dict create \
-        sample [list sample_room $room $code sample_corner $hot $code] \
-        nominal [list nominal_room $room $code next_room $room $next nominal_corner $hot $code next_corner $hot $next]]
-    set decks {}
-    dict for {twin steps} $points {
-        set environment [dict create header [file join $folder $twin.spice] netlist $cells vdd [lindex $room 1]]
-        set deck "zero-input output of the $twin of sample $sample at 27 C and at $corner, code $code\n"
-        append deck [sartrim::bench::circuit $environment [lindex $room 1] $code $bits [dict get $facts vcm]]
-        append deck "vin in 0 [dict get $facts vcm]\n"
-        set body ""
-        foreach {name where held} $steps {
-            lassign $where temp vdd
-            append body "option temp=$temp\nalter vdd $vdd\n[sartrim::bench::code_alters $held $bits $vdd]"
-            append body "op\nlet $name = v(outp) - v(outn)\nprint $name\n"
-        }
-        append deck [sartrim::bench::control $body]
-        set path [file join $folder $twin.sp]
-        sartrim::write_text $path $deck
-        dict set decks $twin $path
-    }
-    return [dict create decks $decks code $code next $next]
-}
-
-# The held drift of one sample from 27 C to a corner against the engine's
-# a e + b m. e is the sample's residual at 27 C from the table; m is its
-# mirror term at 27 C, the sample less its nominal twin at the same code,
-# since the kit's diodes carry no mismatch. The nominal twin's own drift
-# beyond a times its 27 C value (supply and process, which the formula
-# leaves out) is added to both predictions. a itself is measured as the
-# step from the held code to its neighbour on the nominal twin, at the
-# corner against 27 C. Values in mV.
-proc sartrim::trim::drift_figures {corner sample table outputs} {
-    set spec [sartrim::bench::project_spec]
-    set values [dict get $spec corners $corner]
-    set passives [sartrim::bench::passives [dict get $values res] [dict get $values cap]]
-    set rows [sartrim::bench::read_codes $table]
-    set e [dict get $rows [list [dict get $values process] $passives $sample] vo_mv]
-    set vo {}
-    foreach {twin names} {sample {sample_room sample_corner} nominal {nominal_room next_room nominal_corner next_corner}} {
-        dict for {name value} [sartrim::printed [dict get $outputs $twin] $names $twin] {
-            dict set vo $name [expr {1e3 * $value}]
-        }
-    }
-    lassign [coefficients $corner] a b
-    set m [expr {[dict get $vo sample_room] - [dict get $vo nominal_room]}]
-    set rest [expr {[dict get $vo nominal_corner] - $a * [dict get $vo nominal_room]}]
-    set roomStep [expr {[dict get $vo next_room] - [dict get $vo nominal_room]}]
-    if {$roomStep == 0} {
-        sartrim::fail "held drift" "two codes read the same at 27 C; no step to take a from"
-    }
-    set stepRatio [expr {([dict get $vo next_corner] - [dict get $vo nominal_corner]) / $roomStep}]
-    return [dict create e_mv $e room_mv [dict get $vo sample_room] m_mv $m a $a b $b step_ratio $stepRatio \
-        held_mv [dict get $vo sample_corner] nominal_room_mv [dict get $vo nominal_room] \
-        nominal_held_mv [dict get $vo nominal_corner] rest_mv $rest \
-        predicted_mv [expr {$a * $e + $b * $m + $rest}] swapped_mv [expr {$a * $e - $b * $m + $rest}]]
-}
-
-# The engine's a and b of a corner for ampdet as sized, with the bias
-# spread that the sizing takes.
-proc sartrim::trim::coefficients {corner} {
-    set root $sartrim::root
-    set spec [sartrim::bench::project_spec]
-    set topology [sartrim::topology::read [file join $root topology ampdet.tcl]]
-    set fits [sartrim::engine::kit_fits $spec $topology]
-    set design [dict get $topology design]
-    set spread [sartrim::sizing::bias_spread "topology ampdet design" $design $spec]
-    set path [file join $root build sizes ampdet.tcl]
-    if {![file exists $path]} {
-        sartrim::fail $path "no sizes of ampdet: run make views"
-    }
-    set m1 [sartrim::need $path [sartrim::need $path [sartrim::read_dict $path] mirror dict] m1_fingers integer]
-    set current [expr {[dict get $design i1_na] * 1e-9 * [dict get $spread $corner]}]
-    return [sartrim::engine::held_coefficients [dict get $fits $corner] $current $m1]
-}
-
-# Runs the two decks of each corner and sample at once, one thread each,
-# and returns the figures by corner and sample.
-proc sartrim::trim::drift_study {folder pairs table} {
-    set runs {}
-    foreach {corner sample} $pairs {
-        set where [file join $folder ${corner}_$sample]
-        set made [drift_decks $where $corner $sample $table]
-        dict for {name deck} [dict get $made decks] {
-            dict set runs [list $corner $sample $name] [list $deck [sartrim::ngspice_start $deck]]
-        }
-    }
-    set outputs {}
-    set failure ""
-    dict for {key run} $runs {
-        lassign $run deck channel
-        if {[catch {sartrim::ngspice_finish $deck $channel} output]} {
-            set failure $output
-            continue
-        }
-        dict set outputs [lrange $key 0 1] [lindex $key 2] $output
-    }
-    if {$failure ne ""} {
-        error $failure $failure SARTRIM
-    }
-    set result {}
-    foreach {corner sample} $pairs {
-        dict set result [list $corner $sample] [drift_figures $corner $sample $table [dict get $outputs [list $corner $sample]]]
-    }
-    return $result
 }

@@ -9,11 +9,11 @@ package require sartrim
 set root $sartrim::root
 set runs [file join $root build signoff rxfe.sim.burst spec burst]
 set out [file join $root build speed]
-set facts [sartrim::bench::ampdet_facts]
+set facts [sartrim::ampdet::facts]
 set periods 400
 set start 20e-9
-set stop [expr {$start + $periods / $sartrim::bench::carrier_hz}]
-set codes [sartrim::bench::read_codes [dict get $facts table]]
+set stop [expr {$start + $periods / $sartrim::ampdet::carrier_hz}]
+set codes [sartrim::trim::read_codes [dict get $facts table]]
 
 # DECKS
 set jobs {}
@@ -28,9 +28,9 @@ foreach {corner process passives} {tt tt nominal ss_cold ss high ff_hot ff low} 
     set environment [dict create header $header netlist [file join $folder cells.spice] vdd $vdd]
     set code [dict get $codes [list $process $passives nominal] code]
     set ideal "1 us burst, ideal sources, $corner\n"
-    append ideal [sartrim::bench::circuit $environment $vdd $code [dict get $facts bits] [dict get $facts vcm]]
-    append ideal "vcarrier in carrier SIN(0 0.5 $sartrim::bench::carrier_hz $start)\nvcm carrier 0 [dict get $facts vcm]\n"
-    append ideal [sartrim::bench::control "tran 5e-12 $stop 0 5e-12\nprint v(outp)\[length(v(outp))-1\]\n"]
+    append ideal [sartrim::ampdet::circuit $environment $vdd $code [dict get $facts bits] [dict get $facts vcm]]
+    append ideal "vcarrier in carrier SIN(0 0.5 $sartrim::ampdet::carrier_hz $start)\nvcm carrier 0 [dict get $facts vcm]\n"
+    append ideal [sartrim::harness::control "tran 5e-12 $stop 0 5e-12\nprint v(outp)\[length(v(outp))-1\]\n"]
     set resistive [string map [list "vref ref 0" "rref refsource ref 50\nvref refsource 0" \
         "vcarrier in carrier" "rin source in 50\nvcarrier source carrier"] $ideal]
     set resistive [string map {"ideal sources" "50 ohm sources"} $resistive]

@@ -7,11 +7,11 @@ lappend auto_path [file join [file dirname [file dirname [file dirname [file dir
 package require sartrim
 
 set root $sartrim::root
-set spec [sartrim::bench::project_spec]
+set spec [sartrim::harness::project_spec]
 set text [sartrim::read_text [file join $root tests cases step settle_one_diode.spice]]
 set title [lindex [split $text \n] 0]
 set body [join [lrange [split $text \n] 1 end] \n]
-set header "[sartrim::engine::model_header [dict get $spec corners tt]].temp 27\n"
+set header "[sartrim::harness::model_header [dict get $spec corners tt]].temp 27\n"
 set plain "d1 in outp plain\n.model plain d is=1.1e-14 n=1.2928 cjo=5.4e-15 m=0.44 vj=0.729"
 set diodes [dict create \
     kit "xd in outp sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8" \

@@ -15,7 +15,7 @@ set folder [file join $root build trim held_drift]
 puts [format "%-8s %6s %8s %8s %8s %9s %9s %9s %9s %7s %7s" corner sample e_mv m_mv held_mv predicted swapped error swap_err a step]
 set worst {}
 for {set sample $first} {$sample <= $last} {incr sample} {
-    set figures [sartrim::trim::drift_study [file join $folder $sample] [list ss_cold $sample ff_hot $sample] $table]
+    set figures [sartrim::ampdet::drift_study [file join $folder $sample] [list ss_cold $sample ff_hot $sample] $table]
     dict for {key f} $figures {
         lassign $key corner
         set error [expr {[dict get $f held_mv] - [dict get $f predicted_mv]}]
