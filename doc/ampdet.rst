@@ -30,7 +30,7 @@ Ports
      - detector outputs, held by C1 and C2 (high impedance)
    * - NB
      - input
-     - mirror gate line from ibias, 0.42 V at tt
+     - mirror gate line from ibias
    * - TD[2:0]
      - input
      - trim code, static, rail to rail
@@ -45,10 +45,11 @@ Every size comes from ``sartrim sizes spec/rxfe.tcl ampdet``, which reads
 the specification and ``topology/ampdet.tcl`` and writes
 ``build/sizes/ampdet.tcl``. The diode law, the mirror's finger currents and
 output conductance and the MIM figures come from the kit fit and the kit's
-files (see "Equation engine"). C1 is sized with the plan's bias spread, 0.63
-and 1.55 times the tt current at ss_cold and ff_hot. The drawn ibias gives
-0.76 and 1.31 (see "ibias, the bias cell"), so the sizing is conservative for
-droop, and the benches below run with the real bias.
+files ("Equation engine", sections Kit fit and Capacitors). C1 is sized with
+the bias spread of the topology, 0.63 and 1.55 times the tt current at
+ss_cold and ff_hot. The drawn ibias spreads less ("ibias, the bias cell",
+section Sizes), so the sizing is conservative for droop, and the benches
+below run with the real bias.
 
 .. list-table::
    :header-rows: 1
@@ -58,19 +59,19 @@ droop, and the benches below run with the real bias.
      - rule
    * - D1, D2
      - 2 x 2 um (4 um^2) pw2nd_05v5, each in its own isolated p-well
-     - the plan's diode
+     - the diode area of the topology
    * - C1, C2
      - four MIM units of 26.63 x 26.63 um each, 5.737 pF
      - droop at ff_hot at 4 %, against the 5 % limit, with M1 at 83.4 nA (1.55 x 50 nA and its output conductance at the held OUTP), low passives and Vo = 411.6 mV for a 500 mV sine
    * - M1
      - 10 fingers, W = 2 um, L = 4 um
-     - the fewest fingers whose held residual budget is within half the zero-input limit
+     - the fewest fingers, in pairs, whose held residual budget is within half the zero-input limit ("Trim", section Bank sizing)
    * - M2 base
      - 8 fingers, W = 2 um, L = 4 um
-     - M1 less the mid code's four unit fingers, each 0.434 of a wide one, so the mid code 4 gives I2 = I1 within one base finger
+     - M1 less the mid code's four unit fingers counted by their fitted current ("Equation engine", section Kit fit), so the mid code 4 gives I2 = I1 within one base finger
    * - trim bank
      - 1, 2 and 4 fingers, W = 1 um, L = 4 um, for TD[0], TD[1] and TD[2]
-     - a 1 um finger carries 0.434 of a 2 um finger, so the step is 1.83 mV at 27 C; M1's finger count comes from the held residual budget (see "Trim")
+     - a unit finger is half a base finger's width, and the step it gives is in "Trim", section Bank sizing
    * - dummies
      - one finger of W = 2 um at each end of the mirror row, all terminals on VSS
      -
@@ -78,17 +79,11 @@ droop, and the benches below run with the real bias.
      - per bit a pass nfet NB to the bank gate, a pull-down nfet, and an inverter (nfet 0.42/0.15, pfet 0.84/0.15)
      - a code bit high connects its group to NB, low grounds its gates
 
-M1 takes the fewest fingers, in pairs, whose held residual budget stays
-within half the zero-input limit, and M2's base is M1 less the mid code's
-bank fingers counted by their fitted current ("Trim", section Bank sizing).
-The pairs keep M1 and M2's base even, because the common-centroid row then
-needs only the single TD[0] finger at its centre. With the fitted finger currents the codes 0 to
-7 read -7.46 to +3.32 mV at tt and 27 C, the mid code -0.88 mV, and the
-search would hold code 5 (+0.58 mV). A base finger is two unit widths, so the
-m2_short_finger fault moves Vo by -3.46 mV with that code, 2.4 steps. These
-figures are predictions printed by ``sartrim sizes`` and ``sartrim engine``,
-and "Equation engine" holds the codes 000 and 111 against ngspice on this
-schematic.
+M1's fingers are taken in pairs, so that M1 and M2's base stay even and the
+common-centroid row needs only the single TD[0] finger at its centre. The
+predicted output of each code and the step are given in "Trim", section Bank
+sizing, and "Equation engine", section Checks against ngspice, holds the
+codes 000 and 111 against ngspice on this schematic.
 
 Schematic
 ---------
@@ -111,13 +106,13 @@ Layout
 which reads the sizes dict and calls the drawing procedures of
 ``layout/ampdet.tcl``. Devices, wells, taps and wiring are painted. It writes
 ``build/gds/ampdet.gds`` and the LEF, which Magic's ``lef write`` makes and
-which is committed as ``lef/ampdet.lef``. The cell is 151.0 x 72.6 um
-(10,977 um^2).
+which is committed as ``lef/ampdet.lef``. The cell is 151.02 x 72.56 um,
+the size that the LEF records.
 
 - The mirror is one row, with a dummy at each end. Its order is built from
   the finger counts, common-centroid about the row's centre, and with the
-  first sizes reads
-  D M1 M2 B2 M1 M2 B1 M1 B2 M2 M1 B0 M1 M2 B2 M1 B1 M2 M1 B2 M2 M1 D
+  sizes above reads
+  D M1 M2 B2 M1 M2 M1 B1 M2 M1 B2 M2 M1 B0 M1 M2 B2 M1 M2 B1 M1 M2 M1 B2 M2 M1 D
   (B0 to B2 are the bank groups of TD[0] to TD[2]). Where several groups
   have an odd count, their odd fingers share the centre, which is then only
   nearly symmetric.
@@ -144,9 +139,8 @@ up, and IN must not be driven before VDD.
 Extracted diodes
 ----------------
 
-The plan asks that Magic extract each diode as
-``sky130_fd_pr__diode_pw2nd_05v5`` with its anode on the isolated well. The
-check runs as
+Magic must extract each diode as ``sky130_fd_pr__diode_pw2nd_05v5`` with
+its anode on the isolated well. The check runs as
 
 ::
 
@@ -154,20 +148,21 @@ check runs as
     signoff extract signoff/rxfe.toml ampdet
     ./sartrim diodes ampdet
 
-On the layout with the 26.60 um MIM units the extraction
+On the layout of the sizes above the extraction
 (``build/extracted/ampdet.spice``) holds the lines below. The instance
 numbers change from one layout to the next.
 
 ::
 
-    X42 IN OUTP sky130_fd_pr__diode_pw2nd_05v5 perim=8 area=4
-    X31 REF OUTN sky130_fd_pr__diode_pw2nd_05v5 perim=8 area=4
+    X20 IN OUTP sky130_fd_pr__diode_pw2nd_05v5 perim=8 area=4
+    X18 REF OUTN sky130_fd_pr__diode_pw2nd_05v5 perim=8 area=4
 
 The anodes are IN and REF, the nets of the two p-well tap rings. An anode in
 the substrate would have come out on VSS. ``sartrim diodes`` pairs each
 schematic diode with the extracted diode on the same two nets and runs both
 in one ngspice deck (tt, 27 C) at 0.5 V forward, reading each device's own
-current. The result of that run was:
+current. In the build of the present design ``./sartrim diodes ampdet``
+gave:
 
 .. list-table::
    :header-rows: 1
@@ -180,14 +175,14 @@ current. The result of that run was:
      - current, extracted
      - difference
    * - XD1
-     - X42
+     - X20
      - IN
      - OUTP
      - 34.581 nA
      - 34.581 nA
      - 0.0000 %
    * - XD2
-     - X31
+     - X18
      - REF
      - OUTN
      - 34.581 nA
@@ -271,7 +266,7 @@ so the trim sees the same models, draws and extracted cells as the
 sign-off. It writes ``build/trim/rxfe_codes.csv``, which the committed
 ``trim/rxfe_codes.csv`` must equal (signoff's rebuilt check), and ``make
 update-trim`` copies it after a design change. "Trim" describes the table
-and its samples. The nominal rows of this commit:
+and its samples. The committed nominal rows:
 
 .. list-table::
    :header-rows: 1
@@ -285,21 +280,21 @@ and its samples. The nominal rows of this commit:
      - nominal
      - nominal
      - 5
-     - 0.578 mV
+     - 0.58 mV
    * - ss
      - high
      - nominal
      - 5
-     - 0.022 mV
+     - 0.02 mV
    * - ff
      - low
      - nominal
      - 4
-     - -0.399 mV
+     - -0.40 mV
 
-At tt the eight codes read -7.425 mV (000) to +3.309 mV (111), with a step
-of 1.454 mV between codes 4 and 5. The engine predicted -7.46 mV, +3.32 mV, a
-step of 1.46 mV and code 5 with +0.58 mV.
+At tt the trim bench read the eight codes from -7.43 mV (000) to +3.31 mV
+(111), with a step of 1.45 mV between codes 4 and 5, close to the
+prediction of "Trim", section Bank sizing.
 
 Zero input
 ~~~~~~~~~~
@@ -314,45 +309,83 @@ on the extracted cells gave:
    * - corner
      - code
      - zero.vo_mv
-     - engine
    * - tt
      - 5
-     - +0.578
      - +0.58
    * - ss_cold
      - 5
-     - +0.190
      - +0.19
    * - ff_hot
      - 4
-     - -0.603
-     - -0.61
+     - -0.60
 
-The row (-3 to 3 mV) is met at every corner. At tt the zero bench reads what
-the trim search read at the same code, because both run at 27 C and 1.8 V
-on the same models and cells. The zero_input row (40 samples at each
-corner) runs the same bench with each sample's own code and is met too
-("Trim", section Spread).
+The row is met at every corner, and every figure is within 0.01 mV of the
+engine's held prediction ("Equation engine", section Predicted figures). At tt
+the zero bench reads what the trim search read at the same code, because both
+run at 27 C and 1.8 V on the same models and cells. The zero_input row (40
+samples at each corner) runs the same bench with each sample's own code and is
+met too ("Trim", section Spread).
+
+Tolerances of the operating points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The zero and trim benches take their operating points under the [spice]
+options of ``signoff/rxfe.toml`` (abstol=1e-4 reltol=1e-4), which signoff
+applies to every simulation. An abstol of 100 uA is far above the 50 nA
+branches of the detector, so we ran the zero-input point of the nominal tt
+and ff_hot rows and of the worst zero_input sample of the sign-off run
+(ff_hot, sample 40) once more with ngspice's default tolerances, outside
+signoff. ``tclsh tests/cases/zero_tolerance/run.tcl`` writes both decks of
+each point under ``build/zero_tolerance/``, each the zero bench's deck with
+signoff's header form and the held code, and prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - code
+     - Vo, [spice] options
+     - Vo, default tolerances
+     - difference
+   * - tt, nominal
+     - 5
+     - 0.578197 mV
+     - 0.576271 mV
+     - -0.0019 mV
+   * - ff_hot, nominal
+     - 4
+     - -0.602730 mV
+     - -0.602730 mV
+     - below 1 nV
+   * - ff_hot, sample 40
+     - 4
+     - -0.916156 mV
+     - -0.916156 mV
+     - below 1 nV
+
+NB moves by less than 1 nV and OUTP by 1.9 uV at tt. The differences stay
+far below 0.1 mV, so the relaxed options do not move a zero-input figure or
+a trim decision. ngspice prints six digits, so a Vo of the zero bench is
+good to about 0.002 mV, and the notes quote these figures to 0.01 mV. The
+trim table keeps its three decimals as the search prints them.
 
 Burst and hold
 ~~~~~~~~~~~~~~
 
 Attack and droop come from the burst and hold benches on the method of
 "Detector transients and the transfer row", whose section Attack and droop
-gives their figures. Droop is met at every corner and attack is not, as R1
-of the design review expects. An earlier burst bench took both rows from one
-run at a 5 ps step, which read the settled value 8 to 10 mV low and t90 early.
+gives their figures. Droop is met at every corner and attack is not, as
+finding R1 of "Design review" expects.
 
 Simulator setting
 ~~~~~~~~~~~~~~~~~
 
-R6 of the design review asks the first detector bench to measure 1 us of a
-500 mV, 400 MHz burst on the extracted ampdet with ibias at each corner, on
-one thread, with the default settings. ``tclsh
-tests/cases/speed/burst_1us.tcl`` runs those decks one after the other, with
-IN and REF from ideal sources and through 50 Ohm. Its run on the extracted
-cells of the design before the bank sizing of "Trim" (8 M1 fingers), on cores
-that nothing else of this run used, gave:
+``tclsh tests/cases/speed/burst_1us.tcl`` measures what the default
+settings cost. It runs 1 us of a 500 mV, 400 MHz burst on the extracted
+ampdet with ibias at each corner, on one thread, with IN and REF from ideal
+sources and through 50 Ohm, one deck after the other. Its run on the
+extracted cells of the 8-finger design that preceded the bank sizing of
+"Trim", on cores that nothing else used, gave:
 
 .. list-table::
    :header-rows: 1
@@ -370,25 +403,26 @@ that nothing else of this run used, gave:
      - 1 us in 111.4 s
      - stopped at 1.5e-18 s
 
-With 50 Ohm in series the run stops at once with "timestep too small". The
-kit's pw2nd_05v5 card has a series resistance of about 1 nOhm, and a node
-held only by 50 Ohm on one side and that resistance on the other stalls the
-step. The plan's candidates, ``method=gear maxord=2 trtol=20`` and
-``reltol=1e-2``, stall the same way, as did gear, backward Euler, xmu down
+With 50 Ohm in series the run stops at once with "timestep too small". A
+node held only by 50 Ohm on one side and the card's series resistance
+(section Extracted diodes) on the other stalls the step. The candidate
+settings ``method=gear maxord=2 trtol=20`` and ``reltol=1e-2`` stall the
+same way, as did gear, backward Euler, xmu down
 to 0.1, trtol, chgtol, pivrel, pivtol, vntol, gmin, cshunt and abstol from
 1e-15 to 1e-3 on a one-diode deck with 50 Ohm. That deck ran with an ideal
-source, and with 50 fF on its input node, but not with 5 fF or less, and the
-extracted IN carries 16 fF. The benches therefore drive IN and REF from
-ideal sources.
+source, and with 50 fF on its input node, but not with 5 fF or less. The
+extracted IN carries a capacitance between the two ("Detector transients and
+the transfer row", section Sources). The benches therefore drive IN and REF
+from ideal sources.
 
 With ideal sources the default settings still stopped in the hold of a settle
 run at tt, where D1's forward voltage crosses 0.1 V. There the card's
 junction charge steps by 0.09 fC, because its sidewall term turns linear,
 and the current of the source that feeds the diode jumps with the last bit
 of its node voltage. ``tests/cases/step/hold_0p1v.spice`` shows the stop on
-one diode with ideal parts. The detector's transient options, ``method=gear maxord=2
-abstol=1e-3 reltol=1e-3``, run through it, and ``tests/bench_setting.test``
-runs the case both ways.
+one diode with ideal parts. The detector's transient options ("Detector
+transients and the transfer row", section Integration) run through it, and
+``tests/bench_setting.test`` runs the case both ways.
 
 The kit diode's reading also converges slowly with the step in the settled
 state. ``tclsh tests/cases/step/settle_steps.tcl``
@@ -409,7 +443,7 @@ settles one diode under the 500 mV sine for 12 us:
      - 915.18 mV
      - 914.93 mV
      - 914.20 mV
-   * - the same with 0.245 nOhm (the card's 981 pOhm over 4 um^2)
+   * - the same with the card's series resistance at 4 um^2
      - 909.45 mV
      - 912.34 mV
      - 913.78 mV
@@ -423,8 +457,9 @@ Sign-off
 
 ``signoff run signoff/rxfe.toml`` passes lock, drc, lvs, pex, lef and
 rebuilt for ampdet and ibias. ampdet's items read "no violation" (KLayout
-deck and Magic's full rules), "49 devices and 10 ports match", "814.2 fF and
-0 resistors of wiring" and "151.02 by 72.56 um" for the LEF. The extraction
+deck and Magic's full rules), "49 devices and 10 ports match" and "814.2 fF
+and 0 resistors of wiring", and the LEF item reads the size given under
+Layout. The extraction
 keeps capacitance only, because Magic's resistance extraction can fail on
 diodes. Of the specification rows, zero_input_nominal, zero_input (40
 samples) and droop are met at the three corners and are off
@@ -434,5 +469,5 @@ transfer row"). The faults
 m2_short_finger and d2_open trip zero_input_nominal ("Trim", section
 Faults), c1_quarter trips droop ("Detector transients and the transfer row",
 section Attack and droop), and guard_ring is caught by the guard-ring check
-("Guard rings of the pw2nd diodes", section Fault). The stretch row of the ampdet area is met at 10,977 um^2 against
-20,000 um^2.
+("Guard rings of the pw2nd diodes", section Fault). The stretch row
+ampdet_area is met at 10,977 um^2 against 20,000 um^2.

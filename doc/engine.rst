@@ -2,8 +2,10 @@ Equation engine
 ===============
 
 The engine predicts every detector figure that sizing needs, from the law of
-the detector with the kit's own diode and mirror, before any bench runs. It
-lives in ``lib/sartrim/engine.tcl``. ``sartrim engine spec/rxfe.tcl`` (or
+the detector with the kit's own diode and mirror, before any bench runs. The
+law, the kit fit and the capacitor figures are in ``lib/sartrim/engine.tcl``,
+and ampdet's own predictions and trim budget in its cell file
+``lib/sartrim/cells/ampdet.tcl``. ``sartrim engine spec/rxfe.tcl`` (or
 ``make engine``) prints each figure as predicted, with the corner it holds
 for, and writes the same table to ``build/engine/ampdet.txt``. The sizes of
 ``sartrim sizes`` come from the same procedures.
@@ -50,18 +52,31 @@ Kit fit
 The fit runs one ngspice deck for each corner of the specification, on the
 kit's combined model cards, with one thread, and caches the result in
 ``build/kit/CORNER/``. Each deck sweeps a pw2nd_05v5 of the sized geometry
-(4 um^2, 8 um perimeter) from 0.1 to 1.3 V at the corner's temperature. It
-reads the device's own current (``@d...[id]``), because the card's series
-resistance of about 1 nOhm quantises a source's branch current in the nA
-range. Is and n come from a least-squares line of ln I against V from 1 nA
-to 10 uA. The same deck sweeps the gate of one wide mirror finger (W = 2 um)
-and one bank finger (W = 1 um), both L = 4 um at 0.5 V drain, at the
-corner's temperature and again at 27 C, and sweeps the wide finger's drain
-from 0.2 to 1.4 V at 17 gate voltages.
+(4 um^2, 8 um perimeter) from 0.1 to 1.3 V at the corner's temperature. It reads
+the device's own current (``@d...[id]``), because the card's series resistance
+quantises a source's branch current in the nA range ("ampdet, the amplitude
+detector", section Extracted diodes). Is and n come from a least-squares line
+of ln I against V from 1 nA to 10 uA. The same deck sweeps the gate of one
+wide mirror finger (W = 2 um) and one bank finger (W = 1 um), both L = 4 um at
+0.5 V drain, at the corner's temperature and again at 27 C, and sweeps the
+wide finger's drain from 0.2 to 1.4 V at 17 gate voltages.
+
+A bench can run at any corner that signoff names, such as a crossing of
+``signoff/crossings.toml``. It takes the fit of a sign-off corner from
+``build/kit``, and runs the same deck for any other corner (or for a
+sign-off corner whose cached fit is out of date) in its own run folder, so
+that parallel runs never share a fit folder. I1 at a sign-off corner is the
+topology's 50 nA times its bias spread, which sized the cell; at any other
+corner it is the current that the drawn ibias gives M1 there. The two can
+differ at one corner (77.5 nA and 72.6 nA at ff_hot's values, cells-11), so
+a figure at a crossing next to a sign-off figure is read with that in mind
+("ibias, the bias cell", section Sizes).
 
 The kit's diode card has no process dependence in its IV parameters, so n is
-the card's 1.2928 at every corner and only VT moves. Results of ``make
-engine`` on the first sizes:
+the card's 1.2928 at every corner and only VT moves. The mirror's slope
+factor and the bank finger's share are read at M1's finger current with the
+corner's bias. Results
+of ``make engine`` (``build/engine/ampdet.txt``):
 
 .. list-table::
    :header-rows: 1
@@ -78,38 +93,37 @@ engine`` on the first sizes:
      - 1.109e-14 A
      - 33.44 mV
      - 33.45, 33.45 mV
-     - 1.583
-     - 0.434
+     - 1.571
+     - 0.435
    * - ss_cold, -40 C
      - 1.2928
      - 6.64e-19 A
      - 25.97 mV
      - 25.99, 25.98 mV
-     - 1.600
-     - 0.414
+     - 1.582
+     - 0.415
    * - ff_hot, 85 C
      - 1.2925
      - 4.88e-12 A
      - 39.89 mV
      - 39.71, 39.91 mV
-     - 1.591
-     - 0.461
+     - 1.582
+     - 0.462
 
 The slopes at 1 nA and at 1 mA agree within 0.5 % at every corner (engine-16
 holds them to 1 %). Is at tt is within 5 % of the card's js A + jsw P moved
 from its tref of 30 C (engine-17).
 
-Two results of the fit change the first sizes. A 1 um bank finger carries
-only 0.41 to 0.46 of a 2 um finger's current, not half, so with the first
-sizes (8 M1 fingers) the trim step was 1.83 mV rather than 2.03 mV, the mid
-code read -1.12 mV and not zero, and the nominal code at tt was 5. The bank
-sizing of "Trim" now counts the mid code's fingers by that share, and with
-its 10 M1 fingers the step is 1.46 mV and the mid code reads -0.88 mV. M1's output conductance at L = 4 um adds about
-6 % to I1 when OUTP sits 0.4 V above its zero-input level, which is where M1
-works while Vo is held. The engine therefore takes M1's current from the
-drain sweep at the lifted OUTP (``sink_current``) for droop, tau and the
-reading during a burst. Note that the reference of the mirror sets I1 with
-its drain at its gate, about 0.43 V at tt.
+Two results of the fit shape the sizes. A 1 um bank finger carries well
+under half of a 2 um finger's current (table above), so a bank counted in
+unit widths would have a finer step than its widths suggest and a mid code
+off zero. The bank sizing of "Trim" counts the mid code's fingers by the
+fitted share. M1's output conductance at L = 4 um adds about 6 % to I1 when
+OUTP sits 0.4 V above its zero-input level, which is where M1 works while
+Vo is held. The engine therefore takes M1's current from the drain sweep at
+the lifted OUTP (``sink_current``) for droop, tau and the reading during a
+burst, and C1 is sized with it. Note that the reference of the mirror sets
+I1 with its drain at its gate, on NB.
 
 Capacitors
 ----------
@@ -117,24 +131,20 @@ Capacitors
 The MIM figures come from the kit's parameter files, which the engine reads:
 2.00 fF/um^2 with 0.15 um added to each side at nominal passives, 1.78
 fF/um^2 and 0.055 um at low, 2.23 fF/um^2 and 0.245 um at high. C1 is sized
-for 4 % droop at ff_hot with low passives, with 1.55 times the tt bias
-current and the 500 mV sine reading there (411.6 mV). With M1's current at
-the lifted OUTP (83.4 nA on 10 M1 fingers) this gives four units of
-26.63 um, 5.737 pF at nominal passives. The cell is 151.0 by 72.6 um
-(10,977 um^2) and stays DRC and LVS clean (``signoff run
-signoff/rxfe.toml``, 49 devices and 10 ports match, 814.2 fF of wiring).
+from these figures for its droop target at ff_hot with low passives, with
+M1's current at the lifted OUTP. The target, the current and the resulting
+units are given in "ampdet, the amplitude detector", section First sizes.
 
 Predicted figures
 -----------------
 
-From ``make engine`` on the sizes of this commit, with the bias spread of the plan
-(1.0, 0.63 and 1.55 times 50 nA). The drawn ibias gives I1 of 50.5, 33.8 and
-72.6 nA (see "ibias, the bias cell"), and the engine does not take those yet.
-The nominal codes, the held zero-input values and the droop that the benches
-measured are compared with these figures in "ampdet, the amplitude
-detector", section Benches. The trim code is the
-one that the nominal search would find at 27 C with the corner's process,
-held at the corner's temperature.
+From ``make engine`` on the present sizes, with the bias spread that C1 is
+sized with ("ampdet, the amplitude detector", section First sizes). The
+nominal codes and the held zero-input values that the benches measured are
+compared with these figures in "ampdet, the amplitude detector", section
+Benches, and the fault's figures in "Trim", section Faults. The trim code
+is the one that the nominal search would find at 27 C with the corner's
+process, held at the corner's temperature.
 
 .. list-table::
    :header-rows: 1
@@ -174,8 +184,8 @@ held at the corner's temperature.
      - 1.84
      - 2.55
      - at most 1.0 (stretch)
-   * - C1
-     - 5.737 pF
+   * - C1 at the corner's passives
+     - as sized
      - 6.443 pF
      - 5.070 pF
      -
@@ -233,9 +243,10 @@ attack from the zero-input state follows dV/dt = I1 / C1 (exp(e / n VT) -
 
 which is 0.33 tau at 500 mV and 27 C. Droop over 1 us is I1 x 1 us / (C1 Vo),
 so t90 times droop is n VT x 1 us / Vo times that factor and does not depend
-on C1 or I1. The engine predicts 26.2 ns at tt, 12.3 ns at ss_cold and 42.8
-ns at ff_hot against the 5 ns that the two limits allow (100 ns x 5 %). No
-choice of C1, I1 or diode area moves the quasi-static product. Only the
+on C1 or I1. The engine's product at each corner is in the table of section
+Predicted figures, against the 5 ns that the two limits allow
+(100 ns x 5 %). No choice of C1, I1 or diode area moves the quasi-static
+product. Only the
 junction capacitance of a large D1 does, and it lowers the reading. With
 droop held at 4 % at ff_hot, the quasi-static t90 is over 1 us at every
 corner, so attack stays a study row unless the transient search finds a
@@ -248,8 +259,8 @@ The kit models mismatch of nfet_01v8 as a threshold shift with 3.356 mV um
 for one device, times a geometry factor in the device's subcircuit (1.10 for
 2/4 um, 1.24 for 1/4 um), over the square root of W L. The engine reads both
 from the kit's files. In weak inversion each finger's share of the current
-weights its shift, so at the tt code the mirror's threshold mismatch is 0.59
-mV (1 sigma) with 10 M1 fingers and its share of Vo is m = (n_d / n_m) dVt, 0.48 mV.
+weights its shift, so at the tt code the mirror's threshold mismatch is
+0.59 mV (1 sigma), and its share of Vo is m = (n_d / n_m) dVt.
 
 The kit's pw2nd_05v5 has no mismatch term. We assume a saturation-current
 mismatch taken from the only junction of the kit that has one, the emitter
@@ -276,22 +287,21 @@ term, because the kit does not draw it.
      - 0.55 mV
    * - worst of 40 samples before trim (3.01 sigma holds all 40 with 90 % probability)
      - 1.66 mV
-   * - shift from the nominal die that some code nulls at 27 C, tt process
-     - -4.09 to 8.23 mV
-   * - needed, 4 sigma either side
-     - -2.20 to 2.20 mV
 
-A code held from 27 C leaves Vo = a e + b m at a corner, with a residual e
-and the mirror term m at 27 C. Here a = T / 300.15 K, because the code and
-the diodes correct in proportion to T, and b = n_m(27 C) / n_m(T) - a,
-because the threshold term follows only the mirror's slope factor. With the
-fitted slope factors a and b are 0.78 and +0.21 at ss_cold and 1.19 and
--0.19 at ff_hot. The budget a LSB/2 + abs(b) abs(m)max, with abs(m)max = 3.01 sigma
-(1.45 mV) and LSB the widest step at 27 C that the corner's process can
-hold a die on (1.53, 1.43 and 1.71 mV), is 0.76 mV at tt, 0.85 mV at
-ss_cold and 1.29 mV at ff_hot, against 3 mV. engine-26 holds the budget at
-a case just past 3 mV, and the worst corner is picked with the corners in
-either order. "Trim" sizes the bank from this budget.
+A code held from 27 C leaves Vo = a e + b m at a corner, with a residual e and
+the mirror term m at 27 C. Here a = T / 300.15 K, because the code and the
+diodes correct in proportion to T, and b = n_m(27 C) / n_m(T) - a, because the
+threshold term follows only the mirror's slope factor. The budget is a LSB/2 +
+abs(b) abs(m)max at the worst corner, with abs(m)max the 40-sample bound of
+the table above taken on the mirror term alone and LSB the widest step at 27 C
+that the corner's process can hold a die on. engine-26 holds the budget at a
+case just past 3 mV, and the worst corner is picked with the corners in either
+order. "Trim" gives a, b and the budget of each corner (sections Held residual
+and Bank sizing) and sizes the bank from it, and the trim range that the
+sigmas above ask for is in its section Bank sizing. The budget leaves out the bank fingers'
+own mismatch. The engine adds it in a held residual bound, with the sigma
+of each step from the switched fingers' Pelgrom sigma, which does not enter
+the sizing ("Trim", section What the budget bounds).
 
 Checks against ngspice
 ----------------------
@@ -338,7 +348,7 @@ under each.
 
 The points on the generated schematic (``tests/engine_schematic.test``) run
 ampdet's xschem netlist at tt and 27 C, with NB from an ideal 50 nA source
-into eight diode-connected fingers equal to M1's:
+into diode-connected fingers equal to M1's, one for each M1 finger:
 
 .. list-table::
    :header-rows: 1
@@ -347,43 +357,44 @@ into eight diode-connected fingers equal to M1's:
      - engine
      - ngspice
      - held to
-   * - Vo at code 000 (I2/I1 = 6/8)
-     - -9.620 mV
-     - -9.573 mV
+   * - Vo at code 000 (I2/I1 = 8/10)
+     - -7.462 mV
+     - -7.425 mV
      - 1 mV
    * - Vo at code 111
-     - 4.088 mV
-     - 4.068 mV
+     - 3.323 mV
+     - 3.306 mV
      - 0.5 mV
    * - OUTP at zero input
      - 0.4874 V
      - 0.4874 V
      - 5 mV
-   * - droop over 1 us from 397 mV, M1 at 53.02 nA
-     - 2.332 %
-     - 2.337 %
+   * - droop over 1 us from 397.2 mV
+     - 2.330 % (M1 at 53.11 nA)
+     - 2.337 % (M1 at 53.15 nA)
      - 5 %
    * - tau from a 1 mV step on IN
-     - 3.798 us
-     - 3.748 us
+     - 3.801 us
+     - 3.752 us
      - 5 %
 
-A half-current bank finger would read 5.75 mV at code 111, which the 0.5 mV
-tolerance rejects. The mirror spread was held against a Monte Carlo of 100
-copies of ampdet at the tt code in one ngspice run with the kit's mismatch
-cards and a fixed seed (engine-33). It gave 0.546 mV against the predicted
-0.535 mV (held to 20 %, three times the 7 % scatter of a 100-sample
-estimate) and a mean of 0.714 mV against the predicted systematic 0.71 mV.
-All figures of this section are from ``make test`` on the commit that added
-this note.
+A bank finger counted at half a wide finger's current would miss the 0.5 mV
+tolerance at code 111. The droop formula at M1's simulated current reads
+2.332 %, which engine_schematic-2 holds to the simulation within 3 %. The
+mirror spread is held against a Monte Carlo of 100 copies of ampdet at the
+tt code in one ngspice run with the kit's mismatch cards and a fixed seed
+(engine-33). It gave 0.480 mV against the predicted 0.482 mV (held to 20 %,
+three times the 7 % scatter of a 100-sample estimate) and a mean of
+0.600 mV. The schematic points and the Monte Carlo are the lines that
+``make test`` prints for engine_schematic-1 to engine_schematic-3 and
+engine-33, and the ideal-diode figures come from the decks of
+``tests/engine_cases.test``.
 
 Not covered yet
 ---------------
 
 - D1, I1 and C1 are not yet chosen by the transient search over the attack
   and droop benches. The engine gives the bounds that the search starts from.
-- The held coefficients a and b are predicted only. The Monte Carlo trim
-  compares them with a held code at one sample.
-- The bias spread is the plan's figure. The engine does not yet read the
-  simulated I1 of the ibias sizing.
+- The engine takes the bias spread of the topology and does not yet read
+  the simulated I1 of ibias ("ibias, the bias cell", section Sizes).
 - The diode mismatch is an assumption, which no simulation here can check.

@@ -43,7 +43,9 @@ diode-connected MB finger beside one of M1's fingers with its drain at
 finger carries 0.167 of an MB finger, not 0.2, so MB gets 33 fingers for
 Iref = 1 uA and I1 = 50 nA on ampdet's 10 M1 fingers. The count starts from the width ratio and is
 taken again at each new count's finger current, read from the same sweep,
-until it repeats; a count that swings stops the sizing.
+until it repeats. A count that swings stops the sizing. The first version of
+the cell took the count from the width ratio alone and gave I1 of 43.8 nA
+at tt.
 MU takes 4 of the same fingers, the nearest count to the 125 nA asked for
 IU (122.5 nA at tt).
 
@@ -82,10 +84,11 @@ figures that ``build/sizes/ibias.tcl`` records:
      - 72.6 nA
      - 1.310
 
-I1 moves by 0.67 and 1.44 against tt, a little less than the plan's figure
-of 0.63 and 1.55, which ampdet's C1 was sized with. C1 keeps that sizing, so droop at
-ff_hot has more margin than its 4 % target (see "ampdet, the amplitude
-detector", section Benches).
+I1 moves by 0.67 and 1.44 against tt, a little less than the bias spread
+that ampdet's C1 is sized with ("ampdet, the amplitude detector", section
+First sizes). C1 keeps that sizing, so droop at ff_hot has more margin than
+its sizing target ("Detector transients and the transfer row", section
+Attack and droop).
 
 Layout
 ------

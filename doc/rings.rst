@@ -85,7 +85,7 @@ point and net go to ``build/rings/CELL.points``.
 On ampdet
 ---------
 
-``./sartrim rings ampdet`` on the layout of this change printed:
+``./sartrim rings ampdet`` on the present layout printed:
 
 ::
 
@@ -161,15 +161,15 @@ n-well merged into the guard n-well passed, a second n-tap ring on VSS
 passed when drawn outside the first, a deep n-well short of its n-well
 passed, and a substrate ring through another n-well passed. The rules above
 close all six. The probe's layouts are kept as edits of the closed case
-(``tests/cases/rings/edits.py``, 31 cases, rings-edit-*) and four Magic
+(``tests/cases/rings/edits.py``, 31 cases, ``rings-edit-*``) and four Magic
 cases in ``draw.tcl``. Among them, rotated, mirrored, 45 degree, arrayed and
 subcell placements, a 0.01 nm database unit, two fingers under one marker,
 a split p-well and two p-wells on one deep n-well pass, and a shared p-well
 with IN and REF taps, a missing marker, a VDD-VSS short and implant or
 bridge defects in the ring fail.
 
-The reach of 2.600 um on the closed case equals the figure worked from the
-plan's dimensions above (rings-3). The contact reach of the two contact
+The reach on the closed case equals the figure worked from the drawn
+dimensions above (rings-3). The contact reach of the two contact
 cases lies between half the uncontacted stretch and that plus one 0.34 um
 contact pitch, as it must (rings-33). A missing, garbled or cut-off GDS, a GDS
 without the cell, the made-up kit nokit, a garbled diode entry, a topology

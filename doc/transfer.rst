@@ -8,17 +8,17 @@ corner, with the trim code held from the table. A 400 MHz burst costs about
 moves with the step, so every bench is built on one method whose error is
 shown: shooting to the steady state, two time steps with Richardson
 extrapolation, and NB held by a source while the carrier runs. The figures
-below come from the ``signoff run signoff/rxfe.toml`` of this change and
-from one ``make transfer-check`` run on it (47.6 minutes on eight cores, most
-of it the plain transient).
+below come from a ``signoff run signoff/rxfe.toml`` of the present design
+and from one ``make transfer-check`` run on it (47.6 minutes on eight cores,
+most of it the plain transient).
 
 Sources
 -------
 
 IN and REF are driven from ideal sources. With 50 Ohm in series, the kit
-diode's internal node behind its 1 nOhm series resistance stops every
-integration setting tried within the first nanoseconds ("ampdet, the
-amplitude detector", section Simulator setting). The 50 Ohm matters little
+diode's internal node behind its series resistance stops every integration
+setting tried within the first nanoseconds ("ampdet, the amplitude
+detector", section Simulator setting). The 50 Ohm matters little
 for the detector. The extracted IN carries about 16 fF (14.5 fF to VDD
 through the deep n-well, 0.9 fF to OUTP, 0.4 fF to VSS and the diode's own
 junction), so the source adds a time constant of 50 Ohm x 16 fF = 0.8 ps
@@ -32,18 +32,18 @@ Integration
 
 The detector's decks set ``.option method=gear maxord=2 abstol=1e-3
 reltol=1e-3`` after the sign-off header, which overrides the [spice] options
-for that deck only. The kit card's junction charge steps by 0.09 fC where
-D1's forward voltage crosses 0.1 V, and only an abstol this large runs the
-hold through it (``tests/bench_setting.test``). It also leaves the
+for that deck only. The kit card's junction charge steps where D1's forward
+voltage crosses 0.1 V ("ampdet, the amplitude detector", section Simulator
+setting), and only an abstol this large runs the hold through it
+(``tests/bench_setting.test``). It also leaves the
 truncation error of small capacitor currents unchecked, so it must not
 reach the zero, trim or slicer benches through [spice]. The [spice] options
 (``abstol=1e-4 reltol=1e-4``) remain for the zero and trim operating points,
 under which the trim table was found.
 
 Every setting tried converges at first order in the time step, because the
-card's series resistance of 0.245 nOhm at 4 um^2 sits below the resolution of
-the node behind it ("ampdet, the amplitude detector", section Extracted
-diodes). The benches therefore run each case at h and h/2, with h a 500th of
+card's series resistance at 4 um^2 sits below the resolution of the node
+behind it ("ampdet, the amplitude detector", section Extracted diodes). The benches therefore run each case at h and h/2, with h a 500th of
 the carrier period (5 ps at 400 MHz, 2 ps at 1 GHz), and report
 2 V(h/2) - V(h).
 
@@ -159,7 +159,9 @@ kept as a listed miss of the check.
 
 The bench itself extrapolates the drift at fixed start values rather than
 each step's settled value. At tt and 500 mV that reads 422.56 mV from
-(h, h/2) and 422.55 mV from (h/2, h/4) (``tests/bench_step.test``).
+(h, h/2) and 422.55 mV from (h/2, h/4) (``tests/bench_step.test``). The
+first burst bench, with the [spice] options at h alone, read 411.82 mV
+there, and so t90 early.
 
 Reference runs
 --------------
@@ -248,16 +250,16 @@ The sign-off figures:
      - 3.463
      - 14.21 mV/us
 
-Droop is met at every corner. Attack is not, by a factor of 11 to 13, as R1
-of the design review expects, and stays on the pending list. The earlier
-burst bench read 1001, 679 and 1104 ns, because its 5 ps step put the settled
-value 8 to 10 mV low.
+Droop is met at every corner. Attack is not, by a factor of 11 to 13, as
+finding R1 of "Design review" expects, and stays on the pending list. The
+earlier burst bench read 1001, 679 and 1104 ns, because its 5 ps step put the
+settled value 8 to 10 mV low.
 
 The c1_quarter fault (``tests/faults/c1_quarter.patch``) draws C1's four MIM
 units at half their side, a quarter of their area, in the layout only, so
 the schematic, C2 and the trim table stay as they were. signoff rebuilds the
-GDS, extracts it and reruns the hold bench. In the ``signoff run
-signoff/rxfe.toml --only faults`` of this change it read:
+GDS, extracts it and reruns the hold bench. A ``signoff run
+signoff/rxfe.toml --only faults`` of the present design read:
 
 .. list-table::
    :header-rows: 1
@@ -280,11 +282,12 @@ signoff/rxfe.toml --only faults`` of this change it read:
      - fails by 8.151
 
 The fault is caught, at tt and ff_hot. Droop grows by 3.79 to 3.80 at each
-corner. From the drawn side, C1 falls from 5.737 pF (4 x (26.63 + 0.15)^2 um^2
-at 2 fF/um^2, with the kit's growth of each side) to 1.450 pF at a side of
-13.315 um, a ratio of 3.96, and the same ratio of droop needs about 0.09 pF of
-other capacitance on OUTP (D1, M1's drains and the wiring), which the
-extraction's 814 fF of wiring allows.
+corner. From the drawn side ("ampdet, the amplitude detector", section First
+sizes) and the kit's MIM figures ("Equation engine", section Capacitors), C1
+falls to 1.450 pF at a side of 13.315 um, a ratio of 3.96. The same ratio of
+droop needs about 0.09 pF of other capacitance on OUTP (D1, M1's drains and
+the wiring), which the extracted wiring capacitance ("ampdet, the amplitude
+detector", section Sign-off) allows.
 
 Study, attempt 1
 ----------------
@@ -386,12 +389,14 @@ zero-input output at 44 mV, while zero_input allows 3 mV. The trim code
 nulls the zero-input output, which a production test can measure at DC, and
 the transfer row stays pending with these figures. The shifts above were
 computed from the sign-off figures of the table before, and agree with the
-engine's ``transfer_best_any_ratio`` (1.29 at tt with 43.7 mV).
+engine's ``transfer_best_any_ratio`` ("Equation engine", section Zero input
+against transfer).
 
 The stretch rows ran at tt. At 1 GHz (transfer_1g, h = 2 ps) the readings
 agree with 400 MHz within 0.004 mV, from 17.05 mV at 50 mV to 422.56 mV at
 500 mV, and err_ratio runs from 2.98 to 4.66. The 50 % square burst of
-Eq. (1) of the peak detector paper (transfer_sq, edges of 2 % of the period)
+Eq. (1) of "A 1.5 V 2 GHz Low-Power Peak Detector" (transfer_sq, edges of
+2 % of the period)
 reads 33.78, 58.64, 102.75, 175.07, 289.49 and 482.25 mV, err_ratio 2.03,
 2.22, 2.11, 1.78, 1.42 and 0.68. A square burst is met at 500 mV only, and a
 single shift of about 19 mV would bring every amplitude to 0.40.

@@ -19,8 +19,8 @@ figures (`make engine`, also written to `build/engine/ampdet.txt`) and ends with
 figures and parts not met or not built yet. Other targets: `make views`
 (schematic and layout only), `make diodes` (extracted diodes against the
 schematic, after `make views`), `make rings` (the guard rings of every cell
-with pw2nd diodes on the built GDS, `./sartrim rings CELL`, doc/rings.rst),
-`make trim` (the TD code of each corner
+with pw2nd diodes on the built GDS, `./sartrim rings CELL`, described in
+"Guard rings of the pw2nd diodes"), `make trim` (the TD code of each corner
 at 27 C, without mismatch and for each of the 40 Monte Carlo samples that
 sign-off draws, written to `build/trim/rxfe_codes.csv`), `make mc N=300`
 (the same trim and the zero-input run for N samples, into `build/mc/`, with
@@ -36,10 +36,11 @@ The detector's benches (`trim`, `zero`, `burst`, `hold`, `transfer`,
 writes the ngspice decks with the corner's models and the extracted cells,
 runs them on one thread and prints the figures as `name = value`. The
 transient benches find the settled state by shooting and extrapolate from
-two time steps (doc/transfer.rst). `make transfer-check` (outside CI, about
-50 minutes on eight cores) shows the method's order at each corner, its
-extrapolation against a finer pair and a plain transient, and the levers
-that the benches use, into `build/transfer_check/`.
+two time steps, as "Detector transients and the transfer row" describes.
+`make transfer-check` (outside CI, with its run time given in that note) shows
+the method's order at each corner, its extrapolation against a finer pair
+and a plain transient, and the levers that the benches use, into
+`build/transfer_check/`.
 
 ## Sign-off
 
@@ -71,14 +72,23 @@ with an empty `HOME`.
 
 ## Layout of the repository
 
+A cell is its topology dict `topology/CELL.tcl`, its cell file
+`lib/sartrim/cells/CELL.tcl` and its placement file `layout/CELL.tcl`, which
+draws with the shared `layout/library.tcl`. The cell file names its benches
+and the cells whose sizes it is sized from (`needs`). `./sartrim cells` lists
+the cells in that order, and the Makefile builds every cell that it lists.
+signoff judges a cell once `signoff/rxfe.toml` names it in a `[[cell]]`
+entry with its `[[rebuilt]]` views.
+
 | path | contents |
 |---|---|
 | `sartrim` | command-line entry (tclsh) |
-| `lib/sartrim/` | readers, equation engine and kit fit, sizing, xschem writer, Magic driver, guard-ring check (KLayout Python), benches, transient method and its check, measurements |
+| `lib/sartrim/` | readers, equation engine and kit fit, bench harness (signoff's run environment, model header, deck runner, waveform measures), cell registry, trim table, xschem writer, Magic driver, guard-ring check (KLayout Python), transient method and its check, Monte Carlo |
+| `lib/sartrim/cells/` | one file per cell: its sizing, instance list, predictions and benches |
 | `spec/rxfe.tcl` | specification table, held against `signoff/rxfe.limits.toml` |
 | `topology/` | one dict per cell |
-| `layout/` | Magic Tcl drawing procedures |
+| `layout/` | Magic Tcl: the shared drawing library and one placement file per cell |
 | `xschem/`, `lef/` | generated views, committed and rebuilt in CI |
-| `signoff/` | sign-off configuration, limits and pending list |
+| `signoff/` | sign-off configuration, limits and pending list, and `crossings.toml` with the crossings of the specification's ranges for runs outside CI |
 | `doc/` | design notes and the design review |
-| `tests/` | tcltest files, `cases/` (inputs we write), `fixtures/`, `faults/` |
+| `tests/` | tcltest files, `cases/` (inputs we write), `faults/` |
