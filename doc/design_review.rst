@@ -51,8 +51,8 @@ These findings were raised on the architecture before any cell was sized.
    * - R4, missing trim entries
      - A table keyed only by the 40 samples of each sign-off corner stops the runs without mismatch, ``make mc`` past sample 40 and any crossing.
      - A check cannot run.
-     - The table is keyed by process, passives and sample, with a nominal row for each corner, and the benches read the table named by ``$codes``. ``make mc`` trims its own samples into ``build/mc/``.
-     - ``tests/trim.test``, bench-20, bench-28 and ``make mc`` ("Trim", sections Trim table and More samples). No zero-input crossing has been run yet.
+     - The table is keyed by cell, process, passives and sample, with a nominal row for each corner, and the benches read the table named by ``$codes``. ``make mc`` trims its own samples into ``build/mc/``.
+     - ``tests/trim.test``, bench-20, bench-28 and ``make mc`` ("Trim", sections Trim table and More samples). The zero bench at the crossing ff_hot_low_vdd read -0.60 mV. Crossings with a process and passives pair of their own wait for C2.
    * - R5, time step at 400 MHz
      - The kit diode's settled reading moves with the time step, so a coarse step reads the settled value low and t90 early.
      - A false pass, or a CI timeout.
@@ -194,8 +194,8 @@ benches with ibias in place. Each row gives what the benches do now.
    * - B9, crossings and make mc
      - With a fixed table path and a trim of the sign-off corners only, ``make mc`` and the crossings would stop with "no trim code".
      - A check cannot run (outside CI).
-     - ``make mc`` trims its own table (R4). A crossing needs its own corner in the configuration, which is not done.
-     - ``make mc`` ("Trim", section More samples). No crossing has been run.
+     - ``make mc`` trims its own table (R4). ``signoff/crossings.toml`` names the crossings, and a bench there computes its own kit fit. A crossing trim is still missing (C2).
+     - ``make mc`` ("Trim", section More samples), and the burst at ff_hot_low_vdd ("Equation engine", section Kit fit).
    * - B10, stale table
      - Only signoff's rebuilt check, after ``make trim``, catches a table that no longer fits the design.
      - Minor.

@@ -65,7 +65,10 @@ A bench can run at any corner that signoff names, such as a crossing of
 ``signoff/crossings.toml``. It takes the fit of a sign-off corner from
 ``build/kit``, and runs the same deck for any other corner (or for a
 sign-off corner whose cached fit is out of date) in its own run folder, so
-that parallel runs never share a fit folder. I1 at a sign-off corner is the
+that parallel runs never share a fit folder. ``signoff sim signoff/crossings.toml burst
+--corner ff_hot_low_vdd --samples 0`` (ff, 85 C, 1.71 V, low passives) ran
+through with code 4 and read a settled 500 mV value of 410.5 mV and t90 of
+1447 ns, where the bench had stopped before with "no kit fit of corner". I1 at a sign-off corner is the
 topology's 50 nA times its bias spread, which sized the cell; at any other
 corner it is the current that the drawn ibias gives M1 there. The two can
 differ at one corner (77.5 nA and 72.6 nA at ff_hot's values, cells-11), so

@@ -96,8 +96,8 @@ move. ``sartrim engine spec/rxfe.tcl`` gives:
 At ff_hot the bound is above the half limit that the sizing holds the budget
 to, and within the 3 mV of the row. Neither figure holds the nominal die's
 own drift (rest), which the held-drift decks measure (section Held drift).
-engine-37 holds the step sigmas against a hand count of the switched fingers
-and engine-38 the bound against the budget.
+engine-37 holds the step sigmas against a closed form that counts the
+switched fingers alone, and engine-38 the bound against the budget.
 
 Sample 42420074 is the case that the budget misses. A draw of 300 samples
 (``./sartrim trim signoff/rxfe.toml --seed 4242 --samples 300`` and the zero

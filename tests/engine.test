@@ -286,7 +286,7 @@ test engine-36 {a bias spread without a corner of the specification is refused} 
 # STEP MISMATCH
 
 # The 0 to 1 step switches one unit finger, and the 3 to 4 step three off
-# and four on; by hand each counts only the switched fingers.
+# and four on; a closed form counts only the switched fingers.
 test engine-37 {the step sigmas of the bank follow the switched fingers' Pelgrom sigma} -body {
     set tt [dict get $fits tt]
     set current 50e-9
@@ -299,7 +299,7 @@ test engine-37 {the step sigmas of the bank follow the switched fingers' Pelgrom
     set base [dict get $mirror base_fingers]
     set one [expr {$scale * $share / ($base + $share)}]
     set seven [expr {$scale * $share * sqrt(3.0 / ($base + 3 * $share) ** 2 + 4.0 / ($base + 4 * $share) ** 2)}]
-    puts [format "step sigmas %s mV; by hand 0 to 1 %.4f, 3 to 4 %.4f mV" [lmap s $sigmas {format %.4f $s}] $one $seven]
+    puts [format "step sigmas %s mV; switched fingers alone 0 to 1 %.4f, 3 to 4 %.4f mV" [lmap s $sigmas {format %.4f $s}] $one $seven]
     list [llength $sigmas] [near [lindex $sigmas 0] $one [expr {0.03 * $one}]] [near [lindex $sigmas 3] $seven [expr {0.03 * $seven}]] \
         [expr {[lindex [lsort -real $sigmas] end] == [lindex $sigmas 3]}]
 } -result {7 1 1 1}

@@ -131,7 +131,7 @@ proc sartrim::cells::diode_cells {} {
     foreach cell [names] {
         set topology [sartrim::topology::read [topology_path $cell]]
         dict for {name device} [dict get $topology devices] {
-            if {[dict get $device kind] eq "diode"} {
+            if {[dict get $device kind] eq "diode" && [string match *diode_pw2nd* [dict get $device model]]} {
                 lappend result $cell
                 break
             }

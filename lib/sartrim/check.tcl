@@ -20,7 +20,7 @@ proc sartrim::check::environment {folder corner} {
     set header [file join $folder header.spice]
     sartrim::write_text $header [sartrim::harness::model_header $values -options "seed=1 [sartrim::harness::spice_options]" \
         -temp [dict get $values temp] -vdd [dict get $values vdd]]
-    return [dict create header $header netlist [sartrim::harness::extracted_cells $folder] dir $folder corner $corner \
+    return [dict create header $header netlist [sartrim::harness::extracted_cells $folder {ampdet ibias}] dir $folder corner $corner \
         process [dict get $values process] vdd [dict get $values vdd] temp [dict get $values temp] \
         res [dict get $values res] cap [dict get $values cap] passives [sartrim::harness::passives [dict get $values res] [dict get $values cap]] sample nominal drawn none]
 }

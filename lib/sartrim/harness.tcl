@@ -225,14 +225,14 @@ proc sartrim::harness::instance {name cell ports nets} {
     return "$line $cell\n"
 }
 
-# Extracted ampdet and ibias, one file
-proc sartrim::harness::extracted_cells {folder} {
-    set cells ""
-    foreach cell {ampdet ibias} {
-        append cells [sartrim::read_text [file join $sartrim::root build extracted $cell.spice]]
+# Extracted cells in one file of a study's folder, as signoff gives a bench
+proc sartrim::harness::extracted_cells {folder cells} {
+    set text ""
+    foreach cell $cells {
+        append text [sartrim::read_text [file join $sartrim::root build extracted $cell.spice]]
     }
     set path [file join $folder cells.spice]
-    sartrim::write_text $path $cells
+    sartrim::write_text $path $text
     return $path
 }
 

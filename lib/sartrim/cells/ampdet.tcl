@@ -676,8 +676,8 @@ proc sartrim::ampdet::predict {spec topology sizes fits} {
     dict for {name corner} [dict get $spec corners] {
         lassign [dict get $bank coefficients $name] a b
         lappend out [row $name held_residual_bound [format %.2f [dict get $bank bounds $name]] mV "at most $zeroLimit" \
-            [format "LSB %.2f mV %+.2f sigma of %.3f mV, the widest step sigma, and |m|max" [dict get $bank steps_mv $name] \
-                [dict get $bank bound] [dict get $bank step_sigmas_mv $name]]]
+            [format "a (LSB + %.2f sigma_step)/2 + |b| |m|max, LSB %.2f mV, sigma_step %.3f mV" [dict get $bank bound] \
+                [dict get $bank steps_mv $name] [dict get $bank step_sigmas_mv $name]]]
     }
     lappend out [row all held_residual_bound [format %.2f [dict get $bank bound_mv]] mV "at most $zeroLimit" \
         "worst corner, with the bank fingers' own mismatch"]
@@ -1101,7 +1101,7 @@ proc sartrim::ampdet::drift_decks {folder corner sample table} {
     set code [sartrim::trim::held_code [dict get $facts table] ampdet [dict get $values process] $passives $sample $sample $bits]
     set options [sartrim::harness::spice_options]
     file mkdir $folder
-    set cells [sartrim::harness::extracted_cells $folder]
+    set cells [sartrim::harness::extracted_cells $folder {ampdet ibias}]
     sartrim::write_text [file join $folder sample.spice] [sartrim::harness::model_header $values -seed $sample -options $options]
     sartrim::write_text [file join $folder nominal.spice] [sartrim::harness::model_header $values -options $options]
 

@@ -40,7 +40,7 @@ foreach {corner sample} $cases {
                 -temp [dict get $values temp] -vdd [dict get $values vdd]]
         }
         sartrim::write_text $header $text
-        set environment [dict create header $header netlist [sartrim::harness::extracted_cells $run] dir $run \
+        set environment [dict create header $header netlist [sartrim::harness::extracted_cells $run {ampdet ibias}] dir $run \
             vdd [dict get $values vdd]]
         set output [sartrim::harness::run_deck $environment zero \
             [sartrim::ampdet::zero_deck $environment $code [dict get $facts bits] [dict get $facts vcm]]]
