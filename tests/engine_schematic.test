@@ -120,7 +120,7 @@ test engine_schematic-1 {zero-input output at codes 000 and 111, and OUTP's leve
     puts [format "zero output, code 000: predicted %.3f mV, simulated %.3f mV; code 111: predicted %.3f mV, simulated %.3f mV; OUTP predicted %.4f V, simulated %.4f V" \
         [expr {1e3 * $predicted}] [expr {1e3 * $simulated}] [expr {1e3 * $full}] \
         [expr {1e3 * [dict get $figures vo_111_v]}] $outp [dict get $figures outp_000_v]]
-    # half a wide finger's current per 1 um finger would read 5.75 mV at 111
+    # half a wide finger's current per 1 um finger would miss code 111 by over 1 mV
     list [expr {abs($simulated - $predicted) <= 1e-3}] [expr {abs([dict get $figures vo_111_v] - $full) <= 0.5e-3}] \
         [expr {abs([dict get $figures outp_000_v] - $outp) <= 5e-3}]
 } -result {1 1 1}

@@ -23,8 +23,8 @@ devices {
     sw   {kind gate_switch nmodel sky130_fd_pr__nfet_01v8 pmodel sky130_fd_pr__pfet_01v8 on NB off VSS code TD}
 }
 
-# First operating point and sizing targets. The bias spread is the plan's
-# figure until ibias gives it.
+# First operating point and sizing targets. The bias spread is the margin
+# that C1 and the bank are sized with; the drawn ibias spreads less.
 design {
     i1_na            50
     fit_vds_v        0.5

@@ -19,7 +19,7 @@ C2 outn 0 {chold}
 set num_threads=1
 save v(outp) v(outn)
 
-* 5.3 pF is the first size, 4 pF the plan's figure, 2.42 pF puts droop at 5 % at tt with Vo = 413 mV
+* 5.3 pF is the first size, 4 pF the first area estimate, 2.42 pF puts droop at 5 % at tt with Vo = 413 mV
 foreach step 5p 2.5p
   foreach c 5.3p 4p 2.42p
     alterparam chold = $c
