@@ -134,7 +134,7 @@ test cells-10 {the kit fit is run for a corner that the specification does not h
     set folder [file join [temporaryDirectory] fit_tt_hot]
     set environment [dict merge $hot [dict create corner tt_hot dir $folder]]
     set nvt [sartrim::ampdet::expected_nvt $environment]
-    set renamed [sartrim::ampdet::expected_nvt [dict merge $environment [dict create corner tt dir [file join [temporaryDirectory] fit_renamed]]]]
+    set renamed [sartrim::ampdet::expected_nvt [dict merge $environment [dict create corner tt]]]
     set room [sartrim::ampdet::expected_nvt [dict merge [dict get $spec corners tt] [dict create corner tt dir $folder]]]
     set ratio [expr {$nvt / $room / ((85 + 273.15) / (27 + 273.15))}]
     puts [format "nVT %.3f mV at tt and 85 C, %.3f mV at tt, ratio against T %.4f" [expr {1e3 * $nvt}] [expr {1e3 * $room}] $ratio]

@@ -243,6 +243,9 @@ proc sartrim::ibias::corner_figures {name corner sizes load folder} {
 
 # M1's current from the drawn ibias at any corner
 proc sartrim::ibias::corner_current {name corner folder} {
+    if {$folder eq ""} {
+        sartrim::fail $name "ibias at a corner outside the specification needs a run folder"
+    }
     set paths {}
     foreach cell {ibias ampdet} {
         set path [file join $sartrim::root build sizes $cell.tcl]
