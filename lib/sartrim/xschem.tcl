@@ -93,7 +93,11 @@ proc sartrim::xschem::schematic {topology instances generator} {
         dict set counts $column [expr {$row + 1}]
         set x [expr {200 + 260 * $column}]
         set y [expr {100 * $row}]
-        append text "C {[dict get $symbols $kind]} $x $y 0 0 {[attributes $instance]}\n"
+        set symbol [dict get $symbols $kind]
+        if {$kind in {nfet pfet}} {
+            set symbol sky130_fd_pr/[short_model [dict get $instance model]].sym
+        }
+        append text "C {$symbol} $x $y 0 0 {[attributes $instance]}\n"
         foreach {pin offset} [dict get $pins $kind] net [dict get $instance pins] {
             lassign $offset dx dy
             set rotation [expr {$dx < 0 ? 0 : 2}]
