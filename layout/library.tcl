@@ -1,6 +1,7 @@
 namespace eval layout {
     variable grid 0.005
     variable ports {}                   ;# name, class and use, in the schematic's order
+    variable origin {0.0 0.0}           ;# offset of the row being drawn, see at
 
     # Device rows
     variable contact_end 0.29           ;# gate edge to diffusion edge over a contact column
@@ -32,9 +33,25 @@ proc layout::um {value} {
 }
 
 proc layout::paint_box {layer x0 y0 x1 y1} {
-    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
-        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    variable origin
+    lassign $origin dx dy
+    box values [um [expr {min($x0, $x1) + $dx}]] [um [expr {min($y0, $y1) + $dy}]] \
+        [um [expr {max($x0, $x1) + $dx}]] [um [expr {max($y0, $y1) + $dy}]]
     paint $layer
+}
+
+# Shapes and labels of the script moved by x and y, so that a row laid out at its own origin
+# can sit anywhere in the cell. The offset is snapped, which keeps squares square.
+proc layout::at {x y script} {
+    variable origin
+    variable grid
+    set saved $origin
+    set origin [list [expr {round($x / $grid) * $grid}] [expr {round($y / $grid) * $grid}]]
+    try {
+        uplevel 1 $script
+    } finally {
+        set origin $saved
+    }
 }
 
 # The corner is snapped before the size is added, so that a square stays square on the grid
@@ -134,6 +151,11 @@ proc layout::matched_row {counts dummies} {
 proc layout::fet {kind width length drain gate source} {
     return [dict create type fet kind $kind width $width length $length \
         drain $drain gate $gate source $source]
+}
+
+proc layout::lvt {item} {
+    dict set item vt lvt
+    return $item
 }
 
 # Row placement, left to right
@@ -373,7 +395,11 @@ proc layout::draw_taps {items} {
         }
     }
 
-    set strips [list p $left [expr {$well eq "" ? $right : $well - 0.5}]]
+    # A row that opens with its well holds pfets only, and has no p-tap strip
+    set strips {}
+    if {[dict get [lindex $items 0] type] ne "well"} {
+        set strips [list p $left [expr {$well eq "" ? $right : $well - 0.5}]]
+    }
     if {$well ne ""} {
         lappend strips n [expr {$well + 0.25}] [expr {$right + $nwell_margin - 0.25}]
         paint_box nwell $well [expr {$tap_bottom - 0.25}] [expr {$right + $nwell_margin}] [expr {$tallest + $nwell_margin}]
@@ -382,6 +408,19 @@ proc layout::draw_taps {items} {
         paint_box ${kind}sd $low $tap_bottom $high $tap_top
         paint_box ${kind}sc [expr {$low + 0.2}] [expr {$tap_bottom + 0.165}] [expr {$high - 0.2}] [expr {$tap_top - 0.165}]
         paint_box li [expr {$low + 0.12}] [expr {$tap_bottom + 0.165}] [expr {$high - 0.12}] [expr {$tap_top - 0.165}]
+    }
+}
+
+# Low-Vt gates of a drawn row, over the fets marked by lvt
+proc layout::draw_lvt {items} {
+    foreach item $items {
+        if {[dict get $item type] ne "fet" || ![dict exists $item vt]} {
+            continue
+        }
+        set gate [lindex [fet_columns $item] 1]
+        set half [expr {[dict get $item length] / 2}]
+        paint_box [dict get $item kind]fet[dict get $item vt] [expr {$gate - $half}] 0 \
+            [expr {$gate + $half}] [dict get $item width]
     }
 }
 
@@ -469,12 +508,14 @@ proc layout::draw_resistor {plan} {
 # Ports are numbered in the schematic's order, so that LVS and the LEF agree with it
 proc layout::label_port {name layer x0 y0 x1 y1} {
     variable ports
+    variable origin
+    lassign $origin dx dy
     set index [lsearch -exact -index 0 $ports $name]
     if {$index < 0} {
         error "port $name is not in the schematic's port list"
     }
     lassign [lindex $ports $index] name class use
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    box values [um [expr {$x0 + $dx}]] [um [expr {$y0 + $dy}]] [um [expr {$x1 + $dx}]] [um [expr {$y1 + $dy}]]
     label $name c $layer
     port make [expr {$index + 1}]
     port class $class

@@ -59,7 +59,7 @@ devices {
 # DAC unit mirrors IU one to one, the tails tail_to_unit times its width.
 design {
     offset_sigma_mv   3.5
-    pair_l_um         0.5
+    pair_l_um         0.6
     pair_finger_w_um  8
     tail_l_um         4
     tail_finger_w_um  8

@@ -51,7 +51,9 @@ proc sartrim::slicer::sizes {topology spec ibias} {
     set pairModel [dict get $topology devices MP1A model]
     set coefficient [avt $pairModel]
     set area [expr {pow(2.0 * $coefficient * 1e3 / $offset_sigma_mv, 2)}]
+    # even, so that each pair's row is exactly common-centroid
     set pairFingers [expr {int(ceil($area / ($pair_l_um * $pair_finger_w_um) - 1e-9))}]
+    incr pairFingers [expr {$pairFingers % 2}]
     set tailWidth [expr {$tail_to_unit * $unit_w_um}]
     set tailFingers [expr {max(1, round($tailWidth / $tail_finger_w_um))}]
 
@@ -195,3 +197,7 @@ proc sartrim::slicer::instances {sizes topology} {
     }
     return $list
 }
+
+# KIT FIT AND PREDICTIONS
+
+# BENCH CIRCUIT AND BENCHES
