@@ -15,6 +15,7 @@ namespace eval layout {
     variable rail_width 0.4
     variable rail_space 1.0             ;# end to end, between rails sharing a track
     variable nwell_margin 0.4
+    variable strap_height 0.6           ;# metal1 over a strapped column, above the diffusion's lower edge
 
     # Tap rings
     variable tap_ring_width 0.5
@@ -158,6 +159,20 @@ proc layout::lvt {item} {
     return $item
 }
 
+# A fet whose columns rise in local interconnect, with metal1 only at the diffusion's lower edge.
+# Long columns then couple less to their neighbours, for some series resistance.
+proc layout::strap {item} {
+    dict set item strap 1
+    return $item
+}
+
+# A fet that shares its left column with the right column of the fet before it, in one diffusion.
+# The shared column carries one net, so the caller orders source and drain to match.
+proc layout::abut {item} {
+    dict set item abut 1
+    return $item
+}
+
 # Row placement, left to right
 proc layout::place_row {items} {
     variable contact_end
@@ -173,6 +188,8 @@ proc layout::place_row {items} {
             fet {
                 if {$previous eq "column"} {
                     set x [expr {$x + $column_width / 2 + $column_space}]
+                } elseif {$previous eq "fet" && [dict exists $item abut]} {
+                    set x [expr {$x - $contact_end}]
                 } elseif {$previous eq "fet"} {
                     set x [expr {$x + $diffusion_space}]
                 }
@@ -225,8 +242,9 @@ proc layout::row_pins {items} {
 
 # CHANNELS
 
-# Left-edge track assignment
-proc layout::assign_tracks {pins ports left right} {
+# Left-edge track assignment. Fixed entries {channel net track} take their track before the
+# others are assigned, and an entry without a net keeps its track free.
+proc layout::assign_tracks {pins ports left right {fixed {}}} {
     variable rail_space
     set spans {}
     foreach pin $pins {
@@ -252,8 +270,23 @@ proc layout::assign_tracks {pins ports left right} {
     set ordered [lsort -real -index 1 [lmap {key span} $spans {list $key [lindex $span 0]}]]
     set tracks {}
     set ends {above {} below {}}
+    foreach entry $fixed {
+        lassign $entry channel net track
+        set used [dict get $ends $channel]
+        while {[llength $used] <= $track} {
+            lappend used -Inf
+        }
+        dict set ends $channel [lset used $track Inf]
+        set key [list $channel $net]
+        if {[dict exists $spans $key]} {
+            dict set tracks $key [list $track {*}[dict get $spans $key]]
+        }
+    }
     foreach entry $ordered {
         set key [lindex $entry 0]
+        if {[dict exists $tracks $key]} {
+            continue
+        }
         lassign [dict get $spans $key] low high
         set channel [lindex $key 0]
         set used [dict get $ends $channel]
@@ -291,8 +324,8 @@ proc layout::draw_rails {tracks top} {
 }
 
 # Rails of every channel, with the height of each net's rail
-proc layout::route_channels {pins port_sides left right top} {
-    lassign [assign_tracks $pins $port_sides $left $right] tracks above_count below_count
+proc layout::route_channels {pins port_sides left right top {fixed {}}} {
+    lassign [assign_tracks $pins $port_sides $left $right $fixed] tracks above_count below_count
     set rails [dict create above {} below {} above_count $above_count below_count $below_count]
     dict for {key entry} $tracks {
         lassign $key channel net
@@ -324,9 +357,11 @@ proc layout::draw_fet {item gate_y bottom_y} {
     variable endcap
     variable tap_bottom
     variable tap_top
+    variable strap_height
     set kind [dict get $item kind]
     set x [dict get $item x]
     set width [dict get $item width]
+    set reach [expr {[dict exists $item strap] ? min($width, $strap_height) : $width}]
     set length [dict get $item length]
     set right [expr {$x + 2 * $contact_end + $length}]
     lassign [fet_columns $item] source gate drain
@@ -348,9 +383,9 @@ proc layout::draw_fet {item gate_y bottom_y} {
     foreach column [list $source $drain] net [list [dict get $item source] [dict get $item drain]] {
         paint_box ${kind}dc [expr {$column - 0.085}] 0.06 [expr {$column + 0.085}] [expr {$width - 0.06}]
         paint_box li [expr {$column - 0.085}] -0.02 [expr {$column + 0.085}] [expr {$width + 0.02}]
-        paint_box mcon [expr {$column - 0.085}] 0.06 [expr {$column + 0.085}] [expr {$width - 0.06}]
+        paint_box mcon [expr {$column - 0.085}] 0.06 [expr {$column + 0.085}] [expr {$reach - 0.06}]
         set rail_y [dict get $bottom_y $net]
-        paint_box m1 [expr {$column - 0.13}] [expr {$rail_y - 0.16}] [expr {$column + 0.13}] $width
+        paint_box m1 [expr {$column - 0.13}] [expr {$rail_y - 0.16}] [expr {$column + 0.13}] $reach
         paint_square via1 $column $rail_y 0.26
         if {$net in {VSS VDD}} {
             paint_box mcon [expr {$column - 0.085}] [expr {$tap_bottom + 0.165}] \

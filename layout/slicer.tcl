@@ -9,20 +9,59 @@ namespace eval slicer {
 
 # MATCHED ROWS
 
-# Input pair, common-centroid, with its dummies
-proc slicer::pair_devices {pair dummies a_gate b_gate tail} {
+# Fingers in pairs that share a drain, between two single fingers of the first group:
+# A BB AA .. BB A. The order reads the same both ways, so both groups share one centroid.
+proc slicer::paired_sequence {first other fingers} {
+    set sequence [list $first]
+    for {set pair 1} {$pair < $fingers} {incr pair} {
+        set name [expr {$pair % 2 ? $other : $first}]
+        lappend sequence $name $name
+    }
+    return [lappend sequence $first]
+}
+
+# Fets turned so that neighbours share a column where they have a net in common, in one
+# diffusion; elsewhere the diffusion breaks.
+proc slicer::chain {fets} {
+    set chained {}
+    set shared ""
+    foreach item $fets {
+        set nets [list [dict get $item source] [dict get $item drain]]
+        set next [lindex $fets [llength $chained]+1]
+        set ahead [expr {$next eq "" ? {} : [list [dict get $next source] [dict get $next drain]]}]
+        if {$shared in $nets} {
+            set item [abut $item]
+            set left $shared
+            set right [lindex $nets [expr {1 - [lsearch -exact $nets $shared]}]]
+        } else {
+            set right [expr {[lindex $nets 0] in $ahead ? [lindex $nets 0] : [lindex $nets 1]}]
+            set left [lindex $nets [expr {1 - [lsearch -exact $nets $right]}]]
+        }
+        dict set item source $left
+        dict set item drain $right
+        lappend chained $item
+        set shared [expr {$right in $ahead ? $right : ""}]
+    }
+    return $chained
+}
+
+# Input pair in one diffusion, with its dummies. The first group's drains close the ends.
+proc slicer::pair_devices {pair dummies first a_gate b_gate tail} {
     set length [dict get $pair l_um]
     set finger [dict get $pair finger_w_um]
     set fingers [dict get $pair fingers]
-    set devices [list [dict create type well]]
-    foreach name [matched_row [dict create A $fingers B $fingers] $dummies] {
+    set other [expr {$first eq "A" ? "B" : "A"}]
+    set strip {}
+    foreach name [paired_sequence $first $other $fingers] {
         switch $name {
-            A {lappend devices [lvt [fet p $finger $length X $a_gate $tail]]}
-            B {lappend devices [lvt [fet p $finger $length Y $b_gate $tail]]}
-            D {lappend devices [lvt [fet p $finger $length VDD VDD VDD]]}
+            A {lappend strip [strap [lvt [fet p $finger $length X $a_gate $tail]]]}
+            B {lappend strip [strap [lvt [fet p $finger $length Y $b_gate $tail]]]}
         }
     }
-    return $devices
+    set dummy [strap [lvt [fet p $finger $length VDD VDD VDD]]]
+    set half [expr {$dummies / 2}]
+    return [concat [list [dict create type well]] [lrepeat $half $dummy] [chain $strip] \
+        [lrepeat [expr {$dummies - $half}] $dummy]]
 }
 
 # Both tails, common-centroid with each other
@@ -74,7 +113,9 @@ proc slicer::column {net} {
     return [dict create type column net $net]
 }
 
-# Latch core at the well, X and Y beside each other
+# Latch core mirrored about the A and B columns. The right half's fets are
+# drawn with source and drain exchanged, so that each side sees the same
+# neighbours (a reset fet beside a clock line offsets the latch by mV).
 proc slicer::logic_devices {latch logic bits} {
     set length [dict get $logic l_um]
     set switch [dict get $logic switch_w_um]
@@ -83,29 +124,32 @@ proc slicer::logic_devices {latch logic bits} {
     set reset [dict get $latch reset_w_um]
     set latch_n [dict get $latch n_w_um]
 
-    # Code inverters, nfets
+    # Code inverters and clock, nfets
     set nfets [list [column VSS]]
     for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
         lappend nfets [fet n $switch $length TSB$bit TS\[$bit\] VSS]
     }
+    lappend nfets [fet n [dict get $logic clock_n_w_um] $length CLKB CLK VSS] [column CLKB]
 
-    # Output, set-reset latch and clock
-    lappend nfets [fet n [dict get $logic output_n_w_um] $length Q QB VSS] \
-        [fet n $n_width $length QB QI VSS] [fet n $n_width $length QB B VSS] [column QB] \
-        [fet n $n_width $length QI A VSS] [fet n $n_width $length QI QB VSS] [column QI] \
-        [fet n [dict get $logic clock_n_w_um] $length CLKB CLK VSS] [column CLKB]
+    # Set-reset latch, A side
+    lappend nfets [fet n $n_width $length QI QB VSS] [fet n $n_width $length QI A VSS] [column QI]
 
-    # Latch and reset nfets
-    lappend nfets [fet n $reset $length A CLKB VSS] [fet n $latch_n $length A B VSS] [column A] \
-        [column B] [fet n $latch_n $length B A VSS] [fet n $reset $length B CLKB VSS] \
-        [fet n $reset $length X CLKB VSS] [fet n $reset $length Y CLKB VSS]
+    # Reset and latch nfets, mirrored
+    lappend nfets [fet n $reset $length X CLKB VSS] [fet n $reset $length A CLKB VSS] \
+        [fet n $latch_n $length A B VSS] [column A] \
+        [column B] [fet n $latch_n $length VSS A B] [fet n $reset $length VSS CLKB B] \
+        [fet n $reset $length VSS CLKB Y]
 
-    # Latch pfets, set-reset latch, output and clock
+    # Set-reset latch, B side, and output
+    lappend nfets [column QB] [fet n $n_width $length VSS B QB] [fet n $n_width $length VSS QI QB] \
+        [fet n [dict get $logic output_n_w_um] $length VSS QB Q]
+
+    # Pfets: set-reset halves either side of the mirrored latch pair
     set latch_w [dict get $latch p_w_um]
     set latch_l [dict get $latch p_l_um]
-    set pfets [list [lvt [fet p $latch_w $latch_l A B X]] [lvt [fet p $latch_w $latch_l B A Y]] \
-        [fet p $p_width $length N1 A VDD] [fet p $p_width $length QI QB N1] \
-        [fet p $p_width $length QB QI N2] [fet p $p_width $length N2 B VDD] \
+    set pfets [list [fet p $p_width $length N1 A VDD] [fet p $p_width $length QI QB N1] \
+        [lvt [fet p $latch_w $latch_l A B X]] [lvt [fet p $latch_w $latch_l Y A B]] \
+        [fet p $p_width $length N2 QI QB] [fet p $p_width $length VDD B N2] \
         [fet p [dict get $logic output_p_w_um] $length Q QB VDD] \
         [fet p [dict get $logic clock_p_w_um] $length CLKB CLK VDD]]
 
@@ -180,7 +224,7 @@ proc slicer::row_span {row} {
     namespace upvar ::layout rail_width rail_width
     set top [dict get $row top]
     lassign [assign_tracks [dict get $row pins] [dict get $row sides] [dict get $row left] \
-        [dict get $row right]] tracks above below
+        [dict get $row right] [dict get $row fixed]] tracks above below
     set high [expr {[track_y above [expr {$above - 1}] $top] + $rail_width / 2}]
     set low [expr {[track_y below [expr {$below - 1}] $top] - $rail_width / 2}]
     return [list $low $high]
@@ -208,18 +252,26 @@ proc slicer::draw {sizes} {
     set pair [dict get $sizes pair]
     set bits [llength [dict get $sizes dac bits]]
 
-    # Rows, bottom to top
+    # Rows, bottom to top: the tails at the edge, the X and Y rows together
     set rows [dict create \
-        logic [place_row [logic_devices [dict get $sizes latch] [dict get $sizes logic] $bits]] \
-        dac [place_row [dac_devices [dict get $sizes dac] $dummies]] \
-        pair2 [place_row [pair_devices $pair $dummies THN THP T2]] \
         tail [place_row [tail_devices [dict get $sizes tail] $dummies]] \
-        pair1 [place_row [pair_devices $pair $dummies OUTP OUTN T1]]]
+        pair1 [place_row [pair_devices $pair $dummies A OUTP OUTN T1]] \
+        pair2 [place_row [pair_devices $pair $dummies B THN THP T2]] \
+        dac [place_row [dac_devices [dict get $sizes dac] $dummies]] \
+        logic [place_row [logic_devices [dict get $sizes latch] [dict get $sizes logic] $bits]]]
     set sides [dict create logic {above CLK left below Q right} dac {} \
         pair2 {above THN left above THP right} tail {above IU left} pair1 {above OUTP left above OUTN right}]
     for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
         dict lappend sides logic above TS\[$bit\] right
     }
+
+    # X and Y tracks, apart from each other and from the tails
+    # The inner track couples more to the row and the outer one to the substrate, so X and Y
+    # change places between rows.
+    set fixed [dict create logic {} tail {} \
+        dac {{below VDD 0} {below IU 1} {below "" 2} {below X 3} {below "" 4} {below Y 5}} \
+        pair1 {{below VDD 0} {below T1 1} {below "" 2} {below Y 3} {below "" 4} {below X 5}} \
+        pair2 {{below VDD 0} {below T2 1} {below "" 2} {below X 3} {below "" 4} {below Y 5}}]
 
     # Axis on the tail row, matched rows centred on it
     set axis [snap [expr {$edge + [centre [dict get $rows tail]]}]]
@@ -234,8 +286,8 @@ proc slicer::draw {sizes} {
     set logic_x [dict get $offsets logic]
     set risers [list VDD [expr {$riser_pitch / 2}] VDD [expr {$width - $riser_pitch / 2}] \
         VSS [expr {1.5 * $riser_pitch}] VSS [expr {$width - 1.5 * $riser_pitch}] \
-        IU $axis X [expr {$axis - $riser_pitch}] Y [expr {$axis + $riser_pitch}] \
-        T1 [expr {$axis - 2 * $riser_pitch}] T2 [expr {$axis + 2 * $riser_pitch}]]
+        IU $axis X [expr {$axis - 3 * $riser_pitch}] Y [expr {$axis + 3 * $riser_pitch}] \
+        T1 [expr {$axis - $riser_pitch}] T2 [expr {$axis + $riser_pitch}]]
     for {set bit 0} {$bit < $bits} {incr bit} {
         lappend risers G$bit [expr {$logic_x + [drain_x [dict get $rows logic] G$bit TSB$bit]}]
     }
@@ -245,7 +297,7 @@ proc slicer::draw {sizes} {
     set plans {}
     dict for {name items} $rows {
         set x [dict get $offsets $name]
-        set row [dict create items $items x $x sides [dict get $sides $name] \
+        set row [dict create items $items x $x sides [dict get $sides $name] fixed [dict get $fixed $name] \
             top [lindex [row_extent $items] 1] left [expr {0.3 - $x}] right [expr {$width - 0.3 - $x}]]
         dict set row pins [riser_pins [row_pins $items] $risers $x]
         lassign [row_span $row] low high
@@ -263,7 +315,8 @@ proc slicer::draw {sizes} {
         set right [dict get $row right]
         set row_y [dict get $row y]
         at [dict get $row x] $row_y {
-            set rails [route_channels [dict get $row pins] [dict get $row sides] $left $right [dict get $row top]]
+            set rails [route_channels [dict get $row pins] [dict get $row sides] $left $right [dict get $row top] \
+                [dict get $row fixed]]
             draw_row $items [dict get $rails above] [dict get $rails below]
             draw_lvt $items
             label_rail_ends [dict get $row sides] $rails $left $right
