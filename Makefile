@@ -8,9 +8,9 @@ endif
 CONFIG  := signoff/rxfe.toml
 N       ?= 300
 
-.PHONY: all sizes engine schematic layout views rings extract diodes trim update-trim mc transfer-check signoff test update-views clean
+.PHONY: all sizes engine schematic layout views rings extract diodes trim update-trim decision mc transfer-check signoff test update-views clean
 
-all: views rings engine diodes trim signoff
+all: views rings engine diodes trim decision signoff
 
 sizes:
 	$(foreach cell,$(CELLS),$(SARTRIM) sizes $(SPEC) $(cell) &&) true
@@ -40,13 +40,19 @@ extract:
 diodes: extract
 	$(foreach cell,$(DIODE_CELLS),$(SARTRIM) diodes $(cell) &&) true
 
-# TD code of each corner at 27 C, nominal and for each sample, on the extracted netlists.
+# TD code of each corner at 27 C, nominal and for each sample, and the
+# slicer's nominal TS code, on the extracted netlists.
 trim: extract
 	$(SARTRIM) trim $(CONFIG)
 
 # Copies the table just built over the committed one, after a design change.
 update-trim: trim
 	cp build/trim/rxfe_codes.csv trim/
+
+# The slicer's own bench at the three corners. No row of the specification
+# names it, so signoff run leaves it out and it runs here.
+decision:
+	signoff sim $(CONFIG) decision --corner tt,ss_cold,ff_hot --out build/decision
 
 # Monte Carlo of the held zero-input Vo over N samples, into build/mc; not
 # part of all or CI.

@@ -46,8 +46,10 @@ taken again at each new count's finger current, read from the same sweep,
 until it repeats. A count that swings stops the sizing. The first version of
 the cell took the count from the width ratio alone and gave I1 of 43.8 nA
 at tt.
-MU takes 4 of the same fingers, the nearest count to the 125 nA asked for
-IU (122.5 nA at tt).
+MU takes 10 of the same fingers, the nearest count to the 300 nA asked for
+IU (306.3 nA at tt). IU sets the slicer's DAC step, which must span four
+sigma of the slicer's offset with eight steps ("slicer, the StrongARM
+decision").
 
 The same deck runs res_xhigh_po_0p35 at 10 and 30 um, from which the
 resistance per um and the heads follow. MB's gate sits at 0.419 V, so the
@@ -68,19 +70,19 @@ figures that ``build/sizes/ibias.tcl`` records:
    * - tt (1.80 V, 27 C)
      - 1000.4 nA
      - 0.419 V
-     - 122.5 nA
+     - 306.3 nA
      - 50.5 nA
      - 1.000
    * - ss_cold (1.71 V, -40 C, high passives)
      - 761.9 nA
      - 0.500 V
-     - 92.4 nA
+     - 230.9 nA
      - 33.8 nA
      - 0.762
    * - ff_hot (1.89 V, 85 C, low passives)
      - 1310.4 nA
      - 0.352 V
-     - 161.5 nA
+     - 403.7 nA
      - 72.6 nA
      - 1.310
 

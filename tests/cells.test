@@ -28,7 +28,7 @@ proc with_root {folder script} {
 
 test cells-1 {the project's cells come each after the cells that it needs} -body {
     sartrim::cells::names
-} -result {ampdet ibias}
+} -result {ampdet ibias slicer}
 
 test cells-2 {needs order the cells against their names' order, in both directions} -body {
     set first [with_root [registry {ka {kc} kb {} kc {kb}}] {sartrim::cells::names}]
@@ -57,7 +57,7 @@ test cells-4 {a bench name belongs to one cell, and a name of none or of two fai
 
 test cells-5 {the project's benches, diode cells and trim searches} -body {
     list [lsort [sartrim::cells::bench_names]] [sartrim::cells::diode_cells] [sartrim::cells::trim_benches]
-} -result {{burst hold transfer transfer_1g transfer_sq trim zero} ampdet {ampdet trim}}
+} -result {{burst decision hold transfer transfer_1g transfer_sq trim trim_ts zero} ampdet {ampdet trim slicer trim_ts}}
 
 test cells-6 {a cell is sized only after the cells that it needs, and an unknown cell fails} -body {
     set folder [registry {ampdet {} ibias {ampdet}}]
@@ -76,12 +76,12 @@ test cells-14 {a bare topology leaves the benches of the other cells alone} -bod
     set copy [file join [temporaryDirectory] bare]
     file mkdir $copy
     file copy -force [file join $root topology] $copy
-    sartrim::write_text [file join $copy topology slicer.tcl] "cell slicer\n"
+    sartrim::write_text [file join $copy topology rxfe.tcl] "cell rxfe\n"
     with_root $copy {
         list [sartrim::cells::bench_owner zero] [lsort [sartrim::cells::bench_names]] \
             [error_of {sartrim::cells::names}]
     }
-} -result {ampdet {burst hold transfer transfer_1g transfer_sq trim zero} {SARTRIM: slicer: topology/slicer.tcl has no cell file lib/sartrim/cells/slicer.tcl}}
+} -result {ampdet {burst decision hold transfer transfer_1g transfer_sq trim trim_ts zero} {SARTRIM: rxfe: topology/rxfe.tcl has no cell file lib/sartrim/cells/rxfe.tcl}}
 
 # MODEL HEADER
 

@@ -26,7 +26,7 @@ test ibias-1 {MB's fingers give ampdet's I1 within 2 % at tt, at ampdet's length
     set i1 [dict get $sizes predicted corners tt i1_na]
     list [dict get $mirror mb_fingers] [dict get $mirror mu_fingers] [dict get $mirror l_um] \
         [expr {abs($i1 / [dict get $ampdet predicted i1_na] - 1.0) < 0.02}]
-} -result {33 4 4.0 1}
+} -result {33 10 4.0 1}
 
 test ibias-2 {the resistor's fitted um against the model card, within 3 %} -body {
     set points [sartrim::ibias::points [dict get $spec corners tt] 10.0 4.0 2.0 0.5 \

@@ -68,6 +68,27 @@ test trim-10 {two cells' rows come cell by cell in the order given, and each cel
         [error_of {sartrim::trim::table_text [rows_of $both] ampdet $corners 2 test}]
 } -match glob -result {18 slicer ampdet {SARTRIM: trim rows: no row of slicer for corner ff_hot, sample 2} {SARTRIM: trim rows: rows that no cell, corner or sample asked for: slicer tt nominal nominal; *}}
 
+test trim-11 {a cell with nominal rows only follows the sampled cell, and a sample row of it is refused} -body {
+    set both $full
+    foreach key {{tt nominal} {ss high} {ff low}} {
+        lappend both [list {*}$key nominal slicer]
+    }
+    set text [sartrim::trim::table_text [rows_of [lreverse $both]] {ampdet slicer} $corners 2 test slicer]
+    set lines [lrange [split [string trimright $text \n] \n] 2 end]
+    list [llength $lines] [lmap line [lrange $lines 9 end] {join [lrange [split $line ,] 0 3] ,}] \
+        [error_of {sartrim::trim::table_text [rows_of [list {*}$both {tt nominal 1 slicer}]] {ampdet slicer} $corners 2 test slicer}] \
+        [error_of {sartrim::trim::table_text [rows_of [lrange $both 0 end-1]] {ampdet slicer} $corners 2 test slicer}] \
+        [error_of {sartrim::trim::table_text [rows_of $both] {ampdet slicer} $corners 2 test}]
+} -result {12 {slicer,tt,nominal,nominal slicer,ss,high,nominal slicer,ff,low,nominal} {SARTRIM: trim rows: rows that no cell, corner or sample asked for: slicer tt nominal 1} {SARTRIM: trim rows: no row of slicer for corner ff_hot, sample nominal} {SARTRIM: trim rows: no row of slicer for corner tt, sample 1}}
+
+test trim-12 {the slicer's search takes nominal rows only, ampdet's the samples asked for, and another trim_samples is refused} -body {
+    namespace eval ::sartrim::stand_in {variable trim_samples 40}
+    set refused [error_of {sartrim::trim::cell_samples stand_in 40}]
+    namespace delete ::sartrim::stand_in
+    list [sartrim::trim::cell_samples slicer 40] [sartrim::trim::cell_samples ampdet 40] [sartrim::trim::cell_samples ampdet 0] \
+        [sartrim::cells::trim_benches] $refused
+} -result {0 40 0 {ampdet trim slicer trim_ts} {SARTRIM: stand_in: trim_samples is '40': set it to 0 for nominal rows only, or leave it out for the zero_input row's samples}}
+
 test trim-3 {a sample count of one, a negative or a garbled one is refused before any run} -body {
     set counts [lmap count {1 -2 x} {error_of {sartrim::trim::collect signoff/rxfe.toml [file join [temporaryDirectory] t.csv] [file join [temporaryDirectory] runs] $count}}]
     list {*}$counts [error_of {sartrim::trim::collect signoff/rxfe.toml [file join [temporaryDirectory] t.csv] [file join [temporaryDirectory] runs] 2 "" -1}]

@@ -18,7 +18,7 @@ devices {
 # zero-input OUTP, where the finger share and I1 are simulated.
 design {
     iref_ua        1.0
-    iu_na          125
+    iu_na          300
     finger_w_um    10.0
     segments       8
     resistor_w_um  0.35

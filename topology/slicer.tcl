@@ -61,10 +61,10 @@ design {
     offset_sigma_mv   3.5
     pair_l_um         0.6
     pair_finger_w_um  8
-    tail_l_um         2
+    tail_l_um         4
     tail_finger_w_um  8
-    tail_to_unit      400
-    unit_w_um         0.6
+    tail_to_unit      160
+    unit_w_um         2.4
     unit_l_um         2
     dac_fixed_units   8
     dac_bits          {1 2 4 8}

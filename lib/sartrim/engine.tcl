@@ -567,3 +567,17 @@ proc sartrim::engine::format_rows {rows} {
     }
     return $text
 }
+
+# SIZES OF A NEEDED CELL
+
+# Sizes of a cell as 'sartrim sizes' makes them, with the cells that it
+# needs sized the same way in turn
+proc sartrim::engine::cell_sizes {cell spec} {
+    sartrim::cells::need_known $cell
+    set topology [sartrim::topology::read [sartrim::cells::topology_path $cell]]
+    set needed {}
+    foreach other [set ::sartrim::${cell}::needs] {
+        lappend needed [cell_sizes $other $spec]
+    }
+    return [sartrim::${cell}::sizes $topology $spec {*}$needed]
+}

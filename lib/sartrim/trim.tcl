@@ -77,6 +77,19 @@ proc sartrim::trim::code_row {cell process passives sample seed code voMv} {
 
 # SEARCH THROUGH SIGNOFF
 
+# Samples that a cell's search takes: the run's count, or none where its
+# cell file sets trim_samples 0 for nominal rows only
+proc sartrim::trim::cell_samples {cell count} {
+    set name ::sartrim::${cell}::trim_samples
+    if {![info exists $name]} {
+        return $count
+    }
+    if {[set $name] ne "0"} {
+        sartrim::fail $cell "trim_samples is '[set $name]': set it to 0 for nominal rows only, or leave it out for the zero_input row's samples"
+    }
+    return 0
+}
+
 # Corners and samples of zero_input
 proc sartrim::trim::sample_row {} {
     set spec [sartrim::harness::project_spec]
@@ -154,8 +167,9 @@ proc sartrim::trim::gather {folder} {
     return $rows
 }
 
-# Table text, nominal row first, then samples by number
-proc sartrim::trim::table_text {rows cells corners count generator} {
+# Table text, nominal row first, then samples by number. The cells in
+# nominal have nominal rows only.
+proc sartrim::trim::table_text {rows cells corners count generator {nominal {}}} {
     variable codes_header
     set path "trim rows"
     set byKey {}
@@ -177,18 +191,23 @@ proc sartrim::trim::table_text {rows cells corners count generator} {
             set process [dict get $values process]
             set passives [sartrim::harness::passives [dict get $values res] [dict get $values cap]]
 
-            # samples of the first corner
-            if {$samples eq ""} {
-                set drawn [lsort -integer [lmap key [dict keys $byKey] {
-                    if {[lrange $key 0 2] ne [list $cell $process $passives] || [lindex $key 3] eq "nominal"} continue
-                    lindex $key 3
-                }]]
-                if {[llength $drawn] != $count} {
-                    sartrim::fail $path "$cell at corner $corner has [llength $drawn] samples, not $count"
+            # samples of the first corner of a cell with samples
+            if {$cell in $nominal} {
+                set wanted nominal
+            } else {
+                if {$samples eq ""} {
+                    set drawn [lsort -integer [lmap key [dict keys $byKey] {
+                        if {[lrange $key 0 2] ne [list $cell $process $passives] || [lindex $key 3] eq "nominal"} continue
+                        lindex $key 3
+                    }]]
+                    if {[llength $drawn] != $count} {
+                        sartrim::fail $path "$cell at corner $corner has [llength $drawn] samples, not $count"
+                    }
+                    set samples [list nominal {*}$drawn]
                 }
-                set samples [list nominal {*}$drawn]
+                set wanted $samples
             }
-            foreach sample $samples {
+            foreach sample $wanted {
                 set key [list $cell $process $passives $sample]
                 if {![dict exists $byKey $key]} {
                     sartrim::fail $path "no row of $cell for corner $corner, sample $sample"
@@ -217,24 +236,39 @@ proc sartrim::trim::collect {config output runs {count ""} {progress ""} {seed 0
         sartrim::fail trim "a draw must be 0 or a positive whole number, not '$seed'"
     }
     set draw [expr {$seed ? [list --seed $seed] : {}}]
+    set cells {}
+    set benches {}
+    set nominalOnly {}
+    set sampled {}
+    foreach {cell bench} [sartrim::cells::trim_benches] {
+        lappend cells $cell
+        lappend benches $bench
+        if {[cell_samples $cell $count] == 0} {
+            lappend nominalOnly $cell
+        } else {
+            lappend sampled $bench
+        }
+    }
+
+    # One run of signoff for each folder, which it empties first
     file delete -force $runs
     set nominal [file join $runs nominal]
     set drawn [file join $runs samples]
-    set cells {}
     set rows {}
-    foreach {cell bench} [sartrim::cells::trim_benches] {
-        lappend cells $cell
-        signoff [list sim $config $bench --samples 0 --corner [join $corners ,] --out $nominal] \
-            [expr {$progress eq "" ? "" : [list {*}$progress $nominal]}]
+    signoff [list sim $config {*}$benches --samples 0 --corner [join $corners ,] --out $nominal] \
+        [expr {$progress eq "" ? "" : [list {*}$progress $nominal]}]
+    foreach bench $benches {
         lappend rows {*}[gather [file join $nominal spec $bench]]
-        if {$count > 0} {
-            signoff [list sim $config $bench --samples $count --corner [join $corners ,] {*}$draw --out $drawn] \
-                [expr {$progress eq "" ? "" : [list {*}$progress $drawn]}]
+    }
+    if {[llength $sampled]} {
+        signoff [list sim $config {*}$sampled --samples $count --corner [join $corners ,] {*}$draw --out $drawn] \
+            [expr {$progress eq "" ? "" : [list {*}$progress $drawn]}]
+        foreach bench $sampled {
             lappend rows {*}[gather [file join $drawn spec $bench]]
         }
     }
     set generator "sartrim trim $config[expr {$count eq $samples ? "" : " --samples $count"}][expr {$seed ? " --seed $seed" : ""}]"
-    set text [table_text $rows $cells $corners $count $generator]
+    set text [table_text $rows $cells $corners $count $generator $nominalOnly]
     sartrim::write_text $output $text
     read_codes $output
     return $output

@@ -4,9 +4,10 @@ sartrim is a Tcl tool that sizes, draws, trims and characterises analog
 blocks on SKY130A. It takes a specification table (`spec/rxfe.tcl`) and one
 topology dict per cell (`topology/*.tcl`), and builds device sizes, xschem
 schematics and symbols, Magic layouts with LEF, and the netlists that sign-off
-judges. The first blocks are the amplitude detector `ampdet` of a sub-GHz
+judges. The blocks are the amplitude detector `ampdet` of a sub-GHz
 receiver front end at 1.8 V, after Fig. 1 of "A 1.5 V 2 GHz Low-Power Peak
-Detector", and its bias cell `ibias`. The slicer follows.
+Detector", its bias cell `ibias`, and the StrongARM `slicer` with its 4-bit
+trim DAC. rxfe, the three laid out whole, follows.
 
 ## Commands
 
