@@ -7,11 +7,12 @@ output Vo = V(OUTP) - V(OUTN) with a StrongARM slicer against the threshold
 Vth = V(THP) - V(THN). The findings below were raised against that design,
 its sizing and its benches. No limit was eased for any of them.
 
-ampdet and ibias are drawn, extracted and pass DRC, LVS and LEF. The
-equation engine predicts the detector's figures, the Monte Carlo trim holds
-a code for each die, and the zero, burst, hold and transfer benches run on
-the extracted cells. The slicer and rxfe are not built yet, so the rows that
-need them are open.
+ampdet, ibias and the slicer are drawn, extracted and pass DRC, LVS and
+LEF. The equation engine predicts the detector's and the slicer's figures,
+the Monte Carlo trim holds a TD code for each die and a nominal TS code for
+each corner, and the zero, burst, hold and transfer benches and the
+slicer's decision bench run on the extracted cells. rxfe is not built yet,
+so the rows that need it are open.
 
 Each row gives the case, its severity, the fix or the reason for none, and
 the test or run that covers it. The figures behind a row stand in the note
@@ -94,7 +95,7 @@ slicer.
      - At 85 C and 1.71 V, with a detector common mode of 0.68 V and a threshold common mode of 0.30 V, the threshold pair has about three times the gm of the detector pair. Vth = 8 mV would then never detect the reading of a 50 mV burst.
      - A wrong decision in a binding row (detect).
      - Each input pair gets its own matched tail. The slicer bench runs Vth = 100 mV with threshold common modes of 0.3 and 0.7 V at every corner, with Vo 5 mV below and 5 mV above Vth.
-     - Not built yet. The slicer benches will cover it.
+     - The decision bench runs it at every corner; it fails on the extraction (SL1).
    * - Case 4, false detect with mismatch
      - The detect row runs without mismatch, and a 26 mV slicer offset nulled at 27 C leaves about 7 mV at ff_hot. A die could pass every row and still report a burst that is not there.
      - A false pass of a binding row (detect).
@@ -368,6 +369,73 @@ case on the working tree by reading the code and short tclsh calls.
      - Minor.
      - Benches dispatch on the loaded cell files, and the registry alone names the missing file.
      - cells-14.
+
+Slicer (SL1 to SL7, L1 and L2)
+------------------------------
+
+SL1 to SL7 were raised on the first sizes of the slicer (pairs 10 fingers
+of 8/0.5, tails 24 of 8/4, DAC unit 1.2/4, IU 122.5 nA) with its schematic
+netlist, before its layout. L1 and L2 came from the first extractions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 10 28 28
+
+   * - finding
+     - case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - SL0, headroom of a pfet_01v8 pair
+     - At ss, -40 C, a pfet_01v8 of 10/1 carries 78 nA at VSG = 1.0 V, and a common mode of 0.68 V at 1.71 V leaves 1.03 V for the pair and its tail. The plan's 0.2 V of VDD - VCM - abs(VTP) does not hold for that device.
+     - The slicer cannot decide at the cold corner.
+     - The pairs, tails, DAC units and latch pfets are pfet_01v8_lvt. With them the tail stays saturated at 0.68 V, and the current and gm of a pair move 2 % from 0.30 to 0.68 V.
+     - The decision bench's 0.68 V decisions ("slicer, the StrongARM decision", section Benches).
+   * - SL1, drain headroom of the low pair
+     - At ff_hot a pair at 0.30 V has its source at 0.68 V, while X and Y rise to 0.55 to 0.67 V before the latch fires, so that pair is in triode when the decision is taken. With the detector pair at 0.68 V and Vth = 100 mV, the first sizes flip at Vo = 91.6 mV, so Vo = Vth - 5 mV sets Q.
+     - A wrong decision (case 3).
+     - Not mended. Pairs of 8/0.6 and longer tails brought the schematic within 5 mV (worst flip 95.2 mV at ff_hot), but the extracted cell decides wrongly at 0.3 V at tt and ff_hot, because its slower X and Y leave the low pair in triode longer. A latch that fires at an nfet threshold (a double tail) is the fix that the review proposed and that is not tried.
+     - The decision bench's case 3 at every corner; scope:cell:slicer in ``signoff/pending``.
+   * - SL2, offset sigma
+     - 100 Monte Carlo samples gave 4.94 mV at tt against 3.44 mV predicted from the pairs alone. The latch pfets (2/0.35 lvt) add 4.1 mV, because the pairs' gain up to the latch's trip is only about 4.5.
+     - A wrong prediction, and the cause of SL3.
+     - The engine adds the latch and DAC terms (5.74 mV at tt). A larger latch pfet (4/0.5) slowed the latch and moved case 3 at ff_hot by 4 mV on the schematic, so it was not kept.
+     - slicer_engine-1 (100 copies, within 35 %).
+   * - SL3, DAC range
+     - With a 1.1 mV step the DAC spans about 1.7 sigma, and 10 of 100 samples at tt fall outside it.
+     - The issue's 4 sigma range fails.
+     - IU is raised to 300 nA with the unit at 2.4/2, which makes the step 2.26 to 2.57 mV on the extraction. The range (17 to 21 mV) still misses 4 sigma (20 to 28 mV). A fifth bit or a smaller latch term is left open.
+     - ``make engine`` (dac_range, slicer_engine-6); scope:cell:slicer.
+   * - SL4, k of the DAC step
+     - The tails mirror IU with the DAC units, so the step IU/gm moves only with gm/I: k is 0.97 and 1.04, not 0.75 and 1.27.
+     - A wrong prediction, which would reject a working step in case 4.
+     - The engine takes k from the fit at each corner and 27 C.
+     - ``make engine`` (k, case4_sum), slicer_engine-7 to -9.
+   * - SL5, supply current
+     - The tails run continuously, and the narrow unit made them carry 113 IU instead of 160. The first sizes drew 31 to 37 uA at tt against the plan's 20 uA.
+     - A budget is exceeded. The supply row (120 uA) holds.
+     - Kept, because a clocked tail starts each evaluation with its tail node discharged and slowed the decision in the exploration. The engine predicts 43 uA at tt and 60 uA at ff_hot.
+     - slicer_engine-4.
+   * - SL6, set-reset latch at the operating point
+     - The operating point solves the NOR latch at its metastable point, with Q mid-rail and up to 239 uA of crossover current at ff_hot.
+     - A bench trap: Q or a current read before the first decision is false.
+     - Every slicer deck reads decisions only after a first cycle has set Q, and the Monte Carlo starts with Q low.
+     - slicer-1, slicer-5, slicer_engine-1.
+   * - SL7, kickback
+     - One decision lifts OUTP and OUTN by 2 to 15 mV in common mode, not the 1 mV that the earlier review found sound, and the settled common mode at the sampling edge moves by up to -3 mV. Vo moves by under 0.1 mV near threshold.
+     - A wrong statement; no row fails.
+     - The engine predicts the common-mode lift, its settled shift and the zero differential part.
+     - slicer_engine-5 (ampdet, ibias and the slicer at 50 MHz).
+   * - L1, wiring of X and Y
+     - The first layout put 110 fF of wiring on X and on Y against about 27 fF of devices, and the decision at tt took over 10 ns. Pair rows in one diffusion, own tracks for X and Y and shorter DAC units brought it to 57 fF, and the extracted decision at 10 mV still takes 7.6 to 9.0 ns at tt, and does not settle at ss_cold.
+     - The slicer is too slow after extraction; a binding row (slicer_delay) later.
+     - Open. A shorter tail row and a layout with the DAC beside the pairs are the next steps.
+     - The decision bench; scope:cell:slicer.
+   * - L2, latch core beside the clock line
+     - A reset fet of A next to the CLKB column put 2.2 fF on A against 0.7 fF on B, an extracted offset of -11 mV at code 8.
+     - The trim range is spent on the layout.
+     - The latch core is drawn mirrored about the A and B columns, with source and drain exchanged on the B side. The extracted offset at code 8 is now 2 to 3.5 mV.
+     - The decision bench's offset at the held code.
 
 Case decks
 ----------

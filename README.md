@@ -15,7 +15,7 @@ trim DAC. rxfe, the three laid out whole, follows.
     make test     # sartrim's own tests; the last line reads "N passed, N failed"
 
 `make` builds everything under `build/`, prints the engine's predicted
-figures (`make engine`, also written to `build/engine/ampdet.txt`) and ends with
+figures (`make engine`, also written to `build/engine/CELL.txt`) and ends with
 `signoff run signoff/rxfe.toml`, then prints `signoff/pending`, the list of
 figures and parts not met or not built yet. Other targets: `make views`
 (schematic and layout only), `make diodes` (extracted diodes against the
@@ -23,7 +23,9 @@ schematic, after `make views`), `make rings` (the guard rings of every cell
 with pw2nd diodes on the built GDS, `./sartrim rings CELL`, described in
 "Guard rings of the pw2nd diodes"), `make trim` (the TD code of each corner
 at 27 C, without mismatch and for each of the 40 Monte Carlo samples that
-sign-off draws, written to `build/trim/rxfe_codes.csv`), `make mc N=300`
+sign-off draws, and the slicer's TS code of each corner without mismatch,
+written to `build/trim/rxfe_codes.csv`), `make decision` (the slicer's own
+bench at the three corners, into `build/decision/`), `make mc N=300`
 (the same trim and the zero-input run for N samples, into `build/mc/`, with
 a histogram and a summary; outside CI), and `make update-views` and `make
 update-trim`, which copy the views or the trim table just built over the
@@ -38,6 +40,10 @@ writes the ngspice decks with the corner's models and the extracted cells,
 runs them on one thread and prints the figures as `name = value`. The
 transient benches find the settled state by shooting and extrapolate from
 two time steps, as "Detector transients and the transfer row" describes.
+The slicer's benches (`trim_ts` and `decision`) run the extracted slicer
+with ibias and ampdet, as "slicer, the StrongARM decision" describes. No
+row of the specification names `decision`, so `signoff run` leaves it out,
+and `make decision` runs it through `signoff sim`.
 `make transfer-check` (outside CI, with its run time given in that note) shows
 the method's order at each corner, its extrapolation against a finer pair
 and a plain transient, and the levers that the benches use, into
