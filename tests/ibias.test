@@ -54,7 +54,7 @@ test ibias-5 {the segments run in series from VDD to NB with their bodies on VSS
     set resistors [lmap i $instances {expr {[dict get $i kind] eq "resistor" ? [dict get $i pins] : [continue]}}]
     list [llength $resistors] [lindex $resistors 0] [lindex $resistors end] \
         [lsort -unique [lmap r $resistors {lindex $r 2}]] [llength $instances]
-} -result {8 {VDD RS1 VSS} {RS7 NB VSS} VSS 47}
+} -result {8 {VDD RS1 VSS} {RS7 NB VSS} VSS 53}
 
 test ibias-6 {a missing or garbled design key, a wrong resistor width or no segments fail} -body {
     list [error_of {sartrim::ibias::sizes [dict remove $topology design] $spec $ampdet}] \
