@@ -3,7 +3,7 @@ Design review
 
 The receiver front end reads a 400 MHz burst with ampdet, the diode detector
 of Fig. 1 of "A 1.5 V 2 GHz Low-Power Peak Detector", and decides on its
-output Vo = V(OUTP) - V(OUTN) with a StrongARM slicer against the threshold
+output Vo = V(OUTP) - V(OUTN) with a clocked slicer against the threshold
 Vth = V(THP) - V(THN). The findings below were raised against that design,
 its sizing and its benches. No limit was eased for any of them.
 
@@ -390,7 +390,7 @@ netlist, before its layout. L1 and L2 came from the first extractions.
      - At ss, -40 C, a pfet_01v8 of 10/1 carries 78 nA at VSG = 1.0 V, and a common mode of 0.68 V at 1.71 V leaves 1.03 V for the pair and its tail. The plan's 0.2 V of VDD - VCM - abs(VTP) does not hold for that device.
      - The slicer cannot decide at the cold corner.
      - The pairs, tails, DAC units and latch pfets are pfet_01v8_lvt. With them the tail stays saturated at 0.68 V, and the current and gm of a pair move 2 % from 0.30 to 0.68 V.
-     - The decision bench's 0.68 V decisions ("slicer, the StrongARM decision", section Benches).
+     - The decision bench's 0.68 V decisions ("slicer, the two-stage decision", section Benches).
    * - SL1, drain headroom of the low pair
      - At ff_hot a pair at 0.30 V has its source at 0.68 V, while X and Y rise to 0.55 to 0.67 V before the latch fires, so that pair is in triode when the decision is taken. With the detector pair at 0.68 V and Vth = 100 mV, the first sizes flip at Vo = 91.6 mV, so Vo = Vth - 5 mV sets Q.
      - A wrong decision (case 3).

@@ -48,7 +48,7 @@ the cell took the count from the width ratio alone and gave I1 of 43.8 nA
 at tt.
 MU takes 10 of the same fingers, the nearest count to the 300 nA asked for
 IU (306.3 nA at tt). IU sets the slicer's DAC step, which must span four
-sigma of the slicer's offset with eight steps ("slicer, the StrongARM
+sigma of the slicer's offset with eight steps ("slicer, the two-stage
 decision").
 
 The same deck runs res_xhigh_po_0p35 at 10 and 30 um, from which the

@@ -1,23 +1,37 @@
-slicer, the StrongARM decision
+slicer, the two-stage decision
 ==============================
 
 The slicer decides on the sign of (OUTP - OUTN) - (THP - THN) on each rising
-edge of CLK and holds the decision at Q for the rest of the cycle. It is a
-StrongARM latch with two PMOS input pairs on the shared integration nodes X
-and Y: the detector pair MP1A/MP1B on OUTP and OUTN, and the threshold pair
-MP2A/MP2B on THN and THP. A positive Vo - Vth steers less current into X
-than into Y, Y reaches the latch's trip point first, and B rises. The
-cross-coupled pair MLA/MLB with MNA/MNB regenerates A and B, and a NOR
-set-reset latch (QI, QB) holds Q while the reset devices pull X, Y, A and B
-back to VSS in the low half of the clock.
+edge of CLK and holds the decision at Q for the rest of the cycle. Its first
+stage is two PMOS input pairs on the shared integration nodes X and Y: the
+detector pair MP1A/MP1B on OUTP and OUTN, and the threshold pair MP2A/MP2B
+on THN and THP. While CLK is low, MRX and MRY hold X and Y at VSS. When CLK
+rises they let go, and the pairs charge X and Y, Y faster for a positive
+Vo - Vth.
+
+The second stage is a latch whose inputs MIA and MIB (nfet_01v8_lvt) sit on
+X and Y. A and B are precharged to VDD by MHA and MHB, and the latch nfets'
+sources SA and SB to VDD less a threshold by MKA and MKB. Once X and Y pass
+the threshold of MIA and MIB, the side that rises faster pulls its SA and
+then its output down, and MNA/MNB with MLA/MLB regenerate A and B. A low
+gives Q low and B low gives Q high. A and B drive the NOR set-reset latch
+(QI, QB) through the equal inverters MBPA/MBNA and MBPB/MBNB, so that the
+latch's state loads A and B alike.
+
+The second stage fires with X and Y at about 0.45 to 0.7 V over the
+corners, well below the pairs' sources. A pair at a common mode of 0.30 V
+has its source at 0.68 V at ff_hot, so it stays saturated up to the
+decision and keeps its gain. A single-stage StrongARM, whose latch pfets
+take X and Y as their sources, fires only with X near 0.6 V at ff_hot and
+puts that pair in triode first (design review, SL1).
 
 Each pair has its own tail, MT1 and MT2, and the tails run continuously as
 current sources on the IU line. A pair's current, and with it its gm, then
 does not depend on its own common mode, which is what case 3 of the design
 review asks for: the detector's output sits anywhere from 0.30 to 0.68 V,
 and the threshold anywhere from 0.3 to 0.7 V. During reset the tail current
-flows through the pairs into the reset devices, so the tail nodes T1 and T2
-are already at their operating point when evaluation starts.
+flows through the pairs into MRX and MRY, so the tail nodes T1 and T2 are
+already at their operating point when evaluation starts.
 
 The pairs and tails are pfet_01v8_lvt. A pfet_01v8 pair has no headroom at
 the cold corner: at ss, -40 C, a 10/1 device carries 78 nA at VSG = 1.0 V,
@@ -88,19 +102,27 @@ a design value of the topology.
    * - MR and 31 DAC units
      - pfet_01v8_lvt
      - 2.4/2 each
-   * - MLA, MLB / MNA, MNB
-     - pfet_01v8_lvt / nfet_01v8
-     - 2/0.35 / 1/0.15
+   * - MIA, MIB
+     - nfet_01v8_lvt
+     - 4/0.15
+   * - MNA, MNB / MLA, MLB
+     - nfet_01v8 / pfet_01v8
+     - 1/0.15 / 1/0.15
+   * - MHA, MHB / MKA, MKB
+     - pfet_01v8 / nfet_01v8
+     - 0.84/0.15 / 0.42/0.15
    * - reset, logic, output
      - nfet_01v8, pfet_01v8
-     - 0.84/0.15 reset, NOR 2 and 0.84, Q inverter 3 and 1.5
+     - 0.84/0.15 reset, inverters 0.84 and 0.42, NOR 2 and 0.84, Q inverter 3 and 1.5
 
 IU is 306 nA at tt (ibias's MU, "ibias, the bias cell"). The layout is
-483 x 95 um: from the bottom, the tail row, the two pair rows, the DAC row
+483 x 98 um: from the bottom, the tail row, the two pair rows, the DAC row
 and the logic row, with X and Y on their own tracks and mirrored risers.
-The latch core of the logic row is drawn mirrored about the A and B
-columns, because a reset fet beside the clock line put -11 mV of offset on
-the extracted cell.
+X is the inner track in the pair rows and Y in the DAC row, which leaves
+the extracted X and Y within 0.1 fF of each other (68.0 and 68.0 fF of
+wiring and coupling). The second stage of the logic row is drawn mirrored
+about the A and B columns, with source and drain exchanged on the B side,
+so that each side sees the same neighbours.
 
 Predicted against simulated
 ---------------------------
@@ -130,44 +152,101 @@ clocked together at 50 MHz.
      - 2.59 (2.47) mV
    * - k
      - 1.000
-     - 0.964
+     - 0.965
      - 1.048
-   * - offset sigma at 27 C (pairs, latch pfets)
-     - 5.74 (3.14, 4.76) mV
-     - 5.04 (3.14, 3.89) mV
-     - 6.90 (3.14, 6.12) mV
-   * - decision at 10 mV: integration, regeneration, output
-     - 0.74 + 1.04 + 0.30 ns
-     - 1.62 + 0.79 + 0.37 ns
-     - 0.31 + 1.11 + 0.24 ns
+   * - offset sigma at 27 C (pairs, second stage inputs)
+     - 4.01 (3.14, 2.42) mV
+     - 3.87 (3.14, 2.18) mV
+     - 4.21 (3.14, 2.75) mV
+   * - X at the second stage's trip and where it has fired
+     - 0.56 and 0.67 V
+     - 0.68 and 0.74 V
+     - 0.44 and 0.60 V
+   * - decision at 10 mV: integration, firing, output
+     - 0.88 + 0.19 + 0.16 ns
+     - 1.64 + 0.18 + 0.21 ns
+     - 0.47 + 0.18 + 0.14 ns
    * - supply current at 50 MHz
-     - 43.1 uA
-     - 30.0 uA
-     - 59.8 uA
+     - 43.4 uA
+     - 30.2 uA
+     - 60.1 uA
    * - kickback on OUTP and OUTN, settled shift at the sampling edge
-     - 8.4 mV, -1.57 mV
-     - 3.9 mV, -0.64 mV
-     - 15.2 mV, -2.95 mV
+     - 8.6 mV, -1.66 mV
+     - 4.0 mV, -0.69 mV
+     - 15.7 mV, -3.15 mV
    * - kickback on Vo
      - 0
      - 0
      - 0
+
+.. list-table:: Schematic against the engine at tt, ``tests/slicer_engine.test``
+   :header-rows: 1
+
+   * - figure
+     - engine
+     - ngspice
+   * - offset sigma
+     - 4.01 mV
+     - 3.79 mV (100 copies)
+   * - DAC step
+     - 2.39 mV
+     - 2.56 mV (codes 0 and 15)
+   * - decision at +10 mV
+     - 1.23 ns
+     - 1.42 ns
+   * - supply current at 50 MHz
+     - 43.4 uA
+     - 54.4 uA
+   * - common-mode kick on OUTP and OUTN
+     - 8.64 mV
+     - 8.40 mV (ampdet, ibias and the slicer)
 
 k is near 1 and not the 0.75 and 1.27 of the plan, because the tails mirror
 IU with the DAC units, so the step IU/gm moves only with gm/I. The
 kickback is common mode. Both input gates of a side carry the same charge
 onto C1 and C2, which are equal, so Vo does not move.
 
+The engine's X and Y carry gate capacitance only, as the schematic does
+(its netlist leaves the junction areas at zero). The extraction adds
+junctions and wiring and carries about five times the capacitance on X and
+Y, so the extracted decision is three to four times slower than the
+engine's (section Benches).
+
 Offset and DAC
 --------------
 
-The latch pfets MLA and MLB add more offset than the input pairs, because
-the pairs' gain up to the latch's trip is only 2 to 6. The DAC range of
--8.5 to +7.5 steps reaches 17.2 to 21.0 mV and does not cover 4 sigma at
-any process (``make engine``, row dac_range). Case 4 of the design review
-holds at every corner (case4_sum 2.27, 2.88 and 3.88 mV against 8, 8 and
-5.65 mV), with R50 read from "Detector transients and the transfer row",
-section Study.
+The second stage's inputs add 2.2 to 2.8 mV to the pairs' 3.14 mV, divided
+by the first stage's gain of 3 to 6 up to the trip. The DAC range of -8.5
+to +7.5 steps reaches 17.2 to 21.0 mV and covers 4 sigma at every process
+(``make engine``, row dac_range, 1.7 mV to spare at ff). Case 4 of the
+design review holds at every corner (case4_sum 2.27, 2.80 and 3.76 mV
+against 8, 8 and 5.65 mV), with R50 read from "Detector transients and the
+transfer row", section Study.
+
+The pairs work in weak inversion, so a threshold of 100 mV (case 3) steers
+most of each tail and the small-signal gain there is about 0.4 times its
+value at zero. A current offset at X and Y, such as the half step that the
+trim leaves, then counts about 2.4 times at Vth = 100 mV (one step of
+2.6 mV at Vth = 0 moves the flip by 4.2 to 5.5 mV at Vth = 100 mV on the
+schematic).
+
+Decision time and kickback
+--------------------------
+
+Most of a decision is the first stage's integration up to the second
+stage's trip. The extracted X and Y each carry about 150 fF: 68 fF of
+wiring and coupling, 35 um2 of drain junction and about 30 fF of gates.
+The integration therefore takes three to four times as long as on the
+schematic, and a 10 mV decision takes 3.3 to 7.9 ns over the corners
+(section Benches). The second stage and the output add about 0.4 ns.
+
+The kickback comes from the first stage alone. Once X and Y have risen to
+the tails' level after the decision, the pairs leave saturation and their
+gates take charge from OUTP and OUTN until CLK falls. The charge is the same
+on both sides, so the detector sees a common-mode lift of 4 to 16 mV per
+cycle over the corners, which settles to a shift of -0.7 to -3.2 mV at the
+sampling edge, and no change of Vo. The second stage sits behind the pairs
+and adds nothing.
 
 Benches
 -------
@@ -177,7 +256,7 @@ with both pairs at zero differential and at the detector's zero-input
 common mode, by successive approximation on the decision. It then bisects
 the offset at the code below the flip and the code above and holds the
 nearer one, so that the residual is at most half a step. The trim table
-holds code 9 at tt (0.45 mV), 8 at ss (-0.88 mV) and 9 at ff (-0.02 mV).
+holds code 8 at tt (0.57 mV), ss (0.53 mV) and ff (0.53 mV).
 
 ``decision`` runs at each corner on the extracted slicer with ibias and
 ampdet, ampdet at its held TD code. It prints the offset at the held code
@@ -199,43 +278,39 @@ names it and ``signoff run`` leaves such a bench out.
      - ff_hot
    * - detector common mode
      - 0.487 V
-     - not reached
+     - 0.360 V
      - 0.617 V
-   * - offset at the held code / code 0 / code 15
-     - 0.46 / 20.19 / -13.75 mV
-     - not reached
-     - -0.02 / 23.17 / -15.45 mV
+   * - offset at the held code 8 / code 0 / code 15
+     - 0.56 / 19.41 / -15.94 mV
+     - 0.37 / 17.65 / -14.43 mV
+     - 0.51 / 21.22 / -17.60 mV
    * - DAC step
-     - 2.26 mV
-     - not reached
-     - 2.57 mV
+     - 2.36 mV
+     - 2.14 mV
+     - 2.59 mV
+   * - offsets the DAC nulls to half a step
+     - -20.6 to +17.1 mV
+     - -18.7 to +15.5 mV
+     - -22.5 to +18.9 mV
    * - decision at 0.30 V, rising / falling
-     - 8.76 / 9.02 ns
-     - not reached
-     - Q between the rails
+     - 4.79 / 5.01 ns
+     - 7.54 / 7.84 ns
+     - 3.20 / 3.37 ns
    * - decision at 0.68 V, rising / falling
-     - 7.61 / 7.83 ns
-     - not reached
-     - 5.66 / 5.81 ns
+     - 4.79 / 5.01 ns
+     - 7.60 / 7.90 ns
+     - 3.17 / 3.34 ns
    * - change at half the step
-     - 2.5 ps
-     - not reached
-     - 1.8 ps
+     - 0.8 ps
+     - 2.0 ps
+     - 0.9 ps
    * - case 3
-     - wrong at 0.3 V
-     - not reached
-     - wrong at 0.3 V
+     - right
+     - right
+     - right
 
-At ss_cold the bisection at the held code finds no flip within +-50 mV,
-because Q does not settle within the evaluation, so the bench stops there.
-
-Open items
-----------
-
-The extracted slicer is three to four times slower than its schematic
-(2.4 ns against 7.6 to 9.0 ns at tt). X and Y carry about 57 fF of wiring
-against about 27 fF of devices, and the long tail row adds to the tail
-nodes. At the low common mode this leaves the pair in triode before the
-latch decides, which is what case 3 and the 0.30 V decisions fail on.
-The DAC range misses 4 sigma. These stand in ``signoff/pending`` under
-scope:cell:slicer, with the design review's rows SL1 to SL3 and L1.
+The range that the DAC nulls covers 4 sigma of the engine (16.0, 15.5 and
+16.9 mV at 27 C) at each corner. At ss_cold the upper end meets it with
+nothing to spare, because the step shrinks at -40 C. The trim runs at
+27 C, where the ss step is 2.30 mV and the upper end reaches 17.2 mV. The slowest decision, 7.90 ns at ss_cold with both
+pairs at 0.68 V, leaves 2.1 ns of the 10 ns limit of slicer_delay.

@@ -387,7 +387,8 @@ proc layout::draw_fet {item gate_y bottom_y} {
         set rail_y [dict get $bottom_y $net]
         paint_box m1 [expr {$column - 0.13}] [expr {$rail_y - 0.16}] [expr {$column + 0.13}] $reach
         paint_square via1 $column $rail_y 0.26
-        if {$net in {VSS VDD}} {
+        # only the body's own supply reaches the tap strip
+        if {$net eq [dict get {n VSS p VDD} $kind]} {
             paint_box mcon [expr {$column - 0.085}] [expr {$tap_bottom + 0.165}] \
                 [expr {$column + 0.085}] [expr {$tap_top - 0.165}]
         }

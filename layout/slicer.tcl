@@ -113,7 +113,7 @@ proc slicer::column {net} {
     return [dict create type column net $net]
 }
 
-# Latch core mirrored about the A and B columns. The right half's fets are
+# Second stage mirrored about the A and B columns. The right half's fets are
 # drawn with source and drain exchanged, so that each side sees the same
 # neighbours (a reset fet beside a clock line offsets the latch by mV).
 proc slicer::logic_devices {latch logic bits} {
@@ -121,8 +121,13 @@ proc slicer::logic_devices {latch logic bits} {
     set switch [dict get $logic switch_w_um]
     set n_width [dict get $logic n_w_um]
     set p_width [dict get $logic p_w_um]
+    set buffer_n [dict get $logic buffer_n_w_um]
+    set buffer_p [dict get $logic buffer_p_w_um]
     set reset [dict get $latch reset_w_um]
+    set input_w [dict get $latch in_w_um]
+    set input_l [dict get $latch in_l_um]
     set latch_n [dict get $latch n_w_um]
+    set source_precharge [dict get $latch source_precharge_w_um]
 
     # Code inverters and clock, nfets
     set nfets [list [column VSS]]
@@ -131,25 +136,29 @@ proc slicer::logic_devices {latch logic bits} {
     }
     lappend nfets [fet n [dict get $logic clock_n_w_um] $length CLKB CLK VSS] [column CLKB]
 
-    # Set-reset latch, A side
-    lappend nfets [fet n $n_width $length QI QB VSS] [fet n $n_width $length QI A VSS] [column QI]
+    # Set-reset latch and buffer, A side
+    lappend nfets [fet n $n_width $length QI QB VSS] [fet n $n_width $length QI AN VSS] [column QI] \
+        [fet n $buffer_n $length AN A VSS] [column AN]
 
-    # Reset and latch nfets, mirrored
-    lappend nfets [fet n $reset $length X CLKB VSS] [fet n $reset $length A CLKB VSS] \
-        [fet n $latch_n $length A B VSS] [column A] \
-        [column B] [fet n $latch_n $length VSS A B] [fet n $reset $length VSS CLKB B] \
-        [fet n $reset $length VSS CLKB Y]
+    # Second stage, mirrored
+    lappend nfets [fet n $reset $length X CLKB VSS] [lvt [fet n $input_w $input_l SA X VSS]] \
+        [fet n $source_precharge $length SA CLKB VDD] [fet n $latch_n $length A B SA] [column A] \
+        [column B] [fet n $latch_n $length SB A B] [fet n $source_precharge $length VDD CLKB SB] \
+        [lvt [fet n $input_w $input_l VSS Y SB]] [fet n $reset $length VSS CLKB Y]
 
-    # Set-reset latch, B side, and output
-    lappend nfets [column QB] [fet n $n_width $length VSS B QB] [fet n $n_width $length VSS QI QB] \
+    # Buffer and set-reset latch, B side, and output
+    lappend nfets [column BN] [fet n $buffer_n $length VSS B BN] [column QB] \
+        [fet n $n_width $length VSS BN QB] [fet n $n_width $length VSS QI QB] \
         [fet n [dict get $logic output_n_w_um] $length VSS QB Q]
 
-    # Pfets: set-reset halves either side of the mirrored latch pair
+    # Pfets: buffers and set-reset halves either side of the mirrored precharge and latch pfets
     set latch_w [dict get $latch p_w_um]
     set latch_l [dict get $latch p_l_um]
-    set pfets [list [fet p $p_width $length N1 A VDD] [fet p $p_width $length QI QB N1] \
-        [lvt [fet p $latch_w $latch_l A B X]] [lvt [fet p $latch_w $latch_l Y A B]] \
-        [fet p $p_width $length N2 QI QB] [fet p $p_width $length VDD B N2] \
+    set precharge [dict get $latch precharge_w_um]
+    set pfets [list [fet p $buffer_p $length AN A VDD] [fet p $p_width $length N1 AN VDD] \
+        [fet p $p_width $length QI QB N1] [fet p $precharge $length A CLK VDD] [fet p $latch_w $latch_l A B VDD] \
+        [fet p $latch_w $latch_l VDD A B] [fet p $precharge $length VDD CLK B] \
+        [fet p $p_width $length N2 QI QB] [fet p $p_width $length VDD BN N2] [fet p $buffer_p $length VDD B BN] \
         [fet p [dict get $logic output_p_w_um] $length Q QB VDD] \
         [fet p [dict get $logic clock_p_w_um] $length CLKB CLK VDD]]
 
@@ -269,8 +278,8 @@ proc slicer::draw {sizes} {
     # The inner track couples more to the row and the outer one to the substrate, so X and Y
     # change places between rows.
     set fixed [dict create logic {} tail {} \
-        dac {{below VDD 0} {below IU 1} {below "" 2} {below X 3} {below "" 4} {below Y 5}} \
-        pair1 {{below VDD 0} {below T1 1} {below "" 2} {below Y 3} {below "" 4} {below X 5}} \
+        dac {{below VDD 0} {below IU 1} {below "" 2} {below Y 3} {below "" 4} {below X 5}} \
+        pair1 {{below VDD 0} {below T1 1} {below "" 2} {below X 3} {below "" 4} {below Y 5}} \
         pair2 {{below VDD 0} {below T2 1} {below "" 2} {below X 3} {below "" 4} {below Y 5}}]
 
     # Axis on the tail row, matched rows centred on it

@@ -101,7 +101,7 @@ proc bisection_deck {title header circuit count range steps} {
     }
     append body "tran 100p [expr {$steps * $period}]\nrepeat $steps\n"
     for {set i 0} {$i < $count} {incr i} {
-        append body "let up$i = v(xs$i.b)\[length(time)-1\] gt v(xs$i.a)\[length(time)-1\]\n"
+        append body "let up$i = v(xs$i.a)\[length(time)-1\] gt v(xs$i.b)\[length(time)-1\]\n"
         append body "let const.high$i = up$i * middle$i + (1 - up$i) * high$i\n"
         append body "let const.low$i = up$i * low$i + (1 - up$i) * middle$i\n"
         append body "let const.middle$i = (low$i + high$i) / 2\n"
@@ -231,12 +231,12 @@ proc timing_run {} {
     set from [expr {1e-9 + $period}]
     set to [expr {1e-9 + 5 * $period}]
     set body "tran 10p [expr {$to + 1e-9}]\n"
-    append body "meas tran clock when v(clk)=$half rise=1\nmeas tran latch when v(xs.b)=$half rise=1\n"
+    append body "meas tran clock when v(clk)=$half rise=1\nmeas tran fire when v(xs.b)=$half fall=1\n"
     append body "meas tran output when v(q)=$half rise=1\nmeas tran trip when v(xs.x)=[dict get $::point trip_v] rise=1\n"
     append body "meas tran supply avg i(vdds) from=$from to=$to\nlet mean_supply = supply\nprint mean_supply\n"
     set deck [file join [temporaryDirectory] timing.sp]
     sartrim::write_text $deck "slicer decision at +10 mV and supply at 50 MHz\n[sartrim::harness::model_header $corner -temp [dict get $corner temp]][includes {slicer ibias}]$circuit[sartrim::harness::control $body]"
-    return [sartrim::printed [sartrim::ngspice $deck] {clock latch output trip mean_supply} $deck]
+    return [sartrim::printed [sartrim::ngspice $deck] {clock fire output trip mean_supply} $deck]
 }
 
 # KICKBACK
@@ -316,18 +316,18 @@ test slicer_engine-2 {DAC step from the flips at codes 0 and 15} -body {
     within $simulated $predicted $tolerance
 } -result 1
 
-test slicer_engine-3 {decision time at 10 mV, to the latch and to Q} -body {
+test slicer_engine-3 {decision time at 10 mV, to the second stage and to Q} -body {
     set figures [once timing timing_run]
     set clock [dict get $figures clock]
-    set latch [expr {[dict get $figures latch] - $clock}]
+    set fire [expr {[dict get $figures fire] - $clock}]
     set output [expr {[dict get $figures output] - $clock}]
     set integration [expr {[dict get $figures trip] - $clock}]
-    set toLatch [expr {[dict get $point clock_s] + [dict get $point integration_s] + [dict get $point regeneration_s]}]
-    puts [format "decision at +10 mV: predicted %.2f ns (integration %.2f, regeneration %.2f, output %.2f), simulated %.2f ns (X at the trip %.2f, B at half the supply %.2f), tolerance %.0f %%" \
+    set toFire [expr {[dict get $point clock_s] + [dict get $point integration_s] + [dict get $point firing_s]}]
+    puts [format "decision at +10 mV: predicted %.2f ns (integration %.2f, firing %.2f, output %.2f), simulated %.2f ns (X at the trip %.2f, B at half the supply %.2f), tolerance %.0f %%" \
         [expr {1e9 * [dict get $point decision_s]}] [expr {1e9 * [dict get $point integration_s]}] \
-        [expr {1e9 * [dict get $point regeneration_s]}] [expr {1e9 * [dict get $point output_s]}] [expr {1e9 * $output}] \
-        [expr {1e9 * $integration}] [expr {1e9 * $latch}] [expr {100 * $tolerance}]]
-    list [within $output [dict get $point decision_s] $tolerance] [within $latch $toLatch $tolerance] \
+        [expr {1e9 * [dict get $point firing_s]}] [expr {1e9 * [dict get $point output_s]}] [expr {1e9 * $output}] \
+        [expr {1e9 * $integration}] [expr {1e9 * $fire}] [expr {100 * $tolerance}]]
+    list [within $output [dict get $point decision_s] $tolerance] [within $fire $toFire $tolerance] \
         [within $integration [expr {[dict get $point clock_s] + [dict get $point integration_s]}] $tolerance]
 } -result {1 1 1}
 
@@ -419,13 +419,13 @@ test slicer_engine-14 {a kit fit output with a garbled, missing or doubled point
         [error_of {{*}$read [edited $output {^point corner 5 ac .*$} {}]}] \
         [error_of {{*}$read [edited $output {^(point corner 7 op .*)$} "\\1\n\\1"]}] \
         [error_of {{*}$read [edited $output {^(point corner 9 ac \S+) \S+} {\1}]}]
-} -match glob -result {24 {SARTRIM: *: point corner 3: pair_id is 'nan', not a number} {SARTRIM: *: ngspice printed 0 ac lines of point corner 5, expected 1} {SARTRIM: *: ngspice printed 2 op lines of point corner 7, expected 1} {SARTRIM: *: point corner 9 ac has 7 values, expected 8}}
+} -match glob -result {24 {SARTRIM: *: point corner 3: pair_id is 'nan', not a number} {SARTRIM: *: ngspice printed 0 ac lines of point corner 5, expected 1} {SARTRIM: *: ngspice printed 2 op lines of point corner 7, expected 1} {SARTRIM: *: point corner 9 ac has 8 values, expected 9}}
 
 test slicer_engine-15 {the engine prints every figure at each corner and the case 4 terms} -body {
     set missing {}
     foreach name {tt ss_cold ff_hot} {
-        foreach figure {iu tail_current pair_gm dac_step dac_step_27c k latch_trip "t_integration at 10 mV"
-                "t_regeneration at 10 mV" "decision_time at 10 mV" "supply_current at 50 MHz" "kick_cm at 50 MHz"
+        foreach figure {iu tail_current pair_gm dac_step dac_step_27c k stage_trip stage_fire "t_integration at 10 mV"
+                "t_firing at 10 mV" "decision_time at 10 mV" "supply_current at 50 MHz" "kick_cm at 50 MHz"
                 "kick_vo at 50 MHz" offset_sigma dac_range c r r50 case4_lsb_half case4_drift held_residual case4_sum} {
             if {[catch {row_value $rows $name $figure}]} {
                 lappend missing "$name $figure"

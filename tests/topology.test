@@ -15,7 +15,7 @@ test topology-3 {the made-up kit nokit is refused} -body {
 
 test topology-4 {a kit device that the kind does not allow is refused} -body {
     error_of {sartrim::topology::read [case topology_unknown_model.tcl]}
-} -match glob -result {SARTRIM: *device M1: unknown device 'sky130_fd_pr__nfet_01v8_lvt' for a nfet*}
+} -match glob -result {SARTRIM: *device M1: unknown device 'sky130_fd_pr__nfet_g5v0d10v5' for a nfet*}
 
 test topology-5 {a device without a terminal is refused} -body {
     set path [file join [temporaryDirectory] no_cathode.tcl]

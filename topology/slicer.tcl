@@ -14,10 +14,13 @@ ports {
     VSS  {dir inout  use ground about "ground"}
 }
 
-# Q is high when (OUTP - OUTN) - (THP - THN) is positive. A and B rise from
-# reset and set the NOR latch (QI, QB), so Q holds until the next decision. The tails run
-# continuously from the IU reference, so that each pair's current and gm do
-# not depend on its own common mode.
+# Q is high when (OUTP - OUTN) - (THP - THN) is positive. The pairs charge X
+# and Y from reset; the second stage fires once X and Y pass an nfet
+# threshold, well below the pairs' sources, so that a pair at 0.3 V keeps its
+# gain through the decision. A and B fall from the precharge and set the NOR
+# latch (QI, QB) through equal inverters, so Q holds until the next decision.
+# The tails run continuously from the IU reference, so that each pair's
+# current and gm do not depend on its own common mode.
 devices {
     MP1A {kind pfet model sky130_fd_pr__pfet_01v8_lvt d X g OUTP s T1 b VDD}
     MP1B {kind pfet model sky130_fd_pr__pfet_01v8_lvt d Y g OUTN s T1 b VDD}
@@ -26,14 +29,18 @@ devices {
     MT1  {kind pfet model sky130_fd_pr__pfet_01v8_lvt d T1 g IU s VDD b VDD}
     MT2  {kind pfet model sky130_fd_pr__pfet_01v8_lvt d T2 g IU s VDD b VDD}
     MR   {kind pfet model sky130_fd_pr__pfet_01v8_lvt d IU g IU s VDD b VDD}
-    MLA  {kind pfet model sky130_fd_pr__pfet_01v8_lvt d A g B s X b VDD}
-    MLB  {kind pfet model sky130_fd_pr__pfet_01v8_lvt d B g A s Y b VDD}
-    MNA  {kind nfet model sky130_fd_pr__nfet_01v8 d A g B s VSS b VSS}
-    MNB  {kind nfet model sky130_fd_pr__nfet_01v8 d B g A s VSS b VSS}
     MRX  {kind nfet model sky130_fd_pr__nfet_01v8 d X g CLKB s VSS b VSS}
     MRY  {kind nfet model sky130_fd_pr__nfet_01v8 d Y g CLKB s VSS b VSS}
-    MRA  {kind nfet model sky130_fd_pr__nfet_01v8 d A g CLKB s VSS b VSS}
-    MRB  {kind nfet model sky130_fd_pr__nfet_01v8 d B g CLKB s VSS b VSS}
+    MIA  {kind nfet model sky130_fd_pr__nfet_01v8_lvt d SA g X s VSS b VSS}
+    MIB  {kind nfet model sky130_fd_pr__nfet_01v8_lvt d SB g Y s VSS b VSS}
+    MNA  {kind nfet model sky130_fd_pr__nfet_01v8 d A g B s SA b VSS}
+    MNB  {kind nfet model sky130_fd_pr__nfet_01v8 d B g A s SB b VSS}
+    MLA  {kind pfet model sky130_fd_pr__pfet_01v8 d A g B s VDD b VDD}
+    MLB  {kind pfet model sky130_fd_pr__pfet_01v8 d B g A s VDD b VDD}
+    MHA  {kind pfet model sky130_fd_pr__pfet_01v8 d A g CLK s VDD b VDD}
+    MHB  {kind pfet model sky130_fd_pr__pfet_01v8 d B g CLK s VDD b VDD}
+    MKA  {kind nfet model sky130_fd_pr__nfet_01v8 d VDD g CLKB s SA b VSS}
+    MKB  {kind nfet model sky130_fd_pr__nfet_01v8 d VDD g CLKB s SB b VSS}
     MCP  {kind pfet model sky130_fd_pr__pfet_01v8 d CLKB g CLK s VDD b VDD}
     MCN  {kind nfet model sky130_fd_pr__nfet_01v8 d CLKB g CLK s VSS b VSS}
     MUX  {kind pfet model sky130_fd_pr__pfet_01v8_lvt d X g IU s VDD b VDD}
@@ -43,13 +50,17 @@ devices {
     MGU  {kind pfet model sky130_fd_pr__pfet_01v8 d G g TS s VDD b VDD}
     MIP  {kind pfet model sky130_fd_pr__pfet_01v8 d TSB g TS s VDD b VDD}
     MIN  {kind nfet model sky130_fd_pr__nfet_01v8 d TSB g TS s VSS b VSS}
-    MS1A {kind pfet model sky130_fd_pr__pfet_01v8 d N1 g A  s VDD b VDD}
+    MBPA {kind pfet model sky130_fd_pr__pfet_01v8 d AN g A s VDD b VDD}
+    MBNA {kind nfet model sky130_fd_pr__nfet_01v8 d AN g A s VSS b VSS}
+    MBPB {kind pfet model sky130_fd_pr__pfet_01v8 d BN g B s VDD b VDD}
+    MBNB {kind nfet model sky130_fd_pr__nfet_01v8 d BN g B s VSS b VSS}
+    MS1A {kind pfet model sky130_fd_pr__pfet_01v8 d N1 g AN s VDD b VDD}
     MS1B {kind pfet model sky130_fd_pr__pfet_01v8 d QI g QB s N1  b VDD}
-    MS1C {kind nfet model sky130_fd_pr__nfet_01v8 d QI g A  s VSS b VSS}
+    MS1C {kind nfet model sky130_fd_pr__nfet_01v8 d QI g AN s VSS b VSS}
     MS1D {kind nfet model sky130_fd_pr__nfet_01v8 d QI g QB s VSS b VSS}
-    MS2A {kind pfet model sky130_fd_pr__pfet_01v8 d N2 g B  s VDD b VDD}
+    MS2A {kind pfet model sky130_fd_pr__pfet_01v8 d N2 g BN s VDD b VDD}
     MS2B {kind pfet model sky130_fd_pr__pfet_01v8 d QB g QI s N2  b VDD}
-    MS2C {kind nfet model sky130_fd_pr__nfet_01v8 d QB g B  s VSS b VSS}
+    MS2C {kind nfet model sky130_fd_pr__nfet_01v8 d QB g BN s VSS b VSS}
     MS2D {kind nfet model sky130_fd_pr__nfet_01v8 d QB g QI s VSS b VSS}
     MQP  {kind pfet model sky130_fd_pr__pfet_01v8 d Q g QB s VDD b VDD}
     MQN  {kind nfet model sky130_fd_pr__nfet_01v8 d Q g QB s VSS b VSS}
@@ -68,10 +79,16 @@ design {
     unit_l_um         2
     dac_fixed_units   8
     dac_bits          {1 2 4 8}
-    latch_p_w_um      2
-    latch_p_l_um      0.35
+    latch_in_w_um     4
+    latch_in_l_um     0.15
+    latch_p_w_um      1
+    latch_p_l_um      0.15
     latch_n_w_um      1
+    precharge_w_um    0.84
+    source_precharge_w_um 0.42
     reset_w_um        0.84
+    buffer_n_w_um     0.42
+    buffer_p_w_um     0.84
     logic_l_um        0.15
     logic_n_w_um      0.84
     logic_p_w_um      2

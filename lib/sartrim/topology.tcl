@@ -13,7 +13,7 @@ namespace eval sartrim::topology {
         diode       {sky130_fd_pr__diode_pw2nd_05v5}
         mim         {sky130_fd_pr__cap_mim_m3_1}
         resistor    {sky130_fd_pr__res_xhigh_po_0p35}
-        nfet        {sky130_fd_pr__nfet_01v8}
+        nfet        {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt}
         pfet        {sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_lvt}
     }
 }

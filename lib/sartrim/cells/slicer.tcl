@@ -22,8 +22,9 @@ proc sartrim::slicer::sizes {topology spec ibias} {
     set where "topology [dict get $topology cell] design"
     set design [sartrim::need "topology [dict get $topology cell]" $topology design dict]
     foreach key {offset_sigma_mv pair_l_um pair_finger_w_um tail_l_um tail_finger_w_um tail_to_unit
-            unit_w_um unit_l_um latch_p_w_um latch_p_l_um latch_n_w_um reset_w_um logic_l_um
-            logic_n_w_um logic_p_w_um clock_n_w_um clock_p_w_um switch_w_um output_n_w_um output_p_w_um} {
+            unit_w_um unit_l_um latch_in_w_um latch_in_l_um latch_p_w_um latch_p_l_um latch_n_w_um
+            precharge_w_um source_precharge_w_um reset_w_um logic_l_um logic_n_w_um logic_p_w_um
+            clock_n_w_um clock_p_w_um switch_w_um output_n_w_um output_p_w_um buffer_n_w_um buffer_p_w_um} {
         set $key [sartrim::need $where $design $key positive]
     }
     foreach key {dac_fixed_units dummies} {
@@ -67,10 +68,13 @@ proc sartrim::slicer::sizes {topology spec ibias} {
         pair [dict create l_um $pair_l_um finger_w_um $pair_finger_w_um fingers $pairFingers] \
         tail [dict create l_um $tail_l_um finger_w_um $tail_finger_w_um fingers $tailFingers] \
         dac [dict create unit_w_um $unit_w_um unit_l_um $unit_l_um fixed_units $dac_fixed_units bits $bits] \
-        latch [dict create p_w_um $latch_p_w_um p_l_um $latch_p_l_um n_w_um $latch_n_w_um reset_w_um $reset_w_um] \
+        latch [dict create in_w_um $latch_in_w_um in_l_um $latch_in_l_um p_w_um $latch_p_w_um p_l_um $latch_p_l_um \
+            n_w_um $latch_n_w_um precharge_w_um $precharge_w_um source_precharge_w_um $source_precharge_w_um \
+            reset_w_um $reset_w_um] \
         logic [dict create l_um $logic_l_um n_w_um $logic_n_w_um p_w_um $logic_p_w_um \
             clock_n_w_um $clock_n_w_um clock_p_w_um $clock_p_w_um switch_w_um $switch_w_um \
-            output_n_w_um $output_n_w_um output_p_w_um $output_p_w_um] \
+            output_n_w_um $output_n_w_um output_p_w_um $output_p_w_um \
+            buffer_n_w_um $buffer_n_w_um buffer_p_w_um $buffer_p_w_um] \
         dummies $dummies \
         predicted [dict create \
             pair_area_um2 [format %.2f [expr {$pairFingers * $pair_l_um * $pair_finger_w_um}]] \
@@ -87,9 +91,11 @@ proc sartrim::slicer::check_sizes {sizes} {
         pair  {l_um positive finger_w_um positive fingers integer}
         tail  {l_um positive finger_w_um positive fingers integer}
         dac   {unit_w_um positive unit_l_um positive fixed_units integer bits {}}
-        latch {p_w_um positive p_l_um positive n_w_um positive reset_w_um positive}
+        latch {in_w_um positive in_l_um positive p_w_um positive p_l_um positive n_w_um positive
+               precharge_w_um positive source_precharge_w_um positive reset_w_um positive}
         logic {l_um positive n_w_um positive p_w_um positive clock_n_w_um positive clock_p_w_um positive
-               switch_w_um positive output_n_w_um positive output_p_w_um positive}
+               switch_w_um positive output_n_w_um positive output_p_w_um positive
+               buffer_n_w_um positive buffer_p_w_um positive}
     }
     sartrim::cells::check_groups slicer $layout $sizes
     sartrim::need "sizes of slicer" $sizes dummies integer
@@ -166,20 +172,35 @@ proc sartrim::slicer::instances {sizes topology} {
         lappend list [device $devices MIN MIN$bit $switch $logicLength $nets]
     }
 
-    # latch, reset and clock
-    foreach name {MLA MLB} {
-        lappend list [device $devices $name $name [dict get $latch p_w_um] [dict get $latch p_l_um]]
+    # second stage, reset and clock
+    foreach name {MIA MIB} {
+        lappend list [device $devices $name $name [dict get $latch in_w_um] [dict get $latch in_l_um]]
     }
     foreach name {MNA MNB} {
         lappend list [device $devices $name $name [dict get $latch n_w_um] $logicLength]
     }
-    foreach name {MRX MRY MRA MRB} {
+    foreach name {MLA MLB} {
+        lappend list [device $devices $name $name [dict get $latch p_w_um] [dict get $latch p_l_um]]
+    }
+    foreach name {MHA MHB} {
+        lappend list [device $devices $name $name [dict get $latch precharge_w_um] $logicLength]
+    }
+    foreach name {MKA MKB} {
+        lappend list [device $devices $name $name [dict get $latch source_precharge_w_um] $logicLength]
+    }
+    foreach name {MRX MRY} {
         lappend list [device $devices $name $name [dict get $latch reset_w_um] $logicLength]
     }
     lappend list [device $devices MCP MCP [dict get $logic clock_p_w_um] $logicLength]
     lappend list [device $devices MCN MCN [dict get $logic clock_n_w_um] $logicLength]
 
-    # set-reset latch and output
+    # buffers, set-reset latch and output
+    foreach name {MBPA MBPB} {
+        lappend list [device $devices $name $name [dict get $logic buffer_p_w_um] $logicLength]
+    }
+    foreach name {MBNA MBNB} {
+        lappend list [device $devices $name $name [dict get $logic buffer_n_w_um] $logicLength]
+    }
     foreach name {MS1A MS1B MS2A MS2B} {
         lappend list [device $devices $name $name [dict get $logic p_w_um] $logicLength]
     }
@@ -209,7 +230,6 @@ namespace eval sartrim::slicer {
     variable fit_hz 1e9                  ;# AC probe of the node capacitances
     variable fit_points 24
     variable integration_sweep {0.0 0.05}  ;# X and Y from reset, start and step in V
-    variable latch_sweep {0.25 0.06}       ;# X and Y through regeneration
     variable merged_sweep {0.75 0.04}      ;# X, Y and the tails merged after the decision
     variable cover_sigmas 4.0
     variable detect_vth_mv 8.0
@@ -305,29 +325,31 @@ proc sartrim::slicer::fit_probe {part name model key} {
 # Columns of the fit's printed points
 proc sartrim::slicer::fit_columns {} {
     return {
-        op {iu_id pair_id pair_gm tail_v tail_id unit_id unit_gm latch_id latch_gm trip_vth
-            merged_cgg merged_tail_id pull_id push_id clock_id}
-        ac {node_f latch_f merged_f clock_f qb_f q_f gate_f merged_gate_f}
+        op {iu_id pair_id pair_gm tail_v tail_id unit_id unit_gm input_id input_vth
+            merged_cgg merged_tail_id pull_id push_id clock_id buffer_id}
+        ac {node_f stage_f merged_f clock_f an_f qb_f q_f gate_f merged_gate_f}
     }
 }
 
 # Parts of the deck, each on nodes of its own: the integration nodes from
-# reset with both pairs and the DAC at the mid code (a), the latch with X
-# and Y held and A and B tied, beside a latch device at its trip (c), the
-# nodes merged after a decision (d), and the clock, QB and Q nodes (k, f,
-# q). Each probed node takes its DC level through 1 H, open at the probe.
+# reset with both pairs and the DAC at the mid code (a), beside a second
+# stage input on the same level, A with SA as the second stage discharges
+# them (c), the nodes merged after a decision (d), and the clock, AN, QB and
+# Q nodes (k, n, f, q). Each probed node takes its DC level through 1 H,
+# open at the probe.
 proc sartrim::slicer::fit_deck {corner room sizes topology ibias levels loadF} {
     variable engine_mid_code
     variable fit_hz
     variable fit_points
     variable integration_sweep
-    variable latch_sweep
     variable merged_sweep
     set instances [instances $sizes $topology]
     set bias [sartrim::ibias::instances $ibias [sartrim::topology::read [sartrim::cells::topology_path ibias]]]
     set pairModel [dict get $topology devices MP1A model]
-    set nModel [dict get $topology devices MNA model]
+    set inputModel [dict get $topology devices MIA model]
+    set nModel [dict get $topology devices MS1C model]
     set pModel [dict get $topology devices MQP model]
+    set logic [dict get $sizes logic]
     set vdd [dict get $corner vdd]
 
     set deck "slicer kit fit, [dict get $corner process] at [dict get $corner temp] C and at [dict get $room temp] C\n"
@@ -349,47 +371,48 @@ proc sartrim::slicer::fit_deck {corner room sizes topology ibias levels loadF} {
         }
     }
 
-    # integration nodes at the mid code
-    append deck [fit_devices $instances a {MP* MT* MR MUX_* MUXD_* MUY* MRX MRY MLA MLB} \
-        [list X xa Y ya T1 t1a T2 t2a IU iua OUTP pa OUTN cma THP cma THN cma A 0 B 0 CLKB 0 {*}$codea]]
+    # integration nodes at the mid code, the second stage's inputs on them
+    append deck [fit_devices $instances a {MP* MT* MR MUX_* MUXD_* MUY* MRX MRY MIA MIB} \
+        [list X xa Y ya T1 t1a T2 t2a IU iua OUTP pa OUTN cma THP cma THN cma SA half SB half CLKB 0 {*}$codea]]
     append deck "vxa xas 0 0\nlxa xas xa 1\nlya xas ya 1\niacxa 0 xa dc 0 ac 1\niacya 0 ya dc 0 ac 1\n"
+    append deck "xa_input half xas 0 0 $inputModel W=[dict get $sizes latch in_w_um] L=[dict get $sizes latch in_l_um] nf=1\n"
 
-    # latch, with the SR latch's inputs in the state Q low
-    append deck [fit_devices $instances c {MLA MLB MNA MNB MRA MRB MS1A MS1C MS2A MS2C} \
-        {X xc Y xc A ac B bc CLKB 0 N1 vdd N2 vdd QI 0 QB vdd}]
-    append deck "vxc xc 0 0.5\nlac ac mc 1\nlbc bc mc 1\niacac 0 ac dc 0 ac 1\niacbc bc 0 dc 0 ac 1\n"
-    append deck "xc_trip 0 0 xc vdd $pairModel W=[dict get $sizes latch p_w_um] L=[dict get $sizes latch p_l_um] nf=1\n"
+    # A and SA together as the second stage discharges them, B still high
+    append deck [fit_devices $instances c {MIA MNA MLA MHA MKA MBPA MBNA} \
+        {X xc SA ac A ac B vdd CLK vdd CLKB 0 AN 0}]
+    append deck "vxc xc 0 0.5\nlac half ac 1\niacac 0 ac dc 0 ac 1\n"
 
     # merged after a decision for A
-    append deck [fit_devices $instances d {MP* MT* MR MUX_* MUXD_* MUY* MRX MRY MLA MLB MNA MNB MRA MRB MS1A MS1C MS2A MS2C} \
-        [list X md Y md T1 md T2 md A md B 0 IU iud OUTP pd OUTN cmd THP cmd THN cmd CLKB 0 N1 vdd N2 vdd QI 0 QB vdd \
-            {*}$coded]]
+    append deck [fit_devices $instances d {MP* MT* MR MUX_* MUXD_* MUY* MRX MRY MIA MIB} \
+        [list X md Y md T1 md T2 md IU iud OUTP pd OUTN cmd THP cmd THN cmd SA 0 SB 0 CLKB 0 {*}$coded]]
     append deck "vmd mds 0 1\nlmd mds md 1\niacmd 0 md dc 0 ac 1\n"
 
-    # clock, QB and Q at half the supply; the NOR's pull-down takes part c's X level on its gate
-    append deck [fit_devices $instances k {MCP MCN MRX MRY MRA MRB} {CLKB kk CLK 0 X 0 Y 0 A 0 B 0}]
-    append deck [fit_devices $instances f {MS2B MS2C MS2D MQP MQN MS1B MS1D} {QB bf QI 0 N2 vdd N1 vdd B 0 Q half}]
+    # clock, AN, QB and Q at half the supply
+    append deck [fit_devices $instances k {MCP MCN MRX MRY MKA MKB} {CLKB kk CLK 0 X 0 Y 0 SA half SB half}]
+    append deck [fit_devices $instances n {MBPA MBNA MS1A MS1C} {AN an A 0 N1 vdd QI 0}]
+    append deck [fit_devices $instances f {MS2B MS2C MS2D MQP MQN MS1B MS1D} {QB bf QI 0 N2 vdd N1 vdd BN 0 Q half}]
     append deck [fit_devices $instances q {MQP MQN} {QB half Q qq}]
-    append deck "lkk half kk 1\nlbf half bf 1\nlqq half qq 1\ncqq qq 0 $loadF\n"
-    append deck "iackk 0 kk dc 0 ac 1\niacbf 0 bf dc 0 ac 1\niacqq 0 qq dc 0 ac 1\n"
-    append deck "xg_pull half xc 0 0 $nModel W=[dict get $sizes logic n_w_um] L=[dict get $sizes logic l_um] nf=1\n"
-    append deck "xg_push half 0 vdd vdd $pModel W=[dict get $sizes logic output_p_w_um] L=[dict get $sizes logic l_um] nf=1\n"
-    append deck "xg_clock half vdd 0 0 $nModel W=[dict get $sizes logic clock_n_w_um] L=[dict get $sizes logic l_um] nf=1\n"
+    append deck "lkk half kk 1\nlan half an 1\nlbf half bf 1\nlqq half qq 1\ncqq qq 0 $loadF\n"
+    append deck "iackk 0 kk dc 0 ac 1\niacan 0 an dc 0 ac 1\niacbf 0 bf dc 0 ac 1\niacqq 0 qq dc 0 ac 1\n"
+    append deck "xg_pull half vdd 0 0 $nModel W=[dict get $logic n_w_um] L=[dict get $logic l_um] nf=1\n"
+    append deck "xg_push half 0 vdd vdd $pModel W=[dict get $logic output_p_w_um] L=[dict get $logic l_um] nf=1\n"
+    append deck "xg_clock half vdd 0 0 $nModel W=[dict get $logic clock_n_w_um] L=[dict get $logic l_um] nf=1\n"
+    append deck "xg_buffer half 0 vdd vdd $pModel W=[dict get $logic buffer_p_w_um] L=[dict get $logic l_um] nf=1\n"
 
     set opValues [list [fit_probe a MR $pairModel id] \
         [fit_probe a MP1A_0 $pairModel id] [fit_probe a MP1A_0 $pairModel gm] v(t1a) \
         [fit_probe a MT1_0 $pairModel id] [fit_probe a MUX_0 $pairModel id] [fit_probe a MUX_0 $pairModel gm] \
-        [fit_probe c trip $pairModel id] [fit_probe c trip $pairModel gm] [fit_probe c trip $pairModel vth] \
+        [fit_probe a input $inputModel id] [fit_probe a input $inputModel vth] \
         [fit_probe d MP1A_0 $pairModel cgg] [fit_probe d MT1_0 $pairModel id] \
-        [fit_probe g pull $nModel id] [fit_probe g push $pModel id] [fit_probe g clock $nModel id]]
-    set acValues [lmap node {xa ac md kk bf qq} {
+        [fit_probe g pull $nModel id] [fit_probe g push $pModel id] [fit_probe g clock $nModel id] \
+        [fit_probe g buffer $pModel id]]
+    set acValues [lmap node {xa ac md kk an bf qq} {
         format "imag(1/v(%s))/(2*pi*%s)" $node $fit_hz
     }]
     foreach {source node} {vpa xa vpd md} {
         lappend acValues [format "abs(i(%s))/abs(v(%s))/(2*pi*%s)" $source $node $fit_hz]
     }
     lassign $integration_sweep integrationFrom integrationStep
-    lassign $latch_sweep latchFrom latchStep
     lassign $merged_sweep mergedFrom mergedStep
     set body ""
     foreach which {corner room} {
@@ -403,7 +426,6 @@ proc sartrim::slicer::fit_deck {corner room sizes topology ibias levels loadF} {
         }
         for {set i 0} {$i < $fit_points} {incr i} {
             append body "alter vxa dc=[expr {$integrationFrom + $i * $integrationStep}]\n"
-            append body "alter vxc dc=[expr {$latchFrom + $i * $latchStep}]\n"
             append body "alter vmd dc=[expr {$mergedFrom + $i * $mergedStep}]\n"
             append body "op\necho \"point $which $i op[join [lmap value $opValues {format " \$&%s" $value}] {}]\"\n"
             append body "ac lin 1 $fit_hz $fit_hz\n"
@@ -424,14 +446,12 @@ proc sartrim::slicer::fit_deck {corner room sizes topology ibias levels loadF} {
 proc sartrim::slicer::read_points {output which where} {
     variable fit_points
     variable integration_sweep
-    variable latch_sweep
     variable merged_sweep
     set columns [fit_columns]
     set points {}
     for {set i 0} {$i < $fit_points} {incr i} {
         set point [dict create \
             x_v [expr {[lindex $integration_sweep 0] + $i * [lindex $integration_sweep 1]}] \
-            latch_x_v [expr {[lindex $latch_sweep 0] + $i * [lindex $latch_sweep 1]}] \
             merged_v [expr {[lindex $merged_sweep 0] + $i * [lindex $merged_sweep 1]}]]
         foreach kind {op ac} {
             set lines [regexp -all -inline -line "^point $which $i $kind (.*)\$" $output]
@@ -517,34 +537,49 @@ proc sartrim::slicer::fit_area {pairs a b} {
     return $sum
 }
 
-# X where the trip device, its gate and drain low as A and B are, reaches its threshold
+# X where the second stage's input reaches its threshold
 proc sartrim::slicer::fit_trip {points} {
     foreach this [lrange $points 0 end-1] next [lrange $points 1 end] {
-        set d1 [expr {[dict get $this latch_x_v] - abs([dict get $this trip_vth])}]
-        set d2 [expr {[dict get $next latch_x_v] - abs([dict get $next trip_vth])}]
+        set d1 [expr {[dict get $this x_v] - [dict get $this input_vth]}]
+        set d2 [expr {[dict get $next x_v] - [dict get $next input_vth]}]
         if {$d1 <= 0 && $d2 > 0} {
-            return [expr {[dict get $this latch_x_v] - $d1 * ([dict get $next latch_x_v] - [dict get $this latch_x_v]) / ($d2 - $d1)}]
+            return [expr {[dict get $this x_v] - $d1 * ([dict get $next x_v] - [dict get $this x_v]) / ($d2 - $d1)}]
         }
     }
-    sartrim::fail "slicer kit fit" "the latch device's threshold never meets its source voltage in the sweep"
+    sartrim::fail "slicer kit fit" "the second stage's input never reaches its threshold in the sweep"
 }
 
-# gm of a latch device with A and B low where it carries a current, and
-# the latch node's capacitance there, by log interpolation in the current
-proc sartrim::slicer::fit_latch {points current} {
-    foreach this [lrange $points 0 end-1] next [lrange $points 1 end] {
-        set i1 [expr {abs([dict get $this latch_id])}]
-        set i2 [expr {abs([dict get $next latch_id])}]
-        if {$i1 > 0 && $i2 > $i1 && $i1 <= $current && $current <= $i2} {
-            set share [expr {log($current / $i1) / log($i2 / $i1)}]
-            set result {}
-            foreach key {latch_gm latch_f latch_x_v} {
-                dict set result $key [expr {abs([dict get $this $key]) + $share * (abs([dict get $next $key]) - abs([dict get $this $key]))}]
-            }
-            return $result
+# X where the second stage's input has taken charge from its side, X
+# rising at a constant slope from the trip: the integral of its current
+# over X is the charge times the slope.
+proc sartrim::slicer::fit_fire {points trip charge slope} {
+    set pairs [lmap point $points {list [dict get $point x_v] [expr {abs([dict get $point input_id])}]}]
+    set target [expr {$charge * $slope}]
+    set done 0.0
+    set x $trip
+    foreach pair $pairs {
+        set next [lindex $pair 0]
+        if {$next <= $x} {
+            continue
         }
+        set area [fit_area $pairs $x $next]
+        if {$done + $area >= $target} {
+            set low $x
+            set high $next
+            for {set i 0} {$i < 40} {incr i} {
+                set middle [expr {($low + $high) / 2.0}]
+                if {$done + [fit_area $pairs $x $middle] >= $target} {
+                    set high $middle
+                } else {
+                    set low $middle
+                }
+            }
+            return $high
+        }
+        set done [expr {$done + $area}]
+        set x $next
     }
-    sartrim::fail "slicer kit fit" "the latch sweep does not reach [format %.3g $current] A"
+    sartrim::fail "slicer kit fit" "the second stage does not fire within the sweep"
 }
 
 # OPERATING POINT AND TIMING
@@ -590,34 +625,29 @@ proc sartrim::slicer::operating_point {sizes fit which {code ""}} {
     set integration [fit_area $delay 0.0 $trip]
     set integrationGain [fit_area $gain 0.0 $trip]
     set node [fit_interpolate $into $trip]
+    set slope [expr {$node / [fit_interpolate $cap $trip]}]
 
-    # regeneration
-    set latch [fit_latch $points $node]
-    set latchGm [dict get $latch latch_gm]
-    set latchCap [dict get $latch latch_f]
-    set tau [expr {$latchCap / $latchGm}]
-    set start [expr {$engine_overdrive_v * $integrationGain}]
-    set switched [expr {$node / $latchGm}]
-    set parting [expr {$start < $switched ? $tau * log($switched / $start) : 0.0}]
-    if {$half <= $trip} {
-        sartrim::fail "slicer kit fit" "the latch trips at [format %.3f $trip] V, above half the supply"
+    # The second stage fires as its input takes A and SA down to half the supply.
+    set stageCap [dict get $first stage_f]
+    set fire [fit_fire $points $trip [expr {$stageCap * $half}] $slope]
+    set firing [expr {($fire - $trip) / $slope}]
+    if {$half <= $fire} {
+        sartrim::fail "slicer kit fit" "the second stage fires with X at [format %.3f $fire] V, above half the supply"
     }
-    set nodeCap [expr {[fit_area $cap $trip $half] / ($half - $trip)}]
-    set slewing [expr {($nodeCap * ($half - $trip) + $latchCap * $half) / $node}]
+    set start [expr {$engine_overdrive_v * $integrationGain}]
 
-    # The winner passes half the supply and rises on to the tails' reset level
-    # while QB falls, so the NOR's pull-down takes the mean of its current at both.
-    set resetLevel [dict get $first tail_v]
-    set pull [expr {(abs([fit_at $points latch_x_v pull_id $half]) + abs([fit_at $points latch_x_v pull_id $resetLevel])) / 2.0}]
-    set push [expr {abs([dict get $first push_id])}]
+    # buffer, NOR and Q inverter
     set clock [expr {[dict get $first clock_f] * $half / abs([dict get $first clock_id])}]
-    set output [expr {[dict get $first qb_f] * $half / $pull + [dict get $first q_f] * $half / $push}]
-    set decision [expr {$clock + $integration + $parting + $slewing + $output}]
+    set pull [expr {abs([dict get $first pull_id])}]
+    set push [expr {abs([dict get $first push_id])}]
+    set buffer [expr {[dict get $first an_f] * $half / abs([dict get $first buffer_id])}]
+    set output [expr {$buffer + [dict get $first qb_f] * $half / $pull + [dict get $first q_f] * $half / $push}]
+    set decision [expr {$clock + $integration + $firing + $output}]
 
-    # merged nodes until the clock falls
+    # X and Y meet the tails' level and rise with them until the clock falls
     set period [expr {1.0 / $engine_clock_hz}]
-    set merge [expr {$clock + $integration + $parting + $slewing
-        + ($nodeCap + $latchCap) * max(0.0, $resetLevel - $half) / $node}]
+    set resetLevel [dict get $first tail_v]
+    set merge [expr {$clock + [fit_area $delay 0.0 $resetLevel]}]
     if {$merge >= $period / 2.0} {
         sartrim::fail "slicer kit fit" "the nodes merge after the clock falls"
     }
@@ -633,8 +663,9 @@ proc sartrim::slicer::operating_point {sizes fit which {code ""}} {
     }
     set evaluationTail [expr {$charge / ($period / 2.0)}]
     set iu [expr {abs([dict get $first iu_id])}]
+    set stageSupply [expr {$stageCap * $vdd / $period}]
     set supply [expr {$tail + $evaluationTail / 2.0 + $units * $unit + $iu
-        + [dict get $first clock_f] * $vdd / $period}]
+        + [dict get $first clock_f] * $vdd / $period + $stageSupply}]
 
     # gate charge, X rising to the merge and on to the clock's fall
     set rising [lmap point $points {list [dict get $point x_v] [dict get $point gate_f]}]
@@ -644,19 +675,19 @@ proc sartrim::slicer::operating_point {sizes fit which {code ""}} {
 
     return [dict create iu_a $iu unit_a $unit tail_a $tail pair_a $pairCurrent gm_s $gm \
         gm_id [expr {$gm / $pairCurrent}] unit_gm_id [expr {abs([dict get $first unit_gm]) / $unit}] \
-        step_v [expr {$unit / $gm}] node_f [dict get $first node_f] slew_node_f $nodeCap trip_v $trip \
-        integration_s $integration integration_gain $integrationGain into_a $node \
-        latch_gm_s $latchGm latch_f $latchCap tau_s $tau start_v $start switched_v $switched parting_s $parting \
-        slewing_s $slewing regeneration_s [expr {$parting + $slewing}] clock_s $clock output_s $output \
+        step_v [expr {$unit / $gm}] node_f [dict get $first node_f] trip_v $trip slope_v_s $slope \
+        integration_s $integration integration_gain $integrationGain into_a $node start_v $start \
+        stage_f $stageCap fire_v $fire firing_s $firing clock_s $clock buffer_s $buffer output_s $output \
         decision_s $decision reset_level_v $resetLevel merge_s $merge end_level_v $level \
-        evaluation_tail_a $evaluationTail supply_a $supply kick_c $kick pair_cap_f $pairCap]
+        evaluation_tail_a $evaluationTail stage_supply_a $stageSupply supply_a $supply kick_c $kick pair_cap_f $pairCap]
 }
 
 # MISMATCH, RANGE AND CASE 4
 
-# Input-referred offset terms in V at an operating point. The latch's pfets
-# count as a shift of X against Y at the trip, divided by the integration's
-# gain; the nfets act only after the sides have parted and are left out.
+# Input-referred offset terms in V at an operating point. The second stage's
+# inputs count as a shift of X against Y at the trip, divided by the
+# integration's gain; its latch acts only after SA and SB have parted and is
+# left out.
 # MR shifts both DAC sides alike and the tails move no pair off balance at
 # zero input.
 proc sartrim::slicer::offset_terms {sizes topology point {code ""}} {
@@ -673,10 +704,10 @@ proc sartrim::slicer::offset_terms {sizes topology point {code ""}} {
     set unitVt [expr {[avt [dict get $devices MUX model]] / sqrt([dict get $dac unit_w_um] * [dict get $dac unit_l_um])}]
     set units [expr {[dict get $dac fixed_units] + $code}]
     set dacTerm [expr {sqrt($units) * [dict get $point unit_gm_id] * $unitVt * [dict get $point step_v]}]
-    set latchTerm [expr {sqrt(2.0) * [avt [dict get $devices MLA model]] / sqrt([dict get $latch p_w_um] * [dict get $latch p_l_um])
+    set stageTerm [expr {sqrt(2.0) * [avt [dict get $devices MIA model]] / sqrt([dict get $latch in_w_um] * [dict get $latch in_l_um])
         / [dict get $point integration_gain]}]
-    return [dict create pairs_v $pairs dac_v $dacTerm latch_v $latchTerm \
-        sigma_v [expr {sqrt($pairs ** 2 + $dacTerm ** 2 + $latchTerm ** 2)}]]
+    return [dict create pairs_v $pairs dac_v $dacTerm stage_v $stageTerm \
+        sigma_v [expr {sqrt($pairs ** 2 + $dacTerm ** 2 + $stageTerm ** 2)}]]
 }
 
 # Offsets that some code nulls to half a step: code 0 moves the flip by
@@ -861,12 +892,12 @@ proc sartrim::slicer::predict {spec topology sizes fits} {
         lappend out [sartrim::engine::row $name pair_gm [format %.1f [expr {1e6 * [dict get $point gm_s]}]] uS "" \
             [format "each pair device at %.2f uA, gm/Id %.1f /V" [expr {1e6 * [dict get $point pair_a]}] [dict get $point gm_id]]]
         lappend out [sartrim::engine::row $name node_cap [format %.1f [expr {1e15 * [dict get $point node_f]}]] fF "" \
-            [format "X or Y from reset, %.1f fF from the trip to half the supply" [expr {1e15 * [dict get $point slew_node_f]}]]]
-        lappend out [sartrim::engine::row $name latch_trip [format %.3f [dict get $point trip_v]] V "" \
-            "X where the latch pfet with A and B low reaches its threshold"]
-        lappend out [sartrim::engine::row $name latch_gm [format %.1f [expr {1e6 * [dict get $point latch_gm_s]}]] uS "" \
-            [format "latch pfet at the node current %.2f uA, latch node %.1f fF" [expr {1e6 * [dict get $point into_a]}] \
-                [expr {1e15 * [dict get $point latch_f]}]]]
+            "X or Y from reset"]
+        lappend out [sartrim::engine::row $name stage_trip [format %.3f [dict get $point trip_v]] V "" \
+            [format "X where the second stage's input reaches its threshold, X rising %.2f V/ns" \
+                [expr {1e-9 * [dict get $point slope_v_s]}]]]
+        lappend out [sartrim::engine::row $name stage_fire [format %.3f [dict get $point fire_v]] V "" \
+            [format "X where the input has taken A and SA (%.1f fF) to half the supply" [expr {1e15 * [dict get $point stage_f]}]]]
 
         # DAC step
         set step [expr {1e3 * [dict get $point step_v]}]
@@ -882,12 +913,10 @@ proc sartrim::slicer::predict {spec topology sizes fits} {
         lappend out [sartrim::engine::row $name "t_integration at $od mV" [format %.2f [expr {1e9 * [dict get $point integration_s]}]] ns "" \
             [format "reset to the trip, then %.1f mV on X - Y (gain %.2f)" [expr {1e3 * [dict get $point start_v]}] \
                 [dict get $point integration_gain]]]
-        lappend out [sartrim::engine::row $name "t_regeneration at $od mV" [format %.2f [expr {1e9 * [dict get $point regeneration_s]}]] ns "" \
-            [format "parting %.2f ns (tau %.0f ps to %.0f mV), winner to half the supply %.2f ns" \
-                [expr {1e9 * [dict get $point parting_s]}] [expr {1e12 * [dict get $point tau_s]}] \
-                [expr {1e3 * [dict get $point switched_v]}] [expr {1e9 * [dict get $point slewing_s]}]]]
+        lappend out [sartrim::engine::row $name "t_firing at $od mV" [format %.2f [expr {1e9 * [dict get $point firing_s]}]] ns "" \
+            "trip to A at half the supply"]
         lappend out [sartrim::engine::row $name "t_output at $od mV" [format %.2f [expr {1e9 * ([dict get $point clock_s] + [dict get $point output_s])}]] ns "" \
-            [format "clock buffer %.2f ns, NOR and Q inverter into %g fF %.2f ns" [expr {1e9 * [dict get $point clock_s]}] \
+            [format "clock buffer %.2f ns, buffer, NOR and Q inverter into %g fF %.2f ns" [expr {1e9 * [dict get $point clock_s]}] \
                 [dict get $spec range q_load_ff] [expr {1e9 * [dict get $point output_s]}]]]
         lappend out [sartrim::engine::row $name "decision_time at $od mV" [format %.2f [expr {1e9 * [dict get $point decision_s]}]] ns \
             "at most $delayLimit" "CLK 50 % to Q 50 %, code $engine_mid_code"]
@@ -895,9 +924,9 @@ proc sartrim::slicer::predict {spec topology sizes fits} {
         # supply
         set clockMhz [format %g [expr {$engine_clock_hz / 1e6}]]
         lappend out [sartrim::engine::row $name "supply_current at $clockMhz MHz" [format %.2f [expr {1e6 * [dict get $point supply_a]}]] uA "" \
-            [format "tails %.2f uA in reset and %.2f uA in evaluation, DAC %d units, IU, clock buffer" \
+            [format "tails %.2f uA in reset and %.2f uA in evaluation, DAC %d units, IU, clock buffer, second stage %.2f uA" \
                 [expr {2e6 * [dict get $point tail_a]}] [expr {1e6 * [dict get $point evaluation_tail_a]}] \
-                [expr {[dict get $sizes dac fixed_units] + $engine_mid_code}]]]
+                [expr {[dict get $sizes dac fixed_units] + $engine_mid_code}] [expr {1e6 * [dict get $point stage_supply_a]}]]]
 
         # kickback
         set kick [kickback $point $detector]
@@ -919,10 +948,10 @@ proc sartrim::slicer::predict {spec topology sizes fits} {
         set terms [offset_terms $sizes $topology $room]
         dict set sigmas $name [dict get $terms sigma_v]
         lappend out [sartrim::engine::row $name offset_sigma [format %.2f [expr {1e3 * [dict get $terms sigma_v]}]] mV "" \
-            [format "%s at 27 C: pairs %.2f (Pelgrom, %.1f um^2 a device), DAC units %.2f, latch pfets %.2f mV" \
+            [format "%s at 27 C: pairs %.2f (Pelgrom, %.1f um^2 a device), DAC units %.2f, second stage inputs %.2f mV" \
                 [dict get $corner process] [expr {1e3 * [dict get $terms pairs_v]}] \
                 [expr {[dict get $sizes pair fingers] * [dict get $sizes pair finger_w_um] * [dict get $sizes pair l_um]}] \
-                [expr {1e3 * [dict get $terms dac_v]}] [expr {1e3 * [dict get $terms latch_v]}]]]
+                [expr {1e3 * [dict get $terms dac_v]}] [expr {1e3 * [dict get $terms stage_v]}]]]
         set range [dac_range $sizes [dict get $room step_v] [dict get $terms sigma_v]]
         dict set margins $name [expr {min([dict get $range high_v], -[dict get $range low_v]) - [dict get $range cover_v]}]
         lappend out [sartrim::engine::row $name dac_range [format "%.2f to %.2f" [expr {1e3 * [dict get $range low_v]}] [expr {1e3 * [dict get $range high_v]}]] mV \

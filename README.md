@@ -6,7 +6,7 @@ topology dict per cell (`topology/*.tcl`), and builds device sizes, xschem
 schematics and symbols, Magic layouts with LEF, and the netlists that sign-off
 judges. The blocks are the amplitude detector `ampdet` of a sub-GHz
 receiver front end at 1.8 V, after Fig. 1 of "A 1.5 V 2 GHz Low-Power Peak
-Detector", its bias cell `ibias`, and the StrongARM `slicer` with its 4-bit
+Detector", its bias cell `ibias`, and the two-stage `slicer` with its 4-bit
 trim DAC. rxfe, the three laid out whole, follows.
 
 ## Commands
@@ -41,9 +41,9 @@ runs them on one thread and prints the figures as `name = value`. The
 transient benches find the settled state by shooting and extrapolate from
 two time steps, as "Detector transients and the transfer row" describes.
 The slicer's benches (`trim_ts` and `decision`) run the extracted slicer
-with ibias and ampdet, as "slicer, the StrongARM decision" describes. No
+with ibias and ampdet, as "slicer, the two-stage decision" describes. No
 row of the specification names `decision`, so `signoff run` leaves it out,
-and `make decision` runs it through `signoff sim`.
+and `make decision` runs it through `signoff sim`. A wrong decision fails CI.
 `make transfer-check` (outside CI, with its run time given in that note) shows
 the method's order at each corner, its extrapolation against a finer pair
 and a plain transient, and the levers that the benches use, into
