@@ -95,7 +95,7 @@ slicer.
      - At 85 C and 1.71 V, with a detector common mode of 0.68 V and a threshold common mode of 0.30 V, the threshold pair has about three times the gm of the detector pair. Vth = 8 mV would then never detect the reading of a 50 mV burst.
      - A wrong decision in a binding row (detect).
      - Each input pair gets its own matched tail. The slicer bench runs Vth = 100 mV with threshold common modes of 0.3 and 0.7 V at every corner, with Vo 5 mV below and 5 mV above Vth.
-     - The decision bench runs it at every corner; it fails on the extraction (SL1).
+     - The decision bench runs it at every corner, and the extracted slicer decides it right at its held code (SL1).
    * - Case 4, false detect with mismatch
      - The detect row runs without mismatch, and a 26 mV slicer offset nulled at 27 C leaves about 7 mV at ff_hot. A die could pass every row and still report a burst that is not there.
      - A false pass of a binding row (detect).
@@ -370,12 +370,15 @@ case on the working tree by reading the code and short tclsh calls.
      - Benches dispatch on the loaded cell files, and the registry alone names the missing file.
      - cells-14.
 
-Slicer (SL1 to SL7, L1 and L2)
+Slicer (SL0 to SL11, L1 to L3)
 ------------------------------
 
 SL1 to SL7 were raised on the first sizes of the slicer (pairs 10 fingers
 of 8/0.5, tails 24 of 8/4, DAC unit 1.2/4, IU 122.5 nA) with its schematic
-netlist, before its layout. L1 and L2 came from the first extractions.
+netlist, before its layout. SL1 was mended by a second stage, and SL8 to
+SL11 were raised on that change with its schematic netlist, with drain
+junctions and 60 to 120 fF on X and Y standing in for the extraction. L1 to
+L3 came from the extractions.
 
 .. list-table::
    :header-rows: 1
@@ -394,18 +397,18 @@ netlist, before its layout. L1 and L2 came from the first extractions.
    * - SL1, drain headroom of the low pair
      - At ff_hot a pair at 0.30 V has its source at 0.68 V, while X and Y rise to 0.55 to 0.67 V before the latch fires, so that pair is in triode when the decision is taken. With the detector pair at 0.68 V and Vth = 100 mV, the first sizes flip at Vo = 91.6 mV, so Vo = Vth - 5 mV sets Q.
      - A wrong decision (case 3).
-     - Not mended. Pairs of 8/0.6 and longer tails brought the schematic within 5 mV (worst flip 95.2 mV at ff_hot), but the extracted cell decides wrongly at 0.3 V at tt and ff_hot, because its slower X and Y leave the low pair in triode longer. A latch that fires at an nfet threshold (a double tail) is the fix that the review proposed and that is not tried.
-     - The decision bench's case 3 at every corner; scope:cell:slicer in ``signoff/pending``.
+     - A second stage on X and Y fires at the threshold of its nfet_01v8_lvt inputs MIA and MIB, with X at 0.44 to 0.68 V over the corners, while the pairs are still saturated. A and B drive the set-reset latch through equal inverters, because a NAND latch on A and B loaded them by its state and put -3.5 to -7 mV of offset on the schematic at code 8. On the schematic the flips of case 3 lie within 3.3 mV of Vth at every corner, and the extracted cell decides case 3 right at every corner at its held code.
+     - The decision bench's case 3 at every corner ("slicer, the two-stage decision", section Benches).
    * - SL2, offset sigma
      - 100 Monte Carlo samples gave 4.94 mV at tt against 3.44 mV predicted from the pairs alone. The latch pfets (2/0.35 lvt) add 4.1 mV, because the pairs' gain up to the latch's trip is only about 4.5.
      - A wrong prediction, and the cause of SL3.
-     - The engine adds the latch and DAC terms (5.74 mV at tt). A larger latch pfet (4/0.5) slowed the latch and moved case 3 at ff_hot by 4 mV on the schematic, so it was not kept.
+     - The second stage replaces the latch pfets. Its inputs add 2.4 mV at tt, and the engine predicts 4.01 mV against 3.79 mV over 100 schematic copies.
      - slicer_engine-1 (100 copies, within 35 %).
    * - SL3, DAC range
      - With a 1.1 mV step the DAC spans about 1.7 sigma, and 10 of 100 samples at tt fall outside it.
      - The issue's 4 sigma range fails.
-     - IU is raised to 300 nA with the unit at 2.4/2, which makes the step 2.26 to 2.57 mV on the extraction. The range (17 to 21 mV) still misses 4 sigma (20 to 28 mV). A fifth bit or a smaller latch term is left open.
-     - ``make engine`` (dac_range, slicer_engine-6); scope:cell:slicer.
+     - IU is raised to 300 nA with the unit at 2.4/2, which makes the step 2.14 to 2.59 mV on the extraction, and the second stage brings sigma to 3.9 to 4.2 mV. The range covers 4 sigma at every process, with 1.7 mV to spare at ff (engine) and none at ss_cold's upper end on the extraction at -40 C.
+     - ``make engine`` (dac_range, slicer_engine-6); the decision bench's codes 0 and 15.
    * - SL4, k of the DAC step
      - The tails mirror IU with the DAC units, so the step IU/gm moves only with gm/I: k is 0.97 and 1.04, not 0.75 and 1.27.
      - A wrong prediction, which would reject a working step in case 4.
@@ -414,7 +417,7 @@ netlist, before its layout. L1 and L2 came from the first extractions.
    * - SL5, supply current
      - The tails run continuously, and the narrow unit made them carry 113 IU instead of 160. The first sizes drew 31 to 37 uA at tt against the plan's 20 uA.
      - A budget is exceeded. The supply row (120 uA) holds.
-     - Kept, because a clocked tail starts each evaluation with its tail node discharged and slowed the decision in the exploration. The engine predicts 43 uA at tt and 60 uA at ff_hot.
+     - Kept, because a clocked tail starts each evaluation with its tail node discharged and slowed the decision in the exploration. The engine predicts 43 uA at tt and 60 uA at ff_hot, and the schematic draws 54 uA at tt.
      - slicer_engine-4.
    * - SL6, set-reset latch at the operating point
      - The operating point solves the NOR latch at its metastable point, with Q mid-rail and up to 239 uA of crossover current at ff_hot.
@@ -426,16 +429,41 @@ netlist, before its layout. L1 and L2 came from the first extractions.
      - A wrong statement; no row fails.
      - The engine predicts the common-mode lift, its settled shift and the zero differential part.
      - slicer_engine-5 (ampdet, ibias and the slicer at 50 MHz).
+   * - SL8, case 3 on trimmed dice
+     - At Vth = 100 mV the pairs are steered, and a DAC step moves the flip by 4.7 to 4.8 mV against 2.6 mV at zero (1.84 times). The trim at zero nulls the pairs' offset with DAC current, so that share comes back at 100 mV, and tail mismatch adds 2.2 to 3.9 mV a millivolt of tail threshold. Trimmed and held, 6 of 12 schematic samples at ss_cold flip outside 100 +- 5 mV (109.86 mV for one, 91.70 mV for another), and 2 of 16 at tt.
+     - A wrong decision at the top of the threshold range on a real die. No bench runs case 3 with mismatch.
+     - Not mended. The pairs work in weak inversion for their gm/I, which sets the DAC step and the second stage's share of the offset. Pairs with more overdrive, a narrower threshold range or a trim at the threshold in use are the options, to be chosen with rxfe, where the threshold's range is set. The detect row's Vth of 8 mV keeps the pairs linear.
+     - Not covered: case 3 on trimmed samples has no bench yet; scope:cell:slicer in ``signoff/pending``.
+   * - SL9, tail headroom at ss_cold
+     - With the detector pair at 0.30 V and the threshold pair at 0.70 V, MT1 has 0.68 V and MT2 0.35 V across it at ss_cold, so the detector pair carries 2.9 % more current and 4.2 % more gm. The nominal flip at 100 mV is 96.1 mV, and with the detector pair at 0.73 V and 60 fF on X and Y it is 105.7 mV.
+     - Case 3 keeps 0.8 to 1.8 mV of its 5 mV margin within the detector's common-mode range, and fails at 0.73 V.
+     - Not mended. Cascoded tails, or a threshold common mode that follows the detector's, would remove it; rxfe sets the threshold's common mode.
+     - The decision bench's case 3 at ss_cold on the extraction (detector at 0.36 V), which decides right; the 0.73 V case is in no bench.
+   * - SL10, decision time with extracted capacitance
+     - At ss_cold the schematic decides in 2.5 ns, with drain junctions in 5.1 ns, and with 60 fF more on X and Y in 8.1 ns. With 120 fF the slicer does not decide within the 10 ns evaluation.
+     - slicer_delay (10 ns) is at risk from wiring on X and Y.
+     - X and Y are kept on their own tracks with 68 fF of wiring and coupling each, and the extracted decision takes 7.90 ns at ss_cold. Any wiring added to X or Y in rxfe comes out of the 2.1 ns that remain.
+     - The decision bench at ss_cold; slicer_delay with rxfe.
+   * - SL11, where the second stage fires
+     - B switches with X at 0.64 to 0.67 V at tt, 0.71 to 0.74 V at ss_cold and 0.57 to 0.60 V at ff_hot, while MIA's threshold is 0.53, 0.66 and 0.41 V. SA starts at 1.20 V and must fall to about 0.87 V before A moves.
+     - A wrong statement in the topology note. At ff_hot the 0.30 V pair keeps 0.15 to 0.18 V of VSD, so SL1 stays mended.
+     - The note says that the stage fires about 0.1 V past the input's threshold. The engine predicts the X where A reaches half the supply (stage_fire, 0.60 to 0.74 V).
+     - ``make engine`` (stage_fire); slicer_engine-3 (B at half the supply, within 35 %).
    * - L1, wiring of X and Y
-     - The first layout put 110 fF of wiring on X and on Y against about 27 fF of devices, and the decision at tt took over 10 ns. Pair rows in one diffusion, own tracks for X and Y and shorter DAC units brought it to 57 fF, and the extracted decision at 10 mV still takes 7.6 to 9.0 ns at tt, and does not settle at ss_cold.
+     - The first layout put 110 fF of wiring on X and on Y against about 27 fF of devices, and the decision at tt took over 10 ns. Pair rows in one diffusion, own tracks for X and Y and shorter DAC units brought it to 57 fF, and the extracted decision at 10 mV still took 7.6 to 9.0 ns at tt, and did not settle at ss_cold.
      - The slicer is too slow after extraction; a binding row (slicer_delay) later.
-     - Open. A shorter tail row and a layout with the DAC beside the pairs are the next steps.
-     - The decision bench; scope:cell:slicer.
+     - The second stage needs X and Y only up to its trip. With 68 fF of wiring and coupling and 35 um2 of drain junction on each, the extracted decision at 10 mV takes 3.3 ns at ff_hot, 5.0 ns at tt and 7.9 ns at ss_cold, 2.1 ns inside the 10 ns of slicer_delay.
+     - The decision bench at every corner.
    * - L2, latch core beside the clock line
      - A reset fet of A next to the CLKB column put 2.2 fF on A against 0.7 fF on B, an extracted offset of -11 mV at code 8.
      - The trim range is spent on the layout.
-     - The latch core is drawn mirrored about the A and B columns, with source and drain exchanged on the B side. The extracted offset at code 8 is now 2 to 3.5 mV.
+     - The latch core, and now the second stage, is drawn mirrored about the A and B columns, with source and drain exchanged on the B side.
      - The decision bench's offset at the held code.
+   * - L3, X and Y tracks
+     - X was the inner track of two of the three rows that carry both. The extracted Y carried 69.5 fF of wiring and coupling against 66.7 fF on X, an offset of +3.65 mV at code 8 at tt, which took the DAC's upper end below 4 sigma.
+     - The trim range is spent on the layout.
+     - X is the inner track in the pair rows and Y in the DAC row. The extracted X and Y carry 68.0 fF each, and the offset at code 8 is 0.4 to 0.6 mV.
+     - The decision bench's offset at the held code and at codes 0 and 15.
 
 Case decks
 ----------

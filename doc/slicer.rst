@@ -13,15 +13,17 @@ The second stage is a latch whose inputs MIA and MIB (nfet_01v8_lvt) sit on
 X and Y. A and B are precharged to VDD by MHA and MHB, and the latch nfets'
 sources SA and SB to VDD less a threshold by MKA and MKB. Once X and Y pass
 the threshold of MIA and MIB, the side that rises faster pulls its SA and
-then its output down, and MNA/MNB with MLA/MLB regenerate A and B. A low
+then its output down, and MNA/MNB with MLA/MLB regenerate A and B. SA must
+fall by about 0.3 V before A moves, so A and B part with X about 0.1 V past
+that threshold. A low
 gives Q low and B low gives Q high. A and B drive the NOR set-reset latch
 (QI, QB) through the equal inverters MBPA/MBNA and MBPB/MBNB, so that the
 latch's state loads A and B alike.
 
-The second stage fires with X and Y at about 0.45 to 0.7 V over the
-corners, well below the pairs' sources. A pair at a common mode of 0.30 V
-has its source at 0.68 V at ff_hot, so it stays saturated up to the
-decision and keeps its gain. A single-stage StrongARM, whose latch pfets
+The second stage fires with X and Y at 0.60 to 0.74 V over the corners
+(engine, row stage_fire), below the pairs' sources. At ff_hot a pair at
+a common mode of 0.30 V keeps 0.15 to 0.18 V of VSD up to the decision
+(design review, SL11), so it stays saturated and keeps its gain. A single-stage StrongARM, whose latch pfets
 take X and Y as their sources, fires only with X near 0.6 V at ff_hot and
 puts that pair in triode first (design review, SL1).
 
@@ -228,7 +230,10 @@ most of each tail and the small-signal gain there is about 0.4 times its
 value at zero. A current offset at X and Y, such as the half step that the
 trim leaves, then counts about 2.4 times at Vth = 100 mV (one step of
 2.6 mV at Vth = 0 moves the flip by 4.2 to 5.5 mV at Vth = 100 mV on the
-schematic).
+schematic). Case 3 therefore fails on some trimmed dice, and at ss_cold
+the tails' headroom takes most of its margin (design review, SL8 and SL9).
+A decision right after one at -400 mV moves the flip by up to 1.0 mV at
+ss_cold, well inside case 4's margin.
 
 Decision time and kickback
 --------------------------

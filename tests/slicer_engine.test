@@ -395,6 +395,20 @@ test slicer_engine-11 {a garbled or missing formula input fails} -body {
         [error_of {sartrim::slicer::code_reach $sizes 0 1.0}] [error_of {sartrim::slicer::least {tt 1.0 ss_cold}}]
 } -result {{SARTRIM: engine: case 4 needs r as a number of at least 0, not 'x1.0'} {SARTRIM: engine: case 4 needs R50 as a number of at least 0, not 'nan'} {SARTRIM: engine: the DAC step must be a positive number, not '0'} {SARTRIM: engine: least needs key and value pairs}}
 
+test slicer_engine-16 {the second stage's trip is where X meets its input's threshold, and a sweep that never meets it fails} -body {
+    set points [lmap x {0.0 0.1 0.2 0.3 0.4 0.5 0.6} {dict create x_v $x input_vth 0.45}]
+    set high [lmap point $points {dict replace $point input_vth 0.8}]
+    list [format %.3f [sartrim::slicer::fit_trip $points]] [error_of {sartrim::slicer::fit_trip $high}]
+} -result {0.450 {SARTRIM: slicer kit fit: the second stage's input never reaches its threshold in the sweep}}
+
+test slicer_engine-17 {the second stage fires where its current has taken the charge, just inside and just past the sweep} -body {
+    # 10 uA from the trip on, 5 fC at 1 V/ns: 0.5 V past the trip by hand
+    set points [lmap x {0.0 0.2 0.4 0.6 0.8 1.0} {dict create x_v $x input_id [expr {$x < 0.2 ? 0.0 : -10e-6}]}]
+    list [format %.4f [sartrim::slicer::fit_fire $points 0.2 5e-15 1e9]] \
+        [format %.4f [sartrim::slicer::fit_fire $points 0.2 7.99e-15 1e9]] \
+        [error_of {sartrim::slicer::fit_fire $points 0.2 8.01e-15 1e9}]
+} -result {0.7000 0.9990 {SARTRIM: slicer kit fit: the second stage does not fire within the sweep}}
+
 # INPUTS
 
 test slicer_engine-12 {R50 is the bench's reading at 50 mV, and a missing or garbled table fails} -body {

@@ -15,8 +15,8 @@ ports {
 }
 
 # Q is high when (OUTP - OUTN) - (THP - THN) is positive. The pairs charge X
-# and Y from reset; the second stage fires once X and Y pass an nfet
-# threshold, well below the pairs' sources, so that a pair at 0.3 V keeps its
+# and Y from reset; the second stage fires about 0.1 V past the threshold of
+# its nfet inputs, below the pairs' sources, so that a pair at 0.3 V keeps its
 # gain through the decision. A and B fall from the precharge and set the NOR
 # latch (QI, QB) through equal inverters, so Q holds until the next decision.
 # The tails run continuously from the IU reference, so that each pair's
