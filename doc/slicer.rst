@@ -15,17 +15,17 @@ sources SA and SB to VDD less a threshold by MKA and MKB. Once X and Y pass
 the threshold of MIA and MIB, the side that rises faster pulls its SA and
 then its output down, and MNA/MNB with MLA/MLB regenerate A and B. SA must
 fall by about 0.3 V before A moves, so A and B part with X about 0.1 V past
-that threshold. A low
-gives Q low and B low gives Q high. A and B drive the NOR set-reset latch
-(QI, QB) through the equal inverters MBPA/MBNA and MBPB/MBNB, so that the
-latch's state loads A and B alike.
+that threshold. A low gives Q low and B low gives Q high. A and B drive the
+NOR set-reset latch (QI, QB) through the equal inverters MBPA/MBNA and
+MBPB/MBNB, so that the latch's state loads A and B alike.
 
 The second stage fires with X and Y at 0.60 to 0.74 V over the corners
-(engine, row stage_fire), below the pairs' sources. At ff_hot a pair at
-a common mode of 0.30 V keeps 0.15 to 0.18 V of VSD up to the decision
-(design review, SL11), so it stays saturated and keeps its gain. A single-stage StrongARM, whose latch pfets
-take X and Y as their sources, fires only with X near 0.6 V at ff_hot and
-puts that pair in triode first (design review, SL1).
+(engine, row stage_fire), below the pairs' sources. At ff_hot a pair at a
+common mode of 0.30 V keeps 0.15 to 0.18 V of VSD up to the decision (design
+review, SL11), so it stays saturated and keeps its gain. The single-stage
+StrongARM of the first sizes, whose latch pfets take X and Y as their
+sources, parted A and B while X rose from 0.55 to 0.67 V at ff_hot with its
+low pair in triode, and missed case 3 by up to 8.4 mV (design review, SL1).
 
 Each pair has its own tail, MT1 and MT2, and the tails run continuously as
 current sources on the IU line. A pair's current, and with it its gm, then
@@ -211,8 +211,8 @@ onto C1 and C2, which are equal, so Vo does not move.
 The engine's X and Y carry gate capacitance only, as the schematic does
 (its netlist leaves the junction areas at zero). The extraction adds
 junctions and wiring and carries about five times the capacitance on X and
-Y, so the extracted decision is three to four times slower than the
-engine's (section Benches).
+Y, so the extracted decision is about four times slower than the engine's
+(section Benches).
 
 Offset and DAC
 --------------
@@ -226,14 +226,14 @@ against 8, 8 and 5.65 mV), with R50 read from "Detector transients and the
 transfer row", section Study.
 
 The pairs work in weak inversion, so a threshold of 100 mV (case 3) steers
-most of each tail and the small-signal gain there is about 0.4 times its
-value at zero. A current offset at X and Y, such as the half step that the
-trim leaves, then counts about 2.4 times at Vth = 100 mV (one step of
-2.6 mV at Vth = 0 moves the flip by 4.2 to 5.5 mV at Vth = 100 mV on the
-schematic). Case 3 therefore fails on some trimmed dice, and at ss_cold
-the tails' headroom takes most of its margin (design review, SL8 and SL9).
-A decision right after one at -400 mV moves the flip by up to 1.0 mV at
-ss_cold, well inside case 4's margin.
+most of each tail, and a DAC step moves the flip there by 4.7 to 4.8 mV
+against 2.6 mV at zero (design review, SL8). A current offset at X and Y,
+such as the half step that the trim leaves or the DAC current that nulls
+the pairs' own offset, therefore counts 1.84 times at Vth = 100 mV. Case 3
+fails on some trimmed dice, and at ss_cold the tails' headroom takes most
+of its margin (design review, SL8 and SL9). A decision right after one at
+-400 mV moves the flip by up to 1.0 mV at ss_cold (design review), well
+inside case 4's margin.
 
 Decision time and kickback
 --------------------------
@@ -241,17 +241,18 @@ Decision time and kickback
 Most of a decision is the first stage's integration up to the second
 stage's trip. The extracted X and Y each carry about 150 fF: 68 fF of
 wiring and coupling, 35 um2 of drain junction and about 30 fF of gates.
-The integration therefore takes three to four times as long as on the
-schematic, and a 10 mV decision takes 3.3 to 7.9 ns over the corners
-(section Benches). The second stage and the output add about 0.4 ns.
+The integration therefore takes about four times as long as the engine's,
+and a 10 mV decision takes 3.3 to 7.9 ns over the corners (section
+Benches). The second stage and the output add about 0.4 ns.
 
 The kickback comes from the first stage alone. Once X and Y have risen to
 the tails' level after the decision, the pairs leave saturation and their
 gates take charge from OUTP and OUTN until CLK falls. The charge is the same
 on both sides, so the detector sees a common-mode lift of 4 to 16 mV per
 cycle over the corners, which settles to a shift of -0.7 to -3.2 mV at the
-sampling edge, and no change of Vo. The second stage sits behind the pairs
-and adds nothing.
+sampling edge, and no change of Vo (engine table). The second stage sits
+behind the pairs. With OUTP and OUTN driven through 0.66 MOhm and 5.74 pF,
+the flip moves by under 0.08 mV (design review).
 
 Benches
 -------
