@@ -402,7 +402,7 @@ test slicer_engine-16 {the second stage's trip is where X meets its input's thre
 } -result {0.450 {SARTRIM: slicer kit fit: the second stage's input never reaches its threshold in the sweep}}
 
 test slicer_engine-17 {the second stage fires where its current has taken the charge, just inside and just past the sweep} -body {
-    # 10 uA from the trip on, 5 fC at 1 V/ns: 0.5 V past the trip by hand
+    # 10 uA from the trip on, 5 fC at 1 V/ns: 5e-15 * 1e9 / 10e-6 = 0.5 V past the trip
     set points [lmap x {0.0 0.2 0.4 0.6 0.8 1.0} {dict create x_v $x input_id [expr {$x < 0.2 ? 0.0 : -10e-6}]}]
     list [format %.4f [sartrim::slicer::fit_fire $points 0.2 5e-15 1e9]] \
         [format %.4f [sartrim::slicer::fit_fire $points 0.2 7.99e-15 1e9]] \
