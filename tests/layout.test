@@ -54,4 +54,26 @@ test layout-8 {the unit fingers sit symmetrically among MB, with a dummy at each
     list [llength $row] [lsearch -all $row MU] [lsearch -all $row D] [expr {$row eq [lreverse $row]}]
 } -result {38 {5 14 23 32} {0 37} 1}
 
+test layout-9 {only a fet's own body supply is tied to the tap strip} -body {
+    # paint calls recorded instead of drawn
+    rename layout::paint_box layout::paint_box_drawn
+    proc layout::paint_box {layer x0 y0 x1 y1} {
+        lappend ::painted [list $layer $x0 $y0 $x1 $y1]
+    }
+    set taps {}
+    try {
+        foreach item [list [dict create type fet kind n width 0.42 length 0.15 x 0.0 drain SA gate CLKB source VDD] \
+                [dict create type fet kind n width 0.42 length 0.15 x 0.0 drain SA gate CLKB source VSS] \
+                [dict create type fet kind p width 0.84 length 0.15 x 0.0 drain A gate CLK source VDD]] {
+            set ::painted {}
+            layout::draw_fet $item 1.0 {VSS -2.0 VDD -2.5 SA -3.0 A -3.5}
+            lappend taps [llength [lsearch -all -inline -regexp $::painted {^mcon \S+ -0\.835}]]
+        }
+    } finally {
+        rename layout::paint_box {}
+        rename layout::paint_box_drawn layout::paint_box
+    }
+    set taps
+} -result {0 1 1}
+
 cleanupTests
