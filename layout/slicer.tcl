@@ -275,8 +275,9 @@ proc slicer::draw {sizes} {
     }
 
     # X and Y tracks, apart from each other and from the tails
-    # The inner track couples more to the row and the outer one to the substrate, so X and Y
-    # change places between rows.
+    # The inner track couples more to the row and the outer one to the substrate. X is the
+    # inner track of both pair rows and Y of the DAC row, which leaves the extracted X and Y
+    # equal to 0.1 fF; X inner in two of three rows left Y 2.7 fF heavier.
     set fixed [dict create logic {} tail {} \
         dac {{below VDD 0} {below IU 1} {below "" 2} {below Y 3} {below "" 4} {below X 5}} \
         pair1 {{below VDD 0} {below T1 1} {below "" 2} {below X 3} {below "" 4} {below Y 5}} \
