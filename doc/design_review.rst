@@ -370,7 +370,7 @@ case on the working tree by reading the code and short tclsh calls.
      - Benches dispatch on the loaded cell files, and the registry alone names the missing file.
      - cells-14.
 
-Slicer (SL0 to SL11, L1 to L3)
+Slicer (SL0 to SL12, L1 to L3)
 ------------------------------
 
 SL1 to SL7 were raised on the first sizes of the slicer (pairs 10 fingers
@@ -449,6 +449,11 @@ L3 came from the extractions.
      - A wrong statement in the topology note. At ff_hot the 0.30 V pair keeps 0.15 to 0.18 V of VSD, so SL1 stays mended.
      - The note says that the stage fires about 0.1 V past the input's threshold. The engine predicts the X where A reaches half the supply (stage_fire, 0.60 to 0.74 V).
      - ``make engine`` (stage_fire); slicer_engine-3 (B at half the supply, within 35 %).
+   * - SL12, Q at power-up
+     - IU rises with VDD and holds the tails off, so Q can read high without a burst.
+     - False detects outside any limit.
+     - The note gives Q's valid time.
+     - The power-up run of "slicer, the two-stage decision".
    * - L1, wiring of X and Y
      - The first layout put 110 fF of wiring on X and on Y against about 27 fF of devices, and the decision at tt took over 10 ns. Pair rows in one diffusion, own tracks for X and Y and shorter DAC units brought it to 57 fF, and the extracted decision at 10 mV still took 7.6 to 9.0 ns at tt, and did not settle at ss_cold.
      - The slicer is too slow after extraction; a binding row (slicer_delay) later.

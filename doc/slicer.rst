@@ -35,6 +35,12 @@ and the threshold anywhere from 0.3 to 0.7 V. During reset the tail current
 flows through the pairs into MRX and MRY, so the tail nodes T1 and T2 are
 already at their operating point when evaluation starts.
 
+After power-up or a dip of VDD, the IU line comes up with VDD and holds the
+tails off, and until ibias's IU has pulled it down far enough for them to
+conduct, the second stage does not fire and the set-reset latch keeps its
+power-up state, so Q can read high without a burst until the time given in
+the ports table.
+
 The pairs and tails are pfet_01v8_lvt. A pfet_01v8 pair has no headroom at
 the cold corner: at ss, -40 C, a 10/1 device carries 78 nA at VSG = 1.0 V,
 while a common mode of 0.68 V at 1.71 V leaves 1.03 V for the pair and its
@@ -74,7 +80,8 @@ Ports
      - drain of the reference MR, sunk by ibias's IU
    * - Q
      - output
-     - decision, high when Vo > Vth, up to 50 fF
+     - decision, high when Vo > Vth, up to 50 fF, valid 10.9 us after VDD
+       is up at tt, 21.7 us at ss_cold and 4.8 us at ff_hot
    * - VDD, VSS
      - supply
      - 1.8 V and ground
@@ -320,3 +327,15 @@ The range that the DAC nulls covers 4 sigma of the engine (16.0, 15.5 and
 nothing to spare, because the step shrinks at -40 C. The trim runs at
 27 C, where the ss step is 2.30 mV and the upper end reaches 17.2 mV. The slowest decision, 7.90 ns at ss_cold with both
 pairs at 0.68 V, leaves 2.1 ns of the 10 ns limit of slicer_delay.
+
+The times after power-up in the ports table come from one run outside CI
+at each corner, on the extracted ampdet, ibias and slicer wired as rxfe
+will wire them, at the held codes of the trim table and without mismatch.
+VDD steps from 0 to the corner's supply in 10 ns with no initial condition,
+IN and REF follow it up to 1.0 V, Vth is 8 mV at a common mode of 0.5 V,
+and CLK runs at 50 MHz from 40 ns through a sky130_fd_sc_hd__buf_2 on VDD.
+The deck takes the decision bench's tolerances and maximum step. Q, read in
+the middle of each reset, was high on every cycle from the first edge on,
+last at 10.81, 21.63 and 4.75 us after VDD was up, and low on every cycle
+after that to the end of the run at 25 us (40 us at ss_cold). A dip of VDD
+was not run.
